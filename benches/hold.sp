@@ -1,0 +1,50 @@
+frost-drive holding 1.0, 1.25 and 1.5 V after power-up
+
+* supply ramps from zero in 1 us, reference current from the same rail
+VDD vdd 0 pwl(0 0 1u {vdd})
+
+* one buffer for each input level, each with its own reference and load
+IBIAS1 vdd ibias1 10u
+VIN1 src1 0 1.0
+RIN1 src1 inp1 1k
+XLOW vdd 0 ibias1 inp1 out1 out1 frost_drive
+CL1 out1 0 200p
+
+IBIAS2 vdd ibias2 10u
+VIN2 src2 0 1.25
+RIN2 src2 inp2 1k
+XMID vdd 0 ibias2 inp2 out2 out2 frost_drive
+CL2 out2 0 200p
+
+IBIAS3 vdd ibias3 10u
+VIN3 src3 0 1.5
+RIN3 src3 inp3 1k
+XHIGH vdd 0 ibias3 inp3 out3 out3 frost_drive
+CL3 out3 0 200p
+
+.options method=gear reltol=1e-4
+.control
+save v(out1) v(out2) v(out3)
+tran 10n 40u
+
+* error at the end, after the outputs have settled
+meas tran out1_end avg v(out1) from=38u to=40u
+meas tran out2_end avg v(out2) from=38u to=40u
+meas tran out3_end avg v(out3) from=38u to=40u
+let error1 = abs(out1_end - 1.0)
+let error2 = abs(out2_end - 1.25)
+let error3 = abs(out3_end - 1.5)
+let error_mv = 1e3*max(max(error1, error2), error3)
+print error_mv
+
+* overshoot above the input while the supply comes up
+meas tran out1_peak max v(out1) from=0 to=38u
+meas tran out2_peak max v(out2) from=0 to=38u
+meas tran out3_peak max v(out3) from=0 to=38u
+let over1 = max(out1_peak - 1.0, 0)
+let over2 = max(out2_peak - 1.25, 0)
+let over3 = max(out3_peak - 1.5, 0)
+let powerup_overshoot_mv = 1e3*max(max(over1, over2), over3)
+print powerup_overshoot_mv
+.endc
+.end

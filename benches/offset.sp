@@ -1,0 +1,17 @@
+frost-drive input offset, unity gain, one mismatch sample
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+VIN src 0 1.25
+RIN src inp 1k
+
+XDUT vdd 0 ibias inp out out frost_drive
+CL out 0 200p
+
+.control
+op
+let vos_mv = 1e3*(v(out) - v(src))
+print vos_mv
+.endc
+.end

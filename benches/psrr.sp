@@ -1,0 +1,17 @@
+frost-drive supply rejection, unity gain
+
+VDD vdd 0 dc {vdd} ac 1
+IBIAS vdd ibias 10u
+
+VIN src 0 1.25
+RIN src inp 1k
+
+XDUT vdd 0 ibias inp out out frost_drive
+CL out 0 200p
+
+.control
+ac dec 20 100 10meg
+let rejection = -db(v(out))
+meas ac psrr_10k_db find rejection at=10k
+.endc
+.end

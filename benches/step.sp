@@ -1,0 +1,22 @@
+frost-drive step response, 1.0 V to 1.5 V and back, 200 pF
+
+* supply and reference
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* 0.5 V steps with 10 ns edges through 1 kOhm
+VIN src 0 pwl(0 1.0 1u 1.0 1.01u 1.5 3u 1.5 3.01u 1.0 5u 1.0)
+RIN src inp 1k
+
+XDUT vdd 0 ibias inp out out frost_drive
+CL out 0 200p
+
+.options method=gear reltol=1e-4
+.control
+save v(src) v(out) v(xdut.n1) v(xdut.n2) v(xdut.fol)
+tran 1n 5u
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(src) v(out) v(xdut.n1) v(xdut.n2) v(xdut.fol)
+.endc
+.end

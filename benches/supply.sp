@@ -1,0 +1,21 @@
+frost-drive supply current after power-up
+
+* supply ramps from zero, reference current from the same rail
+VDD vdd 0 pwl(0 0 1u {vdd})
+IBIAS vdd ibias 10u
+
+VIN src 0 1.25
+RIN src inp 1k
+
+XDUT vdd 0 ibias inp out out frost_drive
+CL out 0 200p
+
+.options method=gear reltol=1e-4
+.control
+save i(vdd) v(out)
+tran 10n 30u
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt i(vdd)
+.endc
+.end

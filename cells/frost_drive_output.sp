@@ -1,0 +1,13 @@
+* frost-drive output stage
+.subckt frost_drive_output vdd vss vbn n1 n2 out
+* gm3 = 4 gm7 through the mirror, gm7 near 400 uA/V at 22.5 uA
+* short and narrow, its gate is most of C(n2); its drain sees only the mirror diode
+XM7 g8 n2 vss vss sg13_hv_nmos w=20u l=0.5u ng=2
+* keeper, a quarter of the reference, holds M9 at a tenth of its current
+XMK g8 vbn vss vss sg13_hv_nmos w=2.5u l=2u
+* 1:4 mirror at L = 0.5 um keeps its gate-node pole far above the unity frequency
+XM8 g8 g8 vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
+XM9 out g8 vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8
+* pull-down on n1, same length as M5 and four times its width, 100 uA
+XM10 out n1 vss vss sg13_hv_nmos w=280u l=1u ng=40
+.ends frost_drive_output

@@ -1,0 +1,76 @@
+"""Print the figures of one bench from its waveform table in SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# We hold numpy to one thread before it loads; benches post side by side and
+# the tables are far too small to gain from a BLAS pool.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+from frostdrive.measure import (  # noqa: E402
+    MeasureError,
+    measure_loop,
+    measure_step,
+    measure_supply,
+    read_table,
+)
+
+
+def loop(folder, options):
+    return measure_loop(read_table(folder / "loop.txt", stop=options.stop))
+
+
+def step(folder, options):
+    return measure_step(read_table(folder / "step.txt", stop=options.stop))
+
+
+def supply(folder, options):
+    return measure_supply(read_table(folder / "supply.txt"), options.start, options.end)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m frostdrive.post", description=__doc__)
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    bench = benches.add_parser("loop", help="loop gain from loop.txt")
+    bench.add_argument("--stop", type=float, default=1e10, metavar="HZ",
+                       help="last frequency of the sweep (default 1e10)")
+    bench.set_defaults(measure=loop)
+
+    bench = benches.add_parser("step", help="settling from step.txt")
+    bench.add_argument("--stop", type=float, required=True, metavar="SECONDS",
+                       help="last time of the run")
+    bench.set_defaults(measure=step)
+
+    bench = benches.add_parser("supply", help="supply current from supply.txt")
+    bench.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS")
+    bench.add_argument("--to", dest="end", type=float, required=True, metavar="SECONDS")
+    bench.set_defaults(measure=supply)
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set; it names the folder of the bench tables", file=sys.stderr)
+        return 1
+
+    # We measure every figure before printing any, so a failure leaves no partial list.
+    try:
+        figures = options.measure(Path(folder), options)
+    except MeasureError as error:
+        print(f"post: {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
