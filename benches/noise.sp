@@ -11,10 +11,10 @@ XDUT vdd 0 ibias inp out out frost_drive
 CL out 0 200p
 
 .control
-noise v(out) VIN dec 20 1k 10meg
+* one point at 100 kHz, since meas does not read noise plots
+noise v(out) VIN lin 1 100k 100k
 setplot noise1
-meas noise vn_100k find inoise_spectrum at=100k
-let vn_100k_nv = vn_100k*1e9
+let vn_100k_nv = inoise_spectrum*1e9
 print vn_100k_nv
 .endc
 .end
