@@ -7,8 +7,8 @@ XM11 tail vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=4
 * W L = 42 um2 keeps the pair's share of the offset near 1 mV sigma
 XM1 d1 inn tail tail sg13_hv_pmos w=60u l=0.7u ng=6
 XM2 n1 inp tail tail sg13_hv_pmos w=60u l=0.7u ng=6
-* mirror at the current density of M5 so that n1 rests at M5's VGS
-* W L = 82 um2 for offset
+* mirror at M5's current per square, so that n1 rests near the VGS that M5 needs
+* W L = 82 um2 for offset, hence the longer gate than M5
 XM3 d1 d1 vss vss sg13_hv_nmos w=48u l=1.7u ng=4
 XM4 n1 d1 vss vss sg13_hv_nmos w=48u l=1.7u ng=4
 .ends frost_drive_input

@@ -51,6 +51,22 @@ ground, M7 and M9 turn off, and the loop is left as the two integrators gm1/sCC1
 keeper holds M9 at its floor, but keeper widths of 2.5, 5 and 10 um gave the same undershoot to
 within 0.1 mV (exploratory runs at tt, ss_hot and ff_hot), so the floor is not what sets it.
 
+We then tried the following in exploratory runs. Each undershoot figure is at tt, against 72 mV.
+
+| Change | Undershoot | Why it was not kept |
+|---|---|---|
+| M10 and its current 1.5 and 2 times larger | 62 and 55 mV | 293 and 364 uA of supply; doubling M9 too lowers the gain margin to 7.8 dB |
+| M10 at L = 0.5 um, same W/L, twice the current | 42 mV | 359 uA, and C(n2) reaches 100.1 fF at ff_cold |
+| RC at 3 and 4 kOhm | 66 and 59 mV | at 4 kOhm the phase margin drops to 63 degrees |
+| CC2 at 0.45 and 0.6 pF with RC rescaled | 68 and 65 mV | slower settling, less phase margin |
+| Smaller gm1 (pair at 30/1.4 um) | 71 mV | unity frequency of 2.4 MHz at ss_hot |
+| n2 clamped at 1.0 V (ideal source, test only) | 72 mV | n2 recovers only once n1 is back at rest |
+| Pull-down boost from a copy of M5 on n1 | 11.6 mV (14 to 25 mV at the other corners) | a block outside the planned topology, worse on a 0.1 V step (47 mV against 38 mV), and at rest only about 10% below its threshold at ff_cold |
+
+The boost is the only change that came near the aim, and it needs its own review before it goes
+into the buffer. Note that the present design also undershoots about 38 mV on a 0.1 V falling
+step, so n2 collapses on modest steps too.
+
 Status: open. Settling to 1% still holds at every corner with at least 368 ns to spare.
 
 ## Power-up overshoot

@@ -1,0 +1,56 @@
+# Sizing of the first cut
+
+We sized the compensation from the cancellation conditions of the RNM-VB-OR paper ("Improved
+Reversed Nested Miller Frequency Compensation Technique With Voltage Buffer and Resistor",
+Section II, equations (2), (4) and (5)) with CL = 200 pF, then moved the sizes by simulation at
+tt. This note gives both sets of numbers so that the next person can see where simulation pulled
+the design away from the hand figures.
+
+## Hand figures
+
+The plan starts from gm1 = 160 uA/V, gm3 = 1.5 mA/V, CC1 = 5 pF and CC2 = 0.3 pF.
+
+| Quantity | Equation | Value |
+|---|---|---|
+| Unity frequency | gm1 / (2 pi CC1) | 5.1 MHz |
+| Follower resistance | rv = (CL / CC1) / gm3 | 26.7 kOhm |
+| Nulling resistor | RC = (CC2 / CC1)(1 + CL / CC1) / gm3 | 1.64 kOhm |
+| Least CC1 | (gm1 / 2 gm3) CC2 (1 + sqrt(1 + 8 (gm3 / gm1)(CL / CC2))) | 3.6 pF |
+
+CC1 and CC2 are square cap_cmim plates at 1.5 fF/um2 (57.7 um and 14.1 um on a side). RC is an
+rppd strip 1 um wide, where the kit's 260 Ohm/sq and its two end resistances give about 2.14 kOhm
+for the 8 um that we use.
+
+## Simulated values
+
+The operating bench (`signoff sim signoff/frost_drive.toml operating --corner tt`, schematic)
+gives gm1 = 165 uA/V, gm2 = 432 uA/V, gm3 = 4 gm7 = 1.47 mA/V and rv = 1/gm13 = 20.2 kOhm. The
+stage3 bench gives C(n2) = 94 fF without the 15 fF wire estimate. With these values:
+
+| Quantity | Hand rule at the simulated gm | Used |
+|---|---|---|
+| rv | 27.3 kOhm | 20.2 kOhm |
+| RC | 1.68 kOhm | 2.14 kOhm |
+| Least CC1 | 3.7 pF | 5 pF |
+| Condition (4) | 9.5 MHz, above the 5.7 MHz unity frequency | |
+| Zeros 1/(2 pi RC CC1) and 1/(2 pi rv CC2) | 14.9 and 26.3 MHz | |
+| n2 pole, gm2 RC / (2 pi C(n2)(rv + RC)) | 60 MHz with the wire estimate | |
+
+We run rv about 25% below the cancellation value and RC about 25% above it. Both raise the n2
+pole, which sets the gain margin, and the doublets stay above the unity frequency. The first sizes
+sat on the cancellation with rv at 62 kOhm and a heavy n2, and the loop peaked near 19 MHz with a
+negative gain margin (doc/failures.md). rv and 1/gm3 track over the corners, since both come from
+transistors biased from the same reference: gm3 rv is 29.6 at tt, 29.0 at ss_hot and 29.8 at
+ff_cold (operating bench at each corner).
+
+The loop bench then reads a unity frequency of 5.66 MHz at tt, 7% above equation (1), because
+C(n1), C(n2) and the mirror pole are not in that equation. The model will solve the whole
+network instead.
+
+## Currents
+
+The pMOS unit is W/L = 10/1 um at 10 uA, with an overdrive near 0.22 V. Every pMOS source is a
+whole or half number of units (M11 two, M6 two and a half, M14 one). M10 has the length of M5
+and four times its width, so its current is four times that of M6 and tracks it. The operating
+bench reads 21 uA in the tail, 27 uA in M5, 25 uA in M7 with the keeper, 116 uA in M9 and 11 uA
+in M14 at tt, and the supply bench 223 uA in all with the reference current.
