@@ -69,18 +69,47 @@ with estimated wire loads), at the five corners of the specification: tt (3.3 V,
 ss_cold (3.0 V, 105 and -40 C, worst-case passives), ff_hot and ff_cold (3.6 V, best-case
 passives). No figure comes from an extracted layout yet, and none from the model.
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | Worst, corner | Status |
+|---|---|---|---|---|
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 5.66 MHz | 4.07 MHz, ss_hot | met on the schematic |
+| Phase margin, 200 pF | at least 55 deg | 84.5 deg | 78.8 deg, ff_hot | met on the schematic |
+| DC open-loop gain | at least 85 dB | 121.1 dB | 120.1 dB, ff_hot | met on the schematic |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 208 ns | 260 ns, ss_hot | met on the schematic |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 351 ns | 432 ns, ss_hot | met on the schematic |
+| Input offset, mean and 3 sigma | within 15 mV | 5.4 mV | tt only | met on the schematic |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA | 226 uA, ff | met on the schematic |
+| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | tt only | met on the schematic |
+| Output error after power-up (hold) | at most 5 mV | 0.15 mV | 0.21 mV, ss_hot | met on the schematic |
+| Model unity frequency against the transistors | at most 15% | | | not built, pending |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz | tt only | met on the schematic |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 103 dB | tt only | met on the schematic |
 
 The offset is the mean plus three sigma of 50 fixed-seed mismatch samples at tt. The supply
 current is taken at 3.3 V and 27 C at each process corner, with the reference current included.
 
 Design rows of our own, from the plan's review, run in the same sign-off:
 
-DESIGN_TABLE
+| Design row | Limit | tt | Worst, corner |
+|---|---|---|---|
+| Output mirror gate-node pole (stage3 bench) | at least 80 MHz | 221 MHz | 195 MHz, ss_hot |
+| Gain margin (loop bench) | at least 10 dB | 17.7 dB | 15.5 dB, ff_cold |
+| Capacitance on n2, wire estimate excluded (stage3 bench) | at most 100 fF | 94 fF | 96 fF, ff_cold |
+| Second-stage transconductance (stage3 bench) | at least 400 uA/V, tt | 432 uA/V | tt only |
+| Least vds less vdsat of M11, M1, M2, M14 (headroom bench) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
+| Overshoot on a 10 mV step (smallstep bench) | at most 5% | 0% | 0% at every corner |
 
 Further figures at tt, printed by `make` (one `signoff sim` of each bench at tt, schematic):
 
-EXTRA_TABLE
+| Figure | tt | Bench |
+|---|---|---|
+| Phase reaches -180 deg at | 33.1 MHz | loop |
+| Overshoot, rising 0.5 V step | 0.0 mV | step |
+| Undershoot, falling 0.5 V step | 71.8 mV | step |
+| Time n2 spends below 0.1 V | 225 ns | step |
+| Overshoot while the supply comes up | 245 mV | hold |
+| gm1, gm2, gm3 | 165 uA/V, 432 uA/V, 1.47 mA/V | operating |
+| rv = 1/gm13 | 20.2 kOhm | operating |
+| Rest levels of n1, n2 and the follower | 0.67, 0.69 and 1.74 V | operating |
 
 The falling-edge undershoot and the power-up overshoot are open design problems, described in
 doc/failures.md.
