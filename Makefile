@@ -1,7 +1,7 @@
 # frost-drive: benches at typical, tests and sign-off
 
 CONFIG := signoff/frost_drive.toml
-BENCHES := loop step smallstep offset supply hold noise psrr stage3 headroom operating
+BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
 .PHONY: all typical $(BENCHES) test pytest signoff clean

@@ -63,7 +63,7 @@ entry says otherwise. Where a cover is still missing, the entry says so, and the
        to 1.69 V.
      - Minor
      - Pair well tied to its common source, M11 overdrive at most 0.25 V.
-     - Covered. The headroom bench runs the buffer at inputs of 1.0 and 1.5 V at every corner and
+     - Covered. The operating bench runs the buffer at inputs of 1.0 and 1.5 V at every corner and
        prints vds less vdsat of M11, M1, M2 and M14 (row of at least 0.1 V). The least margin is
        0.52 V, on M11 at ss_cold, and M11's overdrive is 0.21 to 0.24 V.
    * - R7

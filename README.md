@@ -95,7 +95,7 @@ Design rows of our own, from the plan's review, run in the same sign-off:
 | Gain margin (loop bench) | at least 10 dB | 17.7 dB | 15.5 dB, ff_cold |
 | Capacitance on n2, wire estimate excluded (stage3 bench) | at most 100 fF | 94 fF | 96 fF, ff_cold |
 | Second-stage transconductance (stage3 bench) | at least 400 uA/V, tt | 432 uA/V | tt only |
-| Least vds less vdsat of M11, M1, M2, M14 (headroom bench) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
+| Least vds less vdsat of M11, M1, M2, M14 (operating bench) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
 | Overshoot on a 10 mV step (smallstep bench) | at most 5% | 0% | 0% at every corner |
 
 Further figures at tt, printed by `make` (one `signoff sim` of each bench at tt, schematic):
