@@ -41,13 +41,11 @@ print tail_margin_v pair_margin_v follower_margin_v saturation_margin_v
 let tail_overdrive_v = abs(@n.xhigh.xinput.xm11.nsg13_hv_pmos[vgs]) - abs(@n.xhigh.xinput.xm11.nsg13_hv_pmos[vth])
 print tail_overdrive_v
 
-* transconductances of the sizing equations
+* transconductances of the sizing equations; gm2 and gm3 come from the stage3 bench
 let gm1_ua_v = 1e6*@n.xmid.xinput.xm2.nsg13_hv_pmos[gm]
-let gm2_ua_v = 1e6*@n.xmid.xgain.xm5.nsg13_hv_nmos[gm]
-let gm3_ma_v = 4e3*@n.xmid.xoutput.xm7.nsg13_hv_nmos[gm]
 let gm10_ma_v = 1e3*@n.xmid.xoutput.xm10.nsg13_hv_nmos[gm]
 let rv_kohm = 1e-3/@n.xmid.xfollower.xm13.nsg13_hv_pmos[gm]
-print gm1_ua_v gm2_ua_v gm3_ma_v gm10_ma_v rv_kohm
+print gm1_ua_v gm10_ma_v rv_kohm
 
 * branch currents
 let tail_ua = 1e6*abs(@n.xmid.xinput.xm11.nsg13_hv_pmos[ids])

@@ -107,7 +107,8 @@ Further figures at tt, printed by `make` (one `signoff sim` of each bench at tt,
 | Undershoot, falling 0.5 V step | 71.8 mV | step |
 | Time n2 spends below 0.1 V | 225 ns | step |
 | Overshoot while the supply comes up | 245 mV | hold |
-| gm1, gm2, gm3 | 165 uA/V, 432 uA/V, 1.47 mA/V | operating |
+| gm1 | 165 uA/V | operating |
+| gm2, gm3 | 432 uA/V, 1.47 mA/V | stage3 |
 | rv = 1/gm13 | 20.2 kOhm | operating |
 | Rest levels of n1, n2 and the follower | 0.67, 0.69 and 1.74 V | operating |
 

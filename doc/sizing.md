@@ -24,8 +24,9 @@ for the 8 um that we use.
 ## Simulated values
 
 The operating bench (`signoff sim signoff/frost_drive.toml operating --corner tt`, schematic)
-gives gm1 = 165 uA/V, gm2 = 432 uA/V, gm3 = 4 gm7 = 1.47 mA/V and rv = 1/gm13 = 20.2 kOhm. The
-stage3 bench gives C(n2) = 94 fF without the 15 fF wire estimate. With these values:
+gives gm1 = 165 uA/V and rv = 1/gm13 = 20.2 kOhm. The stage3 bench, which holds out and drives n2,
+gives gm2 = 432 uA/V, gm3 = 1.47 mA/V and C(n2) = 94 fF without the 15 fF wire estimate. With
+these values:
 
 | Quantity | Hand rule at the simulated gm | Used |
 |---|---|---|
@@ -40,8 +41,8 @@ We run rv about 25% below the cancellation value and RC about 25% above it. Both
 pole, which sets the gain margin, and the doublets stay above the unity frequency. The first sizes
 sat on the cancellation with rv at 62 kOhm and a heavy n2, and the loop peaked near 19 MHz with a
 negative gain margin (doc/failures.md). rv and 1/gm3 track over the corners, since both come from
-transistors biased from the same reference: gm3 rv is 29.6 at tt, 29.0 at ss_hot and 29.8 at
-ff_cold (operating bench at each corner).
+transistors biased from the same reference: gm3 rv is 29.7 at tt, 28.9 at ss_hot and 30.0 at
+ff_cold (stage3 and operating benches at each corner, signoff run).
 
 The loop bench then reads a unity frequency of 5.66 MHz at tt, 7% above equation (1), because
 C(n1), C(n2) and the mirror pole are not in that equation. The model will solve the whole
