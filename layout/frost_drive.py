@@ -1,0 +1,461 @@
+"""Draw the frost-drive core into build/gds/frost_drive.gds from the kit's PCells."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[0:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
+PIN = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2)}
+
+# Rule-driven sizes, um
+CUT = {"cont": 0.16, "via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
+GRID = 0.005
+WIRE = 0.30          # ordinary wire width on Metal2 to Metal4
+STRAP_GAP = 0.18     # poly finger end beyond Activ
+STRAP = 0.30         # poly strap height, one contact and its enclosure
+GATE_BAR = (0.20, 0.49)   # Metal1 over the strap contacts, above the Activ edge
+
+
+def snap(value):
+    """Nearest point of the 5 nm drawing grid."""
+    return round(value / GRID) * GRID
+
+
+class Core:
+    """The top cell, with boxes in um and every layer by name."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.risers = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def cut(self, layer, x, y):
+        half = CUT[layer] / 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def pcell(self, name, params, x, y, flip=False):
+        cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise SystemExit(f"frost_drive.py: the kit has no PCell {name}")
+        rotation = db.DTrans.M0 if flip else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+        return cell
+
+    def label(self, layer, text, x, y, pin_box=None):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        if pin_box:
+            self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(*pin_box))
+
+    # Vias with the pads that their enclosure rules want
+
+    def via12(self, x, y):
+        self.box("metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.cut("via1", x, y)
+        self.box("metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+    def via23(self, x, y):
+        self.cut("via2", x, y)
+        self.box("metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via34(self, x, y):
+        self.cut("via3", x, y)
+        self.box("metal4", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via45(self, x, y):
+        self.box("metal4", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.cut("via4", x, y)
+        self.box("metal5", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def stack(self, x, y):
+        """Metal1 to Metal4 in one place."""
+        self.via12(x, y)
+        self.via23(x, y)
+        self.box("metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.via34(x, y)
+
+    def riser(self, net, x, y1, y2, vias2=(), vias3=()):
+        """Metal3 column from y1 to y2, with Via2 down to Metal2 and Via3 up to Metal4."""
+        low, high = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+        self.box("metal3", x - WIRE / 2, low, x + WIRE / 2, high)
+        for y in vias2:
+            self.via23(x, y)
+        for y in vias3:
+            self.via34(x, y)
+        self.risers.append((net, x, low, high))
+
+    def check_risers(self):
+        """Two risers of different nets must not touch or crowd; a slip here is a short."""
+        for i, (net_a, x_a, low_a, high_a) in enumerate(self.risers):
+            for net_b, x_b, low_b, high_b in self.risers[i + 1:]:
+                if net_a == net_b and abs(x_a - x_b) < 1e-6:
+                    continue
+                if abs(x_a - x_b) < WIRE + 0.25 and low_a < high_b + 0.25 and low_b < high_a + 0.25:
+                    raise SystemExit(f"frost_drive.py: risers of {net_a} and {net_b} collide at x = {x_a:.2f}")
+
+    def write(self, path):
+        self.check_risers()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+class Mos:
+    """One MOS PCell, drawn with its sources on the rail side and its gate strap on the other.
+
+    Local y runs from the rail towards the gates: the Activ spans 0 to the finger width, and a
+    flipped device grows downwards from its frame's y.
+    """
+
+    def __init__(self, core, kind, w, l, ng, x, y, flip=False):
+        self.core, self.x, self.y, self.flip = core, x, y, flip
+        cell = core.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y, flip)
+        metal = core.layout.layer(*LAYERS["metal1"])
+        poly = core.layout.layer(*LAYERS["poly"])
+        activ = core.layout.layer(*LAYERS["activ"])
+        dbu = core.layout.dbu
+        self.strips = sorted((s.bbox().center().x * dbu) for s in cell.shapes(metal).each())
+        self.gates = sorted((s.bbox().left * dbu, s.bbox().right * dbu) for s in cell.shapes(poly).each())
+        self.finger = max(s.bbox().height() for s in cell.shapes(activ).each()) * dbu
+        self.width = max(s.bbox().width() for s in cell.shapes(activ).each()) * dbu
+        self.ng = ng
+
+    # Frame
+
+    def gy(self, local):
+        return self.y - local if self.flip else self.y + local
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.core.box(layer, self.x + x1, self.gy(y1), self.x + x2, self.gy(y2))
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def gx(self, local):
+        return self.x + local
+
+    # Terminals
+
+    def gate_strap(self):
+        """Poly strap over every finger with one contact each, and the Metal1 bar over them."""
+        top = self.finger + STRAP_GAP
+        self.box("poly", self.gates[0][0], top, self.gates[-1][1], top + STRAP)
+        centres = [(left + right) / 2 for left, right in self.gates]
+        for centre in centres:
+            self.box("cont", centre - 0.08, top + 0.07, centre + 0.08, top + 0.23)
+        self.box("metal1", centres[0] - 0.13, self.finger + GATE_BAR[0],
+                 centres[-1] + 0.13, self.finger + GATE_BAR[1])
+        self.gate_centres = centres
+        return self.gy(self.finger + sum(GATE_BAR) / 2)
+
+    def strips_to_rail(self, strips, rail):
+        """Metal1 strips straight down to a rail at local y = rail (negative)."""
+        for x in strips:
+            self.box("metal1", x - 0.08, rail, x + 0.08, 0)
+
+    def strips_to_bus(self, strips, local_y, x1=None, x2=None):
+        """Via1 on each strip at local_y, under one Metal2 bus across them."""
+        y = self.gy(local_y)
+        for x in strips:
+            self.core.via12(self.gx(x), y)
+        left = self.gx(strips[0]) - 0.145 if x1 is None else x1
+        right = self.gx(strips[-1]) + 0.145 if x2 is None else x2
+        self.core.box("metal2", left, y - WIRE / 2, right, y + WIRE / 2)
+        return y
+
+    def gate_to_bus(self, local_y, x1=None, x2=None):
+        """Metal1 tab from the gate bar to local_y, Via1 there and a Metal2 bus."""
+        x = self.gx(self.gate_centres[len(self.gate_centres) // 2])
+        bar = self.finger + GATE_BAR[0]
+        self.core.box("metal1", x - 0.105, self.gy(bar), x + 0.105, self.gy(local_y + 0.145))
+        y = self.gy(local_y)
+        self.core.via12(x, y)
+        left = x - 0.145 if x1 is None else x1
+        right = x + 0.145 if x2 is None else x2
+        self.core.box("metal2", left, y - WIRE / 2, right, y + WIRE / 2)
+        return y
+
+    def tie_gate_to_source(self):
+        """Dummy: the gate bar joins the first source strip, which is the rail's net."""
+        x = self.strips[0]
+        self.box("metal1", x - 0.08, self.finger, self.gate_centres[0], self.finger + GATE_BAR[1])
+
+
+class Block:
+    """Units of one size in a row, each letter of the pattern a unit and D a dummy on the rail.
+
+    Every drain net gets a Metal2 bus across the Activ and every gate net one beyond the gate
+    bars, so that a riser anywhere along the block can reach them.
+    """
+
+    def __init__(self, core, kind, size, x, y, pattern, nets, flip=False, gap=1.0, rail=-0.8,
+                 source=None, reach=0.1, order=()):
+        w, l, ng = size
+        self.core, self.flip = core, flip
+        self.units = []
+        cursor = x
+        for letter in pattern:
+            unit = Mos(core, kind, w, l, ng, cursor, y, flip)
+            unit.letter = letter
+            self.units.append(unit)
+            cursor += unit.width + gap
+        self.x1, self.x2 = x, cursor - gap
+        finger = self.units[0].finger
+        margin = 0.62 if kind == "pmosHV" else 0.3
+        self.units[0].box("tgo", -margin, -0.62, self.x2 - x + margin, finger + 0.62)
+
+        # Bus levels, local
+        rank = {net: k for k, net in enumerate(order)}
+        drain_nets = list(dict.fromkeys(nets[letter][0] for letter in pattern if letter != "D"))
+        drain_nets = sorted(drain_nets + ([source] if source else []), key=lambda net: rank.get(net, 0))
+        gate_nets = list(dict.fromkeys(nets[letter][1] for letter in pattern if letter != "D"))
+        gate_nets = sorted(gate_nets, key=lambda net: rank.get(net, 0))
+        drain_level = {net: finger * (k + 1) / (len(drain_nets) + 1) for k, net in enumerate(drain_nets)}
+        gate_level = {net: finger + 0.95 + 0.7 * k for k, net in enumerate(gate_nets)}
+        self.top = finger + 0.95 + 0.7 * len(gate_nets)
+
+        # Units
+        for unit in self.units:
+            unit.gate_strap()
+            if source:
+                for strip in unit.sources:
+                    core.via12(unit.gx(strip), unit.gy(drain_level[source]))
+            else:
+                unit.strips_to_rail(unit.sources, rail)
+            if unit.letter == "D":
+                unit.strips_to_rail(unit.drains, rail)
+                unit.tie_gate_to_source()
+                continue
+            drain, gate = nets[unit.letter]
+            for strip in unit.drains:
+                core.via12(unit.gx(strip), unit.gy(drain_level[drain]))
+            unit.gate_to_bus(gate_level[gate])
+
+        # Buses
+        self.buses = {}
+        for net, level in list(drain_level.items()) + list(gate_level.items()):
+            y = self.gy(level)
+            core.box("metal2", self.x1 - reach, y - WIRE / 2, self.x2 + reach, y + WIRE / 2)
+            self.buses.setdefault(net, []).append(y)
+
+    def gy(self, local):
+        return self.units[0].gy(local)
+
+    def riser(self, net, x, track_y, *others):
+        """Metal3 from every bus of net in this block (and others) to the track at track_y."""
+        levels = self.buses[net] + [y for other in others for y in other.buses[net]]
+        self.core.riser(net, x, min(levels + [track_y]), max(levels + [track_y]), levels, [track_y])
+
+    def column(self, index):
+        """x between unit index - 1 and unit index, a free place for a riser."""
+        return (self.units[index - 1].x + self.units[index - 1].width + self.units[index].x) / 2
+
+    def over(self, index, offset=0.0):
+        """x over the middle of unit index."""
+        unit = self.units[index]
+        return unit.x + unit.width / 2 + offset
+
+
+def rail(core, x1, x2, y1, y2, tap, taps=None):
+    """Metal1 supply rail over tap strips of the kit, 1 um tall for NBL.a on an ntap1."""
+    core.box("metal1", x1, y1, x2, y2)
+    for left, right in taps or [(x1, x2)]:
+        core.pcell(tap, {"w": f"{right - left - 0.6:.2f}u", "l": "1u"}, left + 0.3, (y1 + y2) / 2 - 0.5)
+
+
+def rail_riser(core, net, x, rail_y, track_y):
+    """Riser from a Metal1 rail up or down to a track."""
+    core.via12(x, rail_y)
+    core.riser(net, x, rail_y, track_y, [rail_y], [track_y])
+
+
+def build():
+    core = Core("frost_drive")
+    blocks = {}
+
+    # nMOS row on vss, gates up
+    x = 0.0
+    for name, size, pattern, nets in [
+        ("mb1", (10, 2, 2), "A", {"A": ("vbn", "vbn")}),
+        ("mb2", (10, 2, 2), "A", {"A": ("vbp", "vbn")}),
+        ("mk", (2.5, 2, 1), "A", {"A": ("g8", "vbn")}),
+        ("m7", (18, 0.5, 2), "A", {"A": ("g8", "n2")}),
+        ("m5", (70, 1, 10), "A", {"A": ("n2", "n1")}),
+        ("m10", (280, 1, 40), "A", {"A": ("out", "n1")}),
+        ("mirror", (24, 1.7, 2), "DABBAD", {"A": ("d1", "d1"), "B": ("n1", "d1")}),
+    ]:
+        blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"))
+        x = blocks[name].x2 + 1.6
+    nmos_right = x - 1.6
+    rail(core, -1.0, nmos_right + 1.0, -2.4, -0.8, "ptap1")
+    nmos_top = max(block.top for block in blocks.values())
+
+    # Channel, one Metal4 track a level
+    level = {"vbn": 0, "d1": 0, "g8": 1, "tail": 1, "n2": 2, "inn": 2, "vss": 3, "inp": 3,
+             "n1": 4, "vbp": 5, "fol": 6, "out": 7}
+    width = {"out": 1.2}
+    track = {net: nmos_top + 0.8 + 0.8 * index for net, index in level.items()}
+    track["out"] += 0.45
+    channel_top = track["out"] + 0.6
+
+    # pMOS row on vdd, gates down
+    row_p = channel_top + 10.0 + 2.4
+    x = 0.0
+    for name, size, pattern, nets, gap in [
+        ("mb3", (10, 1, 2), "A", {"A": ("vbp", "vbp")}, 1.0),
+        ("m14", (10, 1, 2), "A", {"A": ("fol", "vbp")}, 1.0),
+        ("m6", (25, 1, 4), "A", {"A": ("n2", "vbp")}, 0.0),
+    ]:
+        blocks[name] = Block(core, "pmosHV", size, x, row_p, pattern, nets, flip=True)
+        x = blocks[name].x2 + gap
+    well_left = (-1.2, blocks["m6"].x2 + 1.0)
+
+    # Follower device in a well of its own on fol
+    m13_x = well_left[1] + 1.8 + 2.6
+    blocks["m13"] = Block(core, "pmosHV", (4, 1, 1), m13_x, row_p, "A", {"A": ("vss", "n2")},
+                          flip=True, source="fol", reach=1.6, order=("vss", "fol"))
+    tie_x = m13_x - 1.6
+    core.pcell("ntap1", {"w": "1u", "l": "3u"}, tie_x, row_p - 3.5)
+    core.box("metal1", tie_x + 0.5, row_p - 2.15, m13_x + 0.23, row_p - 1.85)
+    m13_well = (tie_x - 0.6, m13_x + 1.68 + 0.8)
+    core.box("nwell", m13_well[0], row_p - 5.0, m13_well[1], row_p + 0.8)
+
+    x = max(m13_well[1] + 1.8 + 1.0, blocks["m10"].x1)
+    blocks["m89"] = Block(core, "pmosHV", (20, 0.5, 2), x, row_p, "DBBABBD",
+                          {"A": ("g8", "g8"), "B": ("out", "g8")}, flip=True, order=("g8", "out"))
+    pair_x = blocks["mirror"].x1 - 1.0
+    m11_x = pair_x - 4.0 - 5.82
+    blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True)
+    well_right = (blocks["m89"].x1 - 1.0, blocks["m11"].x2 + 1.0)
+    rail(core, -1.0, well_right[1], row_p + 0.8, row_p + 2.4, "ntap1",
+         taps=[(well_left[0] + 0.4, well_left[1] - 0.4), (well_right[0] + 0.4, well_right[1] - 0.4)])
+    for left, right in (well_left, well_right):
+        core.box("nwell", left, row_p - 11.2, right, row_p + 2.8)
+
+    # Input pair, two rows in a well on the common source
+    pair = {"A": ("d1", "inn"), "B": ("n1", "inp")}
+    order = ("d1", "n1", "inn", "inp")
+    lower = Block(core, "pmosHV", (15, 0.7, 2), pair_x, row_p, "DABBAD", pair, flip=True, order=order)
+    upper = Block(core, "pmosHV", (15, 0.7, 2), pair_x, row_p + 3.2, "DBAABD", pair, order=order)
+    blocks["pair"], blocks["pair_upper"] = lower, upper
+    rail(core, pair_x - 1.0, lower.x2 + 1.0, row_p + 0.8, row_p + 2.4, "ntap1")
+    core.box("nwell", pair_x - 1.2, row_p - 9.6, lower.x2 + 1.2, row_p + 3.2 + 9.6)
+
+    # Risers, nMOS row up and pMOS row down
+    b = blocks
+    for name, net, x in [
+        ("mb1", "vbn", b["mb1"].over(0)),
+        ("mb2", "vbn", b["mb2"].x1 + 1.0), ("mb2", "vbp", b["mb2"].x2 - 1.0),
+        ("mk", "vbn", b["mk"].x1 + 0.5), ("mk", "g8", b["mk"].x2 - 0.5),
+        ("m7", "g8", b["m7"].x1 + 0.4), ("m7", "n2", b["m7"].x2 - 0.4),
+        ("m5", "n2", b["m5"].x1 + 1.5), ("m5", "n1", b["m5"].x2 - 1.5),
+        ("m10", "n1", b["m10"].x1 + 1.5),
+        ("mirror", "d1", b["mirror"].over(2)), ("mirror", "n1", b["mirror"].over(3)),
+        ("mb3", "vbp", b["mb3"].over(0)),
+        ("m14", "vbp", b["m14"].x1 + 0.8), ("m14", "fol", b["m14"].x2 - 0.8),
+        ("m6", "vbp", b["m6"].x1 + 2.0), ("m6", "n2", b["m6"].x2 - 1.0),
+        ("m13", "fol", b["m13"].x1 - 1.2), ("m13", "n2", b["m13"].over(0)),
+        ("m13", "vss", b["m13"].x2 + 1.2),
+        ("m89", "g8", b["m89"].over(3)),
+        ("m11", "vbp", b["m11"].x1 + 1.0), ("m11", "tail", b["m11"].x2 - 1.0),
+    ]:
+        b[name].riser(net, x, track[net])
+    for index in (5, 13, 21, 29):
+        b["m10"].riser("out", b["m10"].x1 + 0.15 + 1.38 * index + 0.69, track["out"])
+    for index in (1, 5):
+        b["m89"].riser("out", b["m89"].over(index), track["out"])
+    for net, index in (("d1", 1), ("n1", 2), ("inn", 3), ("inp", 4)):
+        lower.riser(net, lower.over(index), track[net], upper)
+    rail_riser(core, "tail", lower.over(0), row_p + 1.6, track["tail"])
+    rail_riser(core, "vss", -0.55, -1.6, track["vss"])
+
+    # Spans of the tracks
+    span = {}
+    for net, x, low, high in core.risers:
+        left, right = span.get(net, (x, x))
+        span[net] = (min(left, x), max(right, x))
+
+    # Compensation: CC2 under the channel, RC over it, CC1 beside both
+    x = max(blocks["mirror"].x2, lower.x2) + 4.0
+    core.pcell("cmim", {"w": "14.1u", "l": "14.1u"}, x, -2.0)
+    core.pcell("rppd", {"w": "1u", "l": "8u"}, x + 1.5, channel_top + 1.5)
+    cc1_x = x + 17.0
+    core.pcell("cmim", {"w": "57.7u", "l": "57.7u"}, cc1_x, -2.0)
+
+    # out to the lower end of RC
+    rc_low, rc_high = channel_top + 1.5 - 0.28, channel_top + 1.5 + 8.28
+    rc_x = x + 2.0
+    core.stack(rc_x, rc_low)
+    core.box("metal4", rc_x - 0.6, track["out"], rc_x + 0.6, rc_low + 0.3)
+    span["out"] = (span["out"][0], rc_x + 0.6)
+
+    # join from the upper end of RC to the bottom plate of CC1
+    core.stack(rc_x, rc_high)
+    core.box("metal4", rc_x - 0.25, rc_high - 0.25, cc1_x - 1.3, rc_high + 0.25)
+    core.box("metal5", cc1_x - 2.1, rc_high - 0.4, cc1_x - 0.5, rc_high + 0.4)
+    core.via45(cc1_x - 1.6, rc_high)
+
+    # fol to the bottom plate of CC2
+    core.box("metal5", x - 0.4, 12.0, x + 0.4, track["fol"] + 0.4)
+    core.via45(x, track["fol"])
+    span["fol"] = (span["fol"][0], x + 0.3)
+
+    # n1 to both top plates through one TopMetal1 bridge
+    via_x = x + 12.8
+    core.via45(via_x, track["n1"])
+    core.box("metal5", via_x - 0.31, track["n1"] - 0.31, via_x + 0.31, track["n1"] + 0.31)
+    core.cut("topvia1", via_x, track["n1"])
+    core.box("topmetal1", x + 11.5, 9.0, x + 13.9, track["n1"] + 1.25)
+    core.box("topmetal1", x + 11.5, track["n1"] - 1.25, cc1_x + 2.0, track["n1"] + 1.25)
+    span["n1"] = (span["n1"][0], via_x + 0.3)
+
+    # Tracks over the span of their risers
+    for net, (left, right) in span.items():
+        half = width.get(net, WIRE) / 2
+        core.box("metal4", left - 0.3, track[net] - half, right + 0.3, track[net] + half)
+
+    # Ports and probed nets
+    core.label("metal1", "vss", 0.5, -1.6)
+    core.label("metal1", "vdd", 0.5, row_p + 1.6)
+    for net, text in (("vbn", "ibias"), ("inp", "inp"), ("inn", "inn"), ("out", "out"),
+                      ("n1", "n1"), ("n2", "n2"), ("fol", "fol")):
+        core.label("metal4", text, span[net][0], track[net])
+    return core, blocks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path("build/gds/frost_drive.gds"))
+    options = parser.parse_args(argv)
+    core, _ = build()
+    core.write(options.out)
+    print(f"frost_drive.py: wrote {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
