@@ -6,7 +6,7 @@ IBIAS vdd ibias 10u
 VIN src 0 1.25
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive
+XDUT vdd 0 ibias inp out out frost_drive_twin
 CL out 0 200p
 
 .control
