@@ -1,5 +1,8 @@
 frost-drive step response, 1.0 V to 1.5 V and back, 200 pF
 
+* load, overridden by signoff where a row sets it
+.param cload=200p
+
 * supply and reference
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -9,7 +12,7 @@ VIN src 0 pwl(0 1.0 1u 1.0 1.01u 1.5 3u 1.5 3.01u 1.0 5u 1.0)
 RIN src inp 1k
 
 XDUT vdd 0 ibias inp out out frost_drive
-CL out 0 200p
+CL out 0 {cload}
 
 .options method=gear reltol=1e-4
 .control

@@ -97,6 +97,12 @@ Design rows of our own, from the plan's review, run in the same sign-off:
 | Second-stage transconductance (stage3 bench) | at least 400 uA/V, tt | 432 uA/V | tt only |
 | Least vds less vdsat of M11, M1, M2, M14 (operating bench) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
 | Overshoot on a 10 mV step (smallstep bench) | at most 5% | 0% | 0% at every corner |
+| Unity frequency, 160 and 240 pF (loop bench) | at least 2.5 MHz | 5.59 MHz | 4.03 MHz, ss_hot, 240 pF |
+| Phase margin, 160 and 240 pF (loop bench) | at least 55 deg | 80.3 deg | 74.7 deg, ff_hot, 240 pF |
+| Gain margin, 160 and 240 pF (loop bench) | at least 10 dB | 16.1 dB | 14.0 dB, ff_cold, 160 pF |
+| Unity frequency, inputs of 1.0 and 1.5 V (loop bench) | at least 2.5 MHz | 5.66 MHz | 4.07 MHz, ss_hot, 1.5 V |
+| Phase margin, inputs of 1.0 and 1.5 V (loop bench) | at least 55 deg | 83.9 deg | 78.4 deg, ff_hot, 1.0 V |
+| Gain margin, inputs of 1.0 and 1.5 V (loop bench) | at least 10 dB | 17.6 dB | 15.4 dB, ff_cold, 1.5 V |
 
 Further figures at tt, printed by `make` (one `signoff sim` of each bench at tt, schematic):
 
