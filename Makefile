@@ -4,7 +4,21 @@ CONFIG := signoff/frost_drive.toml
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
-.PHONY: all typical $(BENCHES) test pytest signoff clean
+# Records outside CI. Once the core has a layout, SIM_FLAGS=--schematic keeps
+# them on the schematic; by default they follow the sign-off's netlists.
+SIM_FLAGS ?=
+JOBS := 3
+
+SWEEP_CORNERS := tt,ss_hot,ff_hot,ff_cold
+SWEEP_LOADS := 50p,100p,200p,300p,500p
+SWEEP = $(strip signoff sim $(CONFIG) loop step --corner $(SWEEP_CORNERS) --at cload=$(SWEEP_LOADS) -j $(JOBS) --out build/load_sweep $(SIM_FLAGS))
+
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
+CROSSING_BENCHES := operating stage3 loop smallstep step
+CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
+
+.PHONY: all typical $(BENCHES) test pytest signoff load-sweep crossings clean
 
 all: typical
 
@@ -20,6 +34,22 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# signoff sim exits 1 when a figure misses a row, which these records keep.
+# The generators refuse a log with a void run, a missing run or no closing line.
+load-sweep:
+	mkdir -p build
+	$(SWEEP) > build/load_sweep.log || test $$? -eq 1
+	$(PYTHON) -m frostdrive.load_sweep --log build/load_sweep.log --runs build/load_sweep \
+	    --config $(CONFIG) --corners $(SWEEP_CORNERS) --loads $(SWEEP_LOADS) \
+	    --command "$(SWEEP)" --out doc/load_sweep.md
+
+crossings:
+	mkdir -p build
+	$(CROSSING) > build/crossings.log || test $$? -eq 1
+	$(PYTHON) -m frostdrive.crossings --log build/crossings.log --runs build/crossings \
+	    --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) \
+	    --corners $(CROSSING_CORNERS) --command "$(CROSSING)" --out doc/crossings.md
 
 clean:
 	rm -rf build .pytest_cache

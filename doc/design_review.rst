@@ -49,8 +49,9 @@ entry says otherwise. Where a cover is still missing, the entry says so, and the
        -180 degree frequency.
      - Covered at the locked corners. The stage3 bench prints cn2_ff (92 to 96 fF, row of at most
        100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 355 uA/V at ss_hot).
-       The crossing of slow hot transistors with best-case passives has only been run in
-       exploratory runs (79 degrees), not as a kept row.
+       At the crossing of slow hot transistors with best-case passives the phase margin is
+       78.7 degrees and the gain margin 17.2 dB, recorded outside CI in doc/crossings.md
+       (``make crossings``), not kept as a row.
    * - R5
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor

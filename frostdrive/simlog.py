@@ -1,0 +1,318 @@
+"""Figures and row verdicts printed by `signoff sim`, checked against the configuration's rows."""
+
+import csv
+import itertools
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+SPICE_VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpf])?", re.IGNORECASE)
+RUN_LINE = re.compile(r"(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*)"
+                      r"(?P<params>(?: [A-Za-z_]\w*=\S+)*): (?P<body>.*)")
+FIGURE = re.compile(rf"(?P<name>[A-Za-z_]\w*)=(?P<value>{NUMBER})")
+VERDICT = re.compile(r"row (?P<name>\w+), (?P<status>met|missed|not measured)\b(?P<rest>.*)")
+OUTSIDE = re.compile(r", (\d+) outside$")
+FOOTER = "Not a sign-off."
+
+
+class SimLogError(Exception):
+    """A sim log, configuration or run folder that does not add up."""
+
+
+def spice_value(text):
+    """Value of a SPICE number with an optional scale suffix (160p, 1.0, 10meg)."""
+    found = SPICE_VALUE.fullmatch(str(text).strip())
+    if found is None:
+        raise SimLogError(f"{text!r} is not a SPICE number")
+    number, suffix = found.groups()
+    return float(number) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
+
+
+def same_value(a, b):
+    return math.isclose(spice_value(a), spice_value(b), rel_tol=1e-9, abs_tol=0.0)
+
+
+@dataclass(frozen=True)
+class Run:
+    bench: str
+    corner: str
+    params: tuple = ()
+
+    def param(self, name):
+        return dict(self.params).get(name)
+
+    @property
+    def label(self):
+        return " ".join([self.bench, self.corner] + [f"{k}={v}" for k, v in self.params])
+
+
+@dataclass
+class Verdict:
+    name: str
+    status: str
+    outside: int
+
+
+@dataclass
+class SimLog:
+    figures: dict = field(default_factory=dict)
+    verdicts: dict = field(default_factory=dict)
+
+
+def parse_figures(label, body):
+    figures = {}
+    for item in body.split(", "):
+        found = FIGURE.fullmatch(item)
+        if found is None:
+            raise SimLogError(f"{label}: {body}")
+        name, value = found["name"], float(found["value"])
+        if name in figures:
+            raise SimLogError(f"{label}: {name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def parse_verdict(line):
+    found = VERDICT.fullmatch(line)
+    if found is None:
+        raise SimLogError(f"unparsed row line: {line}")
+    if found["status"] == "not measured":
+        raise SimLogError(line)
+    count = OUTSIDE.search(found["rest"])
+    if count:
+        outside = int(count.group(1))
+    else:
+        outside = 1 if found["status"] == "missed" else 0
+    return Verdict(found["name"], found["status"], outside)
+
+
+def parse_log(text, benches):
+    """Runs and row verdicts from the standard output of one `signoff sim`."""
+    log = SimLog()
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        if not line:
+            continue
+        if line.startswith("row "):
+            verdict = parse_verdict(line)
+            log.verdicts[verdict.name] = verdict
+            continue
+        if line.startswith(FOOTER):
+            ended = True
+            continue
+
+        found = RUN_LINE.fullmatch(line)
+        if found is None or found["bench"] not in benches:
+            raise SimLogError(f"line {number} is not a figure, row or footer line: {line}")
+        params = tuple(tuple(item.split("=", 1)) for item in found["params"].split())
+        run = Run(found["bench"], found["corner"], params)
+        if run in log.figures:
+            raise SimLogError(f"{run.label} is printed twice")
+        log.figures[run] = parse_figures(run.label, found["body"])
+
+    # signoff ends with its footer; a log without one was cut short.
+    if not ended:
+        raise SimLogError("the log has no closing line; the run was cut short")
+    if not log.figures:
+        raise SimLogError("the log holds no figures")
+    return log
+
+
+@dataclass(eq=False)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+    about: str = ""
+    at: dict = field(default_factory=dict)
+    corners: list = None
+
+    @property
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"at most {self.maximum:g}")
+        return ", ".join(parts)
+
+    def outside(self, value):
+        return ((self.minimum is not None and value < self.minimum)
+                or (self.maximum is not None and value > self.maximum))
+
+
+@dataclass
+class Configuration:
+    rows: list
+    corners: dict
+
+
+def as_list(value):
+    return list(value) if isinstance(value, list) else [value]
+
+
+def read_configuration(path, root="."):
+    """Rows and corners of a configuration and of every file that it includes."""
+    root = Path(root)
+    rows, corners, seen = [], {}, set()
+
+    def visit(file):
+        file = Path(file)
+        if file.resolve() in seen:
+            raise SimLogError(f"{file} is included twice")
+        seen.add(file.resolve())
+        try:
+            data = tomllib.loads(file.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SimLogError(f"{file}: {error}") from None
+
+        for include in as_list(data.get("include", [])):
+            visit(root / include)
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+        for spec in data.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            at = {key: [str(value) for value in as_list(values)]
+                  for key, values in spec.get("at", {}).items()}
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
+                            spec.get("unit", ""), spec.get("about", ""), at, spec.get("corners")))
+
+    visit(path)
+    return Configuration(rows, corners)
+
+
+def applies(row, run, swept):
+    """Whether signoff judges row on run, where swept holds the values of --at."""
+    if row.bench != run.bench:
+        return False
+    params = dict(run.params)
+    if set(params) != set(row.at) | set(swept):
+        return False
+    for key, value in params.items():
+        allowed = swept[key] if key in swept else row.at[key]
+        if not any(same_value(value, each) for each in allowed):
+            return False
+    return True
+
+
+def expected_params(rows, swept):
+    """Parameter sets at which signoff runs a bench with these rows, --at included."""
+    sets = set()
+    for row in rows or [Row("", "", "")]:
+        grid = {key: values for key, values in row.at.items() if key not in swept}
+        grid.update(swept)
+        keys = sorted(grid)
+        for values in itertools.product(*(grid[key] for key in keys)):
+            sets.add(tuple((key, spice_value(value)) for key, value in zip(keys, values)))
+    return sets
+
+
+def check_runs(log, configuration, benches, corners, swept):
+    """Every expected run is printed with the same figures as the others of its bench."""
+    for bench in benches:
+        rows = [row for row in configuration.rows if row.bench == bench]
+        wanted = {(corner, params) for corner in corners
+                  for params in expected_params(rows, swept)}
+        runs = [run for run in log.figures if run.bench == bench]
+        found = {(run.corner, tuple(sorted((k, spice_value(v)) for k, v in run.params)))
+                 for run in runs}
+        missing = wanted - found
+        extra = found - wanted
+        if missing:
+            corner, params = sorted(missing)[0]
+            raise SimLogError(f"{bench} printed no figures at {corner} {dict(params)} "
+                              f"({len(missing)} runs missing)")
+        if extra:
+            corner, params = sorted(extra)[0]
+            raise SimLogError(f"{bench} printed figures at {corner} {dict(params)}, "
+                              "which no row asks for")
+
+        names = [list(log.figures[run]) for run in runs]
+        for run, each in zip(runs, names):
+            if each != names[0]:
+                raise SimLogError(f"{run.label} prints {', '.join(each)}; "
+                                  f"the other runs print {', '.join(names[0])}")
+        for row in rows:
+            if row.figure not in names[0]:
+                raise SimLogError(f"row {row.name}: {bench} prints no {row.figure}")
+
+
+def check_verdicts(log, configuration, benches, swept):
+    """Our count of values outside each row agrees with signoff's verdict."""
+    rows = [row for row in configuration.rows if row.bench in benches]
+    known = {row.name for row in rows}
+    for name in log.verdicts:
+        if name not in known:
+            raise SimLogError(f"signoff judged row {name}, which is not a row of these benches")
+    for row in rows:
+        values = [figures[row.figure] for run, figures in log.figures.items()
+                  if applies(row, run, swept)]
+        if not values:
+            raise SimLogError(f"row {row.name} applies to no printed run")
+        verdict = log.verdicts.get(row.name)
+        if verdict is None:
+            raise SimLogError(f"signoff printed no verdict for row {row.name}")
+        outside = sum(row.outside(value) for value in values)
+        if outside != verdict.outside:
+            raise SimLogError(f"row {row.name}: signoff counts {verdict.outside} values outside, "
+                              f"the printed figures give {outside}")
+
+
+def read_netlists(folder, configuration, benches):
+    """Netlist kind (schematic, ...) of each bench, from the run folder's values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with path.open(newline="") as file:
+            records = list(csv.DictReader(file))
+    except OSError as error:
+        raise SimLogError(f"{path}: {error}") from None
+    if not records or "netlist" not in records[0] or "row" not in records[0]:
+        raise SimLogError(f"{path}: no row and netlist columns")
+
+    bench_of = {row.name: row.bench for row in configuration.rows}
+    netlists = {bench: set() for bench in benches}
+    for record in records:
+        bench = bench_of.get(record["row"])
+        if bench in netlists and record["netlist"]:
+            netlists[bench].add(record["netlist"])
+    for bench, kinds in netlists.items():
+        if not kinds:
+            raise SimLogError(f"{path}: no netlist is recorded for bench {bench}")
+    return {bench: ", ".join(sorted(kinds)) for bench, kinds in netlists.items()}
+
+
+def load(log_path, folder, configuration_path, benches, corners, swept=None, root="."):
+    """Read and cross-check one sim log; return the log, configuration and netlists."""
+    swept = swept or {}
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise SimLogError(f"{log_path}: {error}") from None
+    configuration = read_configuration(configuration_path, root)
+    unknown = [corner for corner in corners if corner not in configuration.corners]
+    if unknown:
+        raise SimLogError(f"{configuration_path} has no corner {unknown[0]}")
+    log = parse_log(text, benches)
+    check_runs(log, configuration, benches, corners, swept)
+    check_verdicts(log, configuration, benches, swept)
+    netlists = read_netlists(folder, configuration, benches)
+    return log, configuration, netlists
+
+
+def describe_netlist(kind):
+    if kind == "schematic":
+        return "the schematic (cells/*.sp with estimated wire loads)"
+    return f"the {kind} netlist"
+
+
+def number(value):
+    return f"{value:.4g}"

@@ -136,6 +136,8 @@ signoff/pending are not built or not met yet. CI prints that list after every ru
 | `make` | every bench once at tt, printing its figures |
 | `make test` | the measurement tests (pytest), then the whole sign-off |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
+| `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
+| `make crossings` | the shortest bench of each block at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 
 The measurement code in frostdrive/ reads the tables that the benches write with ngspice's
 wrdata and prints the loop, step and supply figures. It needs numpy, and its tests need pytest
@@ -146,8 +148,8 @@ wrdata and prints the loop, step and supply figures. It needs numpy, and its tes
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
-| benches/ | plain ngspice decks, one a bench |
-| frostdrive/ | measurement code used by the benches' post scripts |
+| benches/ | plain ngspice decks, one a bench, and crossings.toml, the corners of `make crossings` |
+| frostdrive/ | measurement code used by the benches' post scripts, and the generators of the load sweep and crossings |
 | tests/ | tests of the measurement code |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | sizing notes, design review table and design failures |
+| doc/ | sizing notes, design review table, design failures, and the generated load sweep and crossings |
