@@ -28,6 +28,11 @@ STRAP_GAP = 0.18     # poly finger end beyond Activ
 STRAP = 0.30         # poly strap height, one contact and its enclosure
 GATE_BAR = (0.20, 0.49)   # Metal1 over the strap contacts, above the Activ edge
 
+# n2 is kept to two Metal2 buses and one riser. M7's gate bus (4.5 um fingers) and M13's
+# (4 um fingers) lie at these heights, inside the Activ of M5 and M6, whose drains join them.
+N2_LEVEL = 4.5 + 0.95
+N2_LEVEL_P = 4.0 + 0.95
+
 
 def snap(value):
     """Nearest point of the 5 nm drawing grid."""
@@ -213,7 +218,7 @@ class Block:
     """
 
     def __init__(self, core, kind, size, x, y, pattern, nets, flip=False, gap=1.0, rail=-0.8,
-                 source=None, reach=0.1, order=()):
+                 source=None, reach=0.1, order=(), levels=None):
         w, l, ng = size
         self.core, self.flip = core, flip
         self.units = []
@@ -236,6 +241,8 @@ class Block:
         gate_nets = sorted(gate_nets, key=lambda net: rank.get(net, 0))
         drain_level = {net: finger * (k + 1) / (len(drain_nets) + 1) for k, net in enumerate(drain_nets)}
         gate_level = {net: finger + 0.95 + 0.7 * k for k, net in enumerate(gate_nets)}
+        for net, level in (levels or {}).items():
+            (drain_level if net in drain_level else gate_level)[net] = level
         self.top = finger + 0.95 + 0.7 * len(gate_nets)
 
         # Units
@@ -303,19 +310,20 @@ def build():
         ("mb1", (10, 2, 2), "A", {"A": ("vbn", "vbn")}),
         ("mb2", (10, 2, 2), "A", {"A": ("vbp", "vbn")}),
         ("mk", (2.5, 2, 1), "A", {"A": ("g8", "vbn")}),
-        ("m7", (18, 0.5, 2), "A", {"A": ("g8", "n2")}),
+        ("m7", (18, 0.5, 4), "A", {"A": ("g8", "n2")}),
         ("m5", (70, 1, 10), "A", {"A": ("n2", "n1")}),
         ("m10", (280, 1, 40), "A", {"A": ("out", "n1")}),
         ("mirror", (24, 1.7, 2), "DABBAD", {"A": ("d1", "d1"), "B": ("n1", "d1")}),
     ]:
-        blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"))
+        levels = {"n2": N2_LEVEL} if name == "m5" else None
+        blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"), levels=levels)
         x = blocks[name].x2 + 1.6
     nmos_right = x - 1.6
     rail(core, -1.0, nmos_right + 1.0, -2.4, -0.8, "ptap1")
     nmos_top = max(block.top for block in blocks.values())
 
     # Channel, one Metal4 track a level
-    level = {"vbn": 0, "d1": 0, "g8": 1, "tail": 1, "n2": 2, "inn": 2, "vss": 3, "inp": 3,
+    level = {"vbn": 0, "d1": 0, "g8": 1, "tail": 1, "inn": 2, "vss": 3, "inp": 3,
              "n1": 4, "vbp": 5, "fol": 6, "out": 7}
     width = {"out": 1.2}
     track = {net: nmos_top + 0.8 + 0.8 * index for net, index in level.items()}
@@ -330,7 +338,10 @@ def build():
         ("m14", (10, 1, 2), "A", {"A": ("fol", "vbp")}, 1.0),
         ("m6", (25, 1, 4), "A", {"A": ("n2", "vbp")}, 0.0),
     ]:
-        blocks[name] = Block(core, "pmosHV", size, x, row_p, pattern, nets, flip=True)
+        levels = None
+        if name == "m6":
+            x, levels = blocks["m5"].x1, {"n2": N2_LEVEL_P}
+        blocks[name] = Block(core, "pmosHV", size, x, row_p, pattern, nets, flip=True, levels=levels)
         x = blocks[name].x2 + gap
     well_left = (-1.2, blocks["m6"].x2 + 1.0)
 
@@ -371,14 +382,14 @@ def build():
         ("mb1", "vbn", b["mb1"].over(0)),
         ("mb2", "vbn", b["mb2"].x1 + 1.0), ("mb2", "vbp", b["mb2"].x2 - 1.0),
         ("mk", "vbn", b["mk"].x1 + 0.5), ("mk", "g8", b["mk"].x2 - 0.5),
-        ("m7", "g8", b["m7"].x1 + 0.4), ("m7", "n2", b["m7"].x2 - 0.4),
-        ("m5", "n2", b["m5"].x1 + 1.5), ("m5", "n1", b["m5"].x2 - 1.5),
+        ("m7", "g8", b["m7"].x1 + 0.4),
+        ("m5", "n1", b["m5"].x2 - 1.5),
         ("m10", "n1", b["m10"].x1 + 1.5),
         ("mirror", "d1", b["mirror"].over(2)), ("mirror", "n1", b["mirror"].over(3)),
         ("mb3", "vbp", b["mb3"].over(0)),
         ("m14", "vbp", b["m14"].x1 + 0.8), ("m14", "fol", b["m14"].x2 - 0.8),
-        ("m6", "vbp", b["m6"].x1 + 2.0), ("m6", "n2", b["m6"].x2 - 1.0),
-        ("m13", "fol", b["m13"].x1 - 1.2), ("m13", "n2", b["m13"].over(0)),
+        ("m6", "vbp", b["m6"].x1 + 2.0),
+        ("m13", "fol", b["m13"].x1 - 1.2),
         ("m13", "vss", b["m13"].x2 + 1.2),
         ("m89", "g8", b["m89"].over(3)),
         ("m11", "vbp", b["m11"].x1 + 1.0), ("m11", "tail", b["m11"].x2 - 1.0),
@@ -391,11 +402,20 @@ def build():
     for net, index in (("d1", 1), ("n1", 2), ("inn", 3), ("inp", 4)):
         lower.riser(net, lower.over(index), track[net], upper)
     rail_riser(core, "tail", lower.over(0), row_p + 1.6, track["tail"])
+
+    # n2: M7's gate bus and M5's drain bus in the nMOS row, M6's drain bus and M13's gate bus
+    # in the pMOS row, and one riser between them with no track
+    low, high = b["m5"].buses["n2"][0], b["m6"].buses["n2"][0]
+    core.box("metal2", b["m7"].x2, low - WIRE / 2, b["m5"].x1, low + WIRE / 2)
+    core.box("metal2", b["m6"].x2, high - WIRE / 2, b["m13"].x1, high + WIRE / 2)
+    core.riser("n2", b["m6"].x1 + 4.0, low, high, [low, high])
     rail_riser(core, "vss", -0.55, -1.6, track["vss"])
 
     # Spans of the tracks
     span = {}
     for net, x, low, high in core.risers:
+        if net not in track:
+            continue
         left, right = span.get(net, (x, x))
         span[net] = (min(left, x), max(right, x))
 
@@ -442,8 +462,9 @@ def build():
     core.label("metal1", "vss", 0.5, -1.6)
     core.label("metal1", "vdd", 0.5, row_p + 1.6)
     for net, text in (("vbn", "ibias"), ("inp", "inp"), ("inn", "inn"), ("out", "out"),
-                      ("n1", "n1"), ("n2", "n2"), ("fol", "fol")):
+                      ("n1", "n1"), ("fol", "fol")):
         core.label("metal4", text, span[net][0], track[net])
+    core.label("metal2", "n2", b["m5"].x1, b["m5"].buses["n2"][0])
     return core, blocks
 
 
