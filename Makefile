@@ -1,6 +1,8 @@
 # frost-drive: benches at typical, tests and sign-off
 
 CONFIG := signoff/frost_drive.toml
+CORE_CONFIG := signoff/frost_drive_core.toml
+GDS := build/gds/frost_drive.gds
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
@@ -18,33 +20,39 @@ CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
 CROSSING_BENCHES := operating stage3 loop smallstep step
 CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
 
-.PHONY: all typical $(BENCHES) test pytest signoff load-sweep crossings clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings clean
 
 all: typical
 
 typical: $(BENCHES)
 
-$(BENCHES):
+$(BENCHES): gds
 	signoff sim $(CONFIG) $@ --corner tt
+
+gds: $(GDS)
+
+$(GDS): layout/frost_drive.py
+	$(PYTHON) layout/frost_drive.py --out $@
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # signoff sim exits 1 when a figure misses a row, which these records keep.
 # The generators refuse a log with a void run, a missing run or no closing line.
-load-sweep:
+load-sweep: gds
 	mkdir -p build
 	$(SWEEP) > build/load_sweep.log || test $$? -eq 1
 	$(PYTHON) -m frostdrive.load_sweep --log build/load_sweep.log --runs build/load_sweep \
 	    --config $(CONFIG) --corners $(SWEEP_CORNERS) --loads $(SWEEP_LOADS) \
 	    --command "$(SWEEP)" --out doc/load_sweep.md
 
-crossings:
+crossings: gds
 	mkdir -p build
 	$(CROSSING) > build/crossings.log || test $$? -eq 1
 	$(PYTHON) -m frostdrive.crossings --log build/crossings.log --runs build/crossings \

@@ -1,11 +1,4 @@
-"""Measure LU.b and the wide-metal space rules on a drawn GDS, as figures.
-
-    python3 layout/check_rules.py build/gds/frost_drive.gds [--cell frost_drive]
-
-Prints `name = number` lines: lu_b_max_um, <layer>_wide_violations for each
-metal below, and wide_space_violations (their sum). Exits non-zero with a
-message on stderr when the GDS, the top cell or a required layer is missing.
-"""
+"""Measure LU.b and the wide-metal space rules on a drawn GDS, as figures."""
 
 import argparse
 import math
@@ -53,6 +46,29 @@ def load(path, cell_name):
         names = ", ".join(cell.name for cell in tops) or "none"
         raise RuleError(f"{path} has {len(tops)} top cells ({names}); name one with --cell")
     return layout, tops[0]
+
+
+def port_labels(layout, cell, netlist):
+    """Every port of the cell's subcircuit in the netlist must be a label in the layout."""
+    if not os.path.isfile(netlist):
+        raise RuleError(f"no netlist at {netlist}")
+    ports = None
+    with open(netlist) as lines:
+        for line in lines:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
+                ports = [word for word in words[2:] if "=" not in word]
+    if not ports:
+        raise RuleError(f"{netlist} has no subcircuit {cell.name} with ports")
+    texts = set()
+    for index in layout.layer_indexes():
+        for shape in cell.each_shape(index):
+            if shape.is_text():
+                texts.add(shape.text_string)
+    missing = [port for port in ports if port not in texts]
+    if missing:
+        raise RuleError(f"ports of {cell.name} with no label in the layout: {', '.join(missing)}")
+    return len(ports)
 
 
 def flat(layout, cell, layer):
@@ -113,9 +129,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the single top cell)")
+    parser.add_argument("--netlist", help="extracted netlist whose ports must be labelled in the layout")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            port_labels(layout, cell, args.netlist)
         for name, layer in REQUIRED.items():
             if flat(layout, cell, layer).is_empty():
                 raise RuleError(f"layer {name} {layer[0]}/{layer[1]} is absent from {cell.name}")

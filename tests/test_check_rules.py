@@ -155,3 +155,24 @@ def test_top_cell(tmp_path):
     fails(path, message="2 top cells")
     assert figures(path, "--cell", "frost_drive")["lu_b_max_um"] == pytest.approx(10, abs=0.01)
     fails(path, "--cell", "other", message="no cell other")
+
+
+# Ports of the extracted netlist against the layout's labels
+
+def test_ports_labelled(tmp_path):
+    gds = cases.labelled(tmp_path, ["vdd", "vss", "out"])
+    netlist = cases.subcircuit(tmp_path, ["vdd", "vss", "out"])
+    assert figures(gds, "--netlist", netlist)["lu_b_max_um"] == pytest.approx(math.hypot(8, 1), abs=0.01)
+
+
+def test_port_without_label_fails(tmp_path):
+    gds = cases.labelled(tmp_path, ["vdd", "vss"])
+    netlist = cases.subcircuit(tmp_path, ["vdd", "vss", "out"])
+    fails(gds, "--netlist", netlist, message="no label in the layout: out")
+
+
+def test_netlist_missing_or_without_cell_fails(tmp_path):
+    gds = cases.labelled(tmp_path, ["vdd"])
+    fails(gds, "--netlist", tmp_path / "none.spice", message="no netlist")
+    other = cases.subcircuit(tmp_path, ["vdd"], cell="nokit_cell")
+    fails(gds, "--netlist", other, message="no subcircuit frost_drive")

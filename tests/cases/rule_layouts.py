@@ -1,8 +1,4 @@
-"""Small GDS layouts of known answer for layout/check_rules.py.
-
-Each function writes one GDS file into the folder it is given and returns its path.
-Coordinates are in um; the database unit is 1 nm.
-"""
+"""Small GDS layouts of known answer for layout/check_rules.py, in um on a 1 nm grid."""
 
 import klayout.db as db
 
@@ -136,3 +132,21 @@ def wide_notch(folder, notch):
     """A Metal1 U of two 1 um arms 5 um long and a notch `notch` wide between them."""
     u = [(0, 0), (0, 5), (1, 5), (1, 1), (1 + notch, 1), (1 + notch, 5), (2 + notch, 5), (2 + notch, 0)]
     return write(folder / f"notch_{notch}.gds", tie(-30, -30) + SANITY + [(METALS["metal1"], u)])
+
+
+def labelled(folder, names):
+    """A tie and an nMOS-like area with Metal1 labels (8/25) of the given names."""
+    path = write(folder / "labelled.gds", tie(0, 0) + nmos(5, 0) + [(METALS["metal1"], (0, 5, 1, 6))])
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    for k, name in enumerate(names):
+        top.shapes(layout.layer(8, 25)).insert(db.DText(name, db.DTrans(db.DVector(0.5, 5.5 + 0.01 * k))))
+    layout.write(str(path))
+    return path
+
+
+def subcircuit(folder, ports, cell="frost_drive"):
+    path = folder / "cell.spice"
+    path.write_text(f"* extracted\n.subckt {cell} {' '.join(ports)}\nC0 {ports[0]} {ports[-1]} 1f\n.ends {cell}\n")
+    return path
