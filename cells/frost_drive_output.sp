@@ -2,6 +2,7 @@
 .subckt frost_drive_output vdd vss vbn n1 n2 out
 * gm3 = 4 gm7 through the mirror, gm7 near 370 uA/V at 25 uA
 * short and narrow, since its gate is most of C(n2); its drain sees only the mirror diode
+* four 4.5 um fingers put its gate bus level with M5's drain bus in the layout
 XM7 g8 n2 vss vss sg13_hv_nmos w=18u l=0.5u ng=4
 * keeper, a quarter of the reference, holds M9 at a tenth of its current
 XMK g8 vbn vss vss sg13_hv_nmos w=2.5u l=2u
