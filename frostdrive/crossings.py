@@ -67,10 +67,14 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
     if len(kinds) == 1:
         lines.append(f"Every figure comes from {describe_netlist(kinds[0])}, not from the model.")
     else:
-        lines.append("The figures come from "
-                     + ", ".join(f"{describe_netlist(kind)} for the {bench} bench"
-                                 for bench, kind in netlists.items())
-                     + ", not from the model.")
+        parts = []
+        for kind in kinds:
+            named = [bench for bench, each in netlists.items() if each == kind]
+            benches_text = ", ".join(named[:-1]) + " and " + named[-1] if len(named) > 1 else named[0]
+            verb = "come from" if not parts else "from"
+            parts.append(f"the {benches_text} figures {verb} {describe_netlist(kind)}")
+        sentence = ", and ".join(parts)
+        lines.append(sentence[0].upper() + sentence[1:] + ". None comes from the model.")
     lines += [
         f"The run folders are under {folder}, and the corners are in {configuration_path}.",
         "",

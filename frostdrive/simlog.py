@@ -310,7 +310,9 @@ def load(log_path, folder, configuration_path, benches, corners, swept=None, roo
 
 def describe_netlist(kind):
     if kind == "schematic":
-        return "the schematic (cells/*.sp with estimated wire loads)"
+        return "the schematic (the block cells, and the twin with estimated wire loads)"
+    if kind == "configured":
+        return "the extracted core (build/gds/frost_drive.gds, capacitance only)"
     return f"the {kind} netlist"
 
 

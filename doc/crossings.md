@@ -6,7 +6,7 @@ The five locked corners pair slow transistors with 3.0 V and worst-case passives
 
     signoff sim benches/crossings.toml operating stage3 loop smallstep step --corner ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6 -j 3 --out build/crossings
 
-Every figure comes from the schematic (cells/*.sp with estimated wire loads), not from the model.
+The loop, smallstep and step figures come from the extracted core (build/gds/frost_drive.gds, capacitance only), and the operating and stage3 figures from the schematic (the block cells, and the twin with estimated wire loads). None comes from the model.
 The run folders are under build/crossings, and the corners are in benches/crossings.toml.
 
 | Crossing | Transistors | Supply | Temperature | Passives |
@@ -24,63 +24,63 @@ Each bench prints every figure below. Where a row of the sign-off judges a figur
 | Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
 |---|---|---|---|---|---|---|
 | tail_margin_v | 0.7373 | 0.6247 | 1.235 | 0.5801 | 1.278 |  |
-| pair_margin_v | 0.818 | 0.8329 | 0.9177 | 0.9259 | 0.824 |  |
-| follower_margin_v | 1.223 | 0.9693 | 1.753 | 1.023 | 1.7 |  |
-| saturation_margin_v | 0.7373 | 0.6247 | 0.9177 | 0.5801 | 0.824 | saturation_margin: at least 0.1 V |
+| pair_margin_v | 0.8179 | 0.8328 | 0.9175 | 0.9258 | 0.8239 |  |
+| follower_margin_v | 1.23 | 0.9765 | 1.766 | 1.035 | 1.707 |  |
+| saturation_margin_v | 0.7373 | 0.6247 | 0.9175 | 0.5801 | 0.8239 | saturation_margin: at least 0.1 V |
 | tail_overdrive_v | 0.2378 | 0.2478 | 0.2055 | 0.2062 | 0.2458 |  |
 | gm1_ua_v | 139.2 | 133.3 | 201.4 | 192.8 | 138.5 |  |
-| gm10_ma_v | 1.565 | 1.483 | 2.212 | 2.1 | 1.547 |  |
+| gm10_ma_v | 1.566 | 1.484 | 2.215 | 2.103 | 1.548 |  |
 | rv_kohm | 22.95 | 24.26 | 17 | 17.75 | 23.31 |  |
 | tail_ua | 21.18 | 20.92 | 21.9 | 21.13 | 21.52 |  |
 | m5_ua | 26.59 | 26.31 | 27.48 | 26.57 | 27 |  |
-| m7_ua | 24.92 | 24.37 | 25.56 | 25.13 | 24.58 |  |
-| m9_ua | 114.8 | 111.6 | 121.1 | 115.4 | 115.7 |  |
+| m7_ua | 24.95 | 24.39 | 25.63 | 25.19 | 24.61 |  |
+| m9_ua | 114.9 | 111.7 | 121.4 | 115.7 | 115.8 |  |
 | m14_ua | 10.61 | 10.47 | 10.98 | 10.59 | 10.77 |  |
-| n1_v | 0.5594 | 0.6523 | 0.6696 | 0.7164 | 0.6085 |  |
-| n2_v | 0.5773 | 0.7066 | 0.648 | 0.7237 | 0.6317 |  |
-| fol_v | 1.536 | 1.786 | 1.666 | 1.796 | 1.656 |  |
+| n1_v | 0.5594 | 0.6524 | 0.6697 | 0.7165 | 0.6086 |  |
+| n2_v | 0.5698 | 0.6995 | 0.6356 | 0.7114 | 0.6243 |  |
+| fol_v | 1.529 | 1.779 | 1.653 | 1.784 | 1.649 |  |
 
 ## Stage3 bench
 
 | Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
 |---|---|---|---|---|---|---|
-| n2_v | 0.5775 | 0.7073 | 0.6477 | 0.7237 | 0.632 |  |
-| gm3_ma_v | 1.252 | 1.193 | 1.764 | 1.677 | 1.24 |  |
-| mirror_pole | 1.944e+08 | 1.946e+08 | 2.461e+08 | 2.44e+08 | 1.959e+08 |  |
-| mirror_pole_mhz | 194.4 | 194.6 | 246.1 | 244 | 195.9 | mirror_pole: at least 80 MHz |
-| cn2_1meg | 9.443e-14 | 9.208e-14 | 9.613e-14 | 9.578e-14 | 9.217e-14 |  |
-| cn2_ff | 94.43 | 92.08 | 96.13 | 95.78 | 92.17 | n2_capacitance: at most 100 fF |
-| gm2_ua_v | 367.2 (outside, row at tt only) | 354.6 (outside, row at tt only) | 511.7 | 493.1 | 365.7 (outside, row at tt only) | second_stage_gm: at least 400 uA/V, at tt only |
+| n2_v | 0.5699 | 0.7 | 0.6352 | 0.7113 | 0.6245 |  |
+| gm3_ma_v | 1.27 | 1.212 | 1.877 | 1.784 | 1.26 |  |
+| mirror_pole | 1.95e+08 | 1.953e+08 | 2.472e+08 | 2.451e+08 | 1.965e+08 |  |
+| mirror_pole_mhz | 195 | 195.3 | 247.2 | 245.1 | 196.5 | mirror_pole: at least 80 MHz |
+| cn2_1meg | 9.262e-14 | 9.03e-14 | 9.438e-14 | 9.41e-14 | 9.037e-14 |  |
+| cn2_ff | 92.62 | 90.3 | 94.38 | 94.1 | 90.37 | n2_capacitance: at most 100 fF |
+| gm2_ua_v | 366.9 (outside, row at tt only) | 354.3 (outside, row at tt only) | 510.8 | 492.2 | 365.4 (outside, row at tt only) | second_stage_gm: at least 400 uA/V, at tt only |
 
 ## Loop bench
 
 | Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
 |---|---|---|---|---|---|---|
-| gain_db | 120.2 | 121.2 | 120.3 | 120.8 | 120.7 | dc_gain: at least 85 dB |
-| ugf_mhz | 5.037 | 4.793 | 7.036 | 6.959 | 4.594 | ugf: at least 2.5 MHz |
-| pm_deg | 78.72 | 78.7 | 89.93 | 85.32 | 82.76 | phase_margin: at least 55 deg |
-| f180_mhz | 26.4 | 26.12 | 39.75 | 36.75 | 28.41 |  |
-| gain_margin_db | 16.88 | 17.25 | 17.54 | 16.98 | 18.26 | gain_margin: at least 10 dB |
-| gain_db, 160 pF | 120.2 | 121.2 | 120.3 | 120.8 | 120.7 |  |
-| ugf_mhz, 160 pF | 5.096 | 4.85 | 7.038 | 7.002 | 4.631 | ugf_load: at least 2.5 MHz |
-| pm_deg, 160 pF | 83.13 | 82.99 | 95.08 | 90.36 | 86.87 | phase_margin_load: at least 55 deg |
-| f180_mhz, 160 pF | 28.3 | 27.97 | 41.46 | 38.7 | 30.08 |  |
-| gain_margin_db, 160 pF | 15.54 | 15.89 | 15.74 | 15.32 | 16.71 | gain_margin_load: at least 10 dB |
-| gain_db, 240 pF | 120.2 | 121.2 | 120.3 | 120.8 | 120.7 |  |
-| ugf_mhz, 240 pF | 4.953 | 4.713 | 6.954 | 6.853 | 4.534 | ugf_load: at least 2.5 MHz |
-| pm_deg, 240 pF | 74.63 | 74.71 | 85.02 | 80.6 | 78.87 | phase_margin_load: at least 55 deg |
-| f180_mhz, 240 pF | 24.94 | 24.71 | 38.48 | 35.3 | 27.14 |  |
-| gain_margin_db, 240 pF | 17.91 | 18.3 | 18.97 | 18.29 | 19.48 | gain_margin_load: at least 10 dB |
-| gain_db, input 1.0 V | 119.7 | 120.7 | 119.7 | 120.3 | 120.2 |  |
-| ugf_mhz, input 1.0 V | 5.033 | 4.789 | 7.033 | 6.955 | 4.59 | ugf_input: at least 2.5 MHz |
-| pm_deg, input 1.0 V | 78.27 | 78.26 | 89.19 | 84.61 | 82.33 | phase_margin_input: at least 55 deg |
-| f180_mhz, input 1.0 V | 26.18 | 25.91 | 39.39 | 36.4 | 28.2 |  |
-| gain_margin_db, input 1.0 V | 16.95 | 17.32 | 17.69 | 17.1 | 18.34 | gain_margin_input: at least 10 dB |
-| gain_db, input 1.5 V | 120.5 | 121.5 | 120.7 | 121.1 | 121.1 |  |
-| ugf_mhz, input 1.5 V | 5.039 | 4.793 | 7.034 | 6.956 | 4.596 | ugf_input: at least 2.5 MHz |
-| pm_deg, input 1.5 V | 79.15 | 79.1 | 90.6 | 85.97 | 83.15 | phase_margin_input: at least 55 deg |
-| f180_mhz, input 1.5 V | 26.6 | 26.31 | 40.08 | 37.08 | 28.61 |  |
-| gain_margin_db, input 1.5 V | 16.81 | 17.19 | 17.4 | 16.86 | 18.18 | gain_margin_input: at least 10 dB |
+| gain_db | 120.2 | 121.3 | 120.7 | 121.2 | 120.8 | dc_gain: at least 85 dB |
+| ugf_mhz | 5.011 | 4.772 | 7.004 | 6.939 | 4.577 | ugf: at least 2.5 MHz |
+| pm_deg | 79.05 | 78.99 | 91.46 | 86.81 | 83.04 | phase_margin: at least 55 deg |
+| f180_mhz | 30.41 | 29.94 | 45.44 | 42.28 | 32.64 |  |
+| gain_margin_db | 19.02 | 19.3 | 18.61 | 18.27 | 20.14 | gain_margin: at least 10 dB |
+| gain_db, 160 pF | 120.2 | 121.3 | 120.7 | 121.2 | 120.8 |  |
+| ugf_mhz, 160 pF | 5.073 | 4.831 | 7 | 6.974 | 4.616 | ugf_load: at least 2.5 MHz |
+| pm_deg, 160 pF | 83.37 | 83.21 | 96.28 | 91.57 | 87.08 | phase_margin_load: at least 55 deg |
+| f180_mhz, 160 pF | 32.36 | 31.84 | 47.16 | 44.22 | 34.31 |  |
+| gain_margin_db, 160 pF | 17.57 | 17.85 | 16.75 | 16.52 | 18.48 | gain_margin_load: at least 10 dB |
+| gain_db, 240 pF | 120.2 | 121.3 | 120.7 | 121.2 | 120.8 |  |
+| ugf_mhz, 240 pF | 4.926 | 4.692 | 6.938 | 6.848 | 4.515 | ugf_load: at least 2.5 MHz |
+| pm_deg, 240 pF | 75.03 | 75.07 | 86.8 | 82.31 | 79.21 | phase_margin_load: at least 55 deg |
+| f180_mhz, 240 pF | 28.93 | 28.5 | 44.21 | 40.83 | 31.41 |  |
+| gain_margin_db, 240 pF | 20.15 | 20.45 | 20.1 | 19.67 | 21.46 | gain_margin_load: at least 10 dB |
+| gain_db, input 1.0 V | 119.7 | 120.8 | 120.2 | 120.7 | 120.2 |  |
+| ugf_mhz, input 1.0 V | 5.007 | 4.769 | 7.003 | 6.937 | 4.573 | ugf_input: at least 2.5 MHz |
+| pm_deg, input 1.0 V | 78.6 | 78.57 | 90.77 | 86.15 | 82.62 | phase_margin_input: at least 55 deg |
+| f180_mhz, input 1.0 V | 30.18 | 29.73 | 45.11 | 41.93 | 32.43 |  |
+| gain_margin_db, input 1.0 V | 19.1 | 19.38 | 18.78 | 18.42 | 20.24 | gain_margin_input: at least 10 dB |
+| gain_db, input 1.5 V | 120.5 | 121.6 | 121.1 | 121.6 | 121.2 |  |
+| ugf_mhz, input 1.5 V | 5.013 | 4.772 | 7.001 | 6.934 | 4.578 | ugf_input: at least 2.5 MHz |
+| pm_deg, input 1.5 V | 79.46 | 79.38 | 92.09 | 87.42 | 83.42 | phase_margin_input: at least 55 deg |
+| f180_mhz, input 1.5 V | 30.62 | 30.14 | 45.75 | 42.59 | 32.84 |  |
+| gain_margin_db, input 1.5 V | 18.94 | 19.23 | 18.44 | 18.13 | 20.04 | gain_margin_input: at least 10 dB |
 
 ## Smallstep bench
 
@@ -99,14 +99,14 @@ Each bench prints every figure below. Where a row of the sign-off judges a figur
 
 | Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
 |---|---|---|---|---|---|---|
-| settle_rise_ns | 200.6 | 205.8 | 209.1 | 193.9 | 226 | settle_rise: at most 800 ns |
-| settle_fall_ns | 359.2 | 376.2 | 328.1 | 324.2 | 388 | settle_fall: at most 800 ns |
-| overshoot_mv | 0.0007344 | 0.0007012 | 0.0007755 | 0.0007554 | 0.0006911 |  |
-| undershoot_mv | 88.39 | 91.86 | 57 | 64.29 | 82.47 |  |
-| n2_low_ns | 231.1 | 236.9 | 215.8 | 212.6 | 242.8 |  |
+| settle_rise_ns | 201.1 | 206.3 | 209.8 | 194.7 | 226.6 | settle_rise: at most 800 ns |
+| settle_fall_ns | 359.1 | 376.5 | 327.6 | 323.6 | 388.2 | settle_fall: at most 800 ns |
+| overshoot_mv | 0.0007181 | 0.0006885 | 0.0007526 | 0.0007341 | 0.0007048 |  |
+| undershoot_mv | 88.7 | 92.29 | 57.01 | 64.39 | 82.73 |  |
+| n2_low_ns | 231.6 | 237.3 | 215.8 | 212.8 | 243.3 |  |
 
 ## Misses
 
 No row that holds at every corner is missed at any crossing.
 
-Row second_stage_gm (second-stage transconductance) holds at tt only. It reads 367.2 uA/V at ff_hot_3v0, 354.6 uA/V at ss_hot_bcs and 365.7 uA/V at tt_hot_3v6, outside its limit of at least 400 uA/V.
+Row second_stage_gm (second-stage transconductance) holds at tt only. It reads 366.9 uA/V at ff_hot_3v0, 354.3 uA/V at ss_hot_bcs and 365.4 uA/V at tt_hot_3v6, outside its limit of at least 400 uA/V.

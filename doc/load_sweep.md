@@ -6,7 +6,7 @@ frost-drive is specified on 200 pF, but an on-chip decoupling capacitor has a to
 
     signoff sim signoff/frost_drive.toml loop step --corner tt,ss_hot,ff_hot,ff_cold --at cload=50p,100p,200p,300p,500p -j 3 --out build/load_sweep
 
-Every figure comes from the schematic (cells/*.sp with estimated wire loads), not from the model. The run folders are under build/load_sweep.
+Every figure comes from the extracted core (build/gds/frost_drive.gds, capacitance only), not from the model. The run folders are under build/load_sweep.
 
 The corners are:
 
@@ -21,11 +21,11 @@ At 200 pF the worst corner of this run for each figure that sets the choice is:
 
 | Figure at 200 pF | Worst corner | Value |
 |---|---|---|
-| Loop-gain unity frequency | ss_hot | 4.071 MHz |
-| Settling to 1%, rising 0.5 V step | ss_hot | 260.4 ns |
-| Settling to 1%, falling 0.5 V step | ss_hot | 431.9 ns |
-| Phase margin | ff_hot | 78.84 deg |
-| Gain margin | ff_cold | 15.51 dB |
+| Loop-gain unity frequency | ss_hot | 4.06 MHz |
+| Settling to 1%, rising 0.5 V step | ss_hot | 261 ns |
+| Settling to 1%, falling 0.5 V step | ss_hot | 432.2 ns |
+| Phase margin | ff_hot | 79.16 deg |
+| Gain margin | ff_cold | 17.11 dB |
 
 The limits beside each table are those of the 200 pF rows. The specification names no limit at other loads, so a value outside is recorded here and gates nothing.
 
@@ -35,51 +35,51 @@ Loop-gain unity frequency (MHz), row ugf: at least 2.5 MHz at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 5.588 | 4.044 | 5.168 | 7.752 |
-| 100 pF | 5.677 | 4.086 | 5.216 | 7.943 |
-| 200 pF | 5.662 | 4.071 | 5.133 | 7.907 |
-| 300 pF | 5.43 | 3.943 | 4.884 | 7.439 |
-| 500 pF | 4.811 | 3.57 | 4.311 | 6.395 |
+| 50 pF | 5.585 | 4.043 | 5.162 | 7.741 |
+| 100 pF | 5.664 | 4.08 | 5.2 | 7.909 |
+| 200 pF | 5.643 | 4.06 | 5.106 | 7.879 |
+| 300 pF | 5.422 | 3.932 | 4.859 | 7.462 |
+| 500 pF | 4.827 | 3.565 | 4.297 | 6.478 |
 
 Phase margin (deg), row phase_margin: at least 55 deg at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 101.1 | 100.2 | 96.05 | 101.3 |
-| 100 pF | 95.71 | 95.57 | 90.27 | 94.79 |
-| 200 pF | 84.48 | 85.97 | 78.84 | 81.06 |
-| 300 pF | 74.56 | 77.22 | 69.25 | 69.85 |
-| 500 pF | 60.81 | 64.16 | 56.26 | 55.86 |
+| 50 pF | 101.3 | 100.3 | 96.14 | 101.8 |
+| 100 pF | 96.07 | 95.68 | 90.4 | 95.61 |
+| 200 pF | 85.2 | 86.22 | 79.16 | 82.69 |
+| 300 pF | 75.55 | 77.6 | 69.75 | 71.86 |
+| 500 pF | 61.94 | 64.67 | 56.88 | 57.86 |
 
 Gain margin (dB), row gain_margin: at least 10 dB at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 5.473 (outside) | 7.109 (outside) | 5.993 (outside) | 3.703 (outside) |
-| 100 pF | 12.38 | 13.94 | 12.35 | 10.56 |
-| 200 pF | 17.7 | 19.41 | 16.91 | 15.51 |
-| 300 pF | 20.52 | 22.4 | 19.17 | 18.02 |
-| 500 pF | 23.96 | 26.1 | 21.73 | 20.92 |
+| 50 pF | 6.692 (outside) | 8.424 (outside) | 7.822 (outside) | 4.812 (outside) |
+| 100 pF | 13.72 | 15.33 | 14.2 | 11.84 |
+| 200 pF | 19.29 | 21.01 | 19.04 | 17.11 |
+| 300 pF | 22.34 | 24.18 | 21.56 | 19.9 |
+| 500 pF | 26.12 | 28.14 | 24.54 | 23.26 |
 
 Frequency where the phase reaches -180 deg (MHz).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 47.74 | 41.1 | 41.77 | 53.65 |
-| 100 pF | 39.34 | 34.24 | 33.42 | 43.43 |
-| 200 pF | 33.1 | 29.25 | 26.96 | 35.59 |
-| 300 pF | 30.19 | 27 | 23.81 | 31.81 |
-| 500 pF | 27.14 | 24.73 | 20.36 | 27.66 |
+| 50 pF | 53.1 | 45.43 | 46.52 | 60.22 |
+| 100 pF | 44.32 | 38.33 | 37.73 | 49.33 |
+| 200 pF | 38.03 | 33.36 | 31.06 | 41.26 |
+| 300 pF | 35.23 | 31.21 | 27.88 | 37.5 |
+| 500 pF | 32.42 | 29.14 | 24.43 | 33.52 |
 
 DC open-loop gain (dB), row dc_gain: at least 85 dB at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 121.1 | 121.2 | 120.1 | 120.3 |
-| 100 pF | 121.1 | 121.2 | 120.1 | 120.3 |
-| 200 pF | 121.1 | 121.2 | 120.1 | 120.3 |
-| 300 pF | 121.1 | 121.2 | 120.1 | 120.3 |
-| 500 pF | 121.1 | 121.2 | 120.1 | 120.3 |
+| 50 pF | 121.3 | 121.3 | 120.2 | 120.7 |
+| 100 pF | 121.3 | 121.3 | 120.2 | 120.7 |
+| 200 pF | 121.3 | 121.3 | 120.2 | 120.7 |
+| 300 pF | 121.3 | 121.3 | 120.2 | 120.7 |
+| 500 pF | 121.3 | 121.3 | 120.2 | 120.7 |
 
 ## Step bench
 
@@ -87,69 +87,69 @@ Settling to 1%, rising 0.5 V step (ns), row settle_rise: at most 800 ns at 200 p
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 220.8 | 267.8 | 226.9 | 193.8 |
-| 100 pF | 212 | 266.8 | 202.8 | 169.1 |
-| 200 pF | 207.6 | 260.4 | 197.1 | 166 |
-| 300 pF | 204 | 255 | 192.5 | 163.5 |
-| 500 pF | 198.6 | 246.8 | 186.1 | 159.8 |
+| 50 pF | 216.9 | 270.9 | 207.4 | 173.5 |
+| 100 pF | 212.6 | 267.3 | 203.4 | 169.7 |
+| 200 pF | 208.3 | 261 | 197.6 | 166.8 |
+| 300 pF | 204.8 | 255.7 | 193.1 | 164.4 |
+| 500 pF | 199.5 | 247.5 | 186.6 | 160.9 |
 
 Settling to 1%, falling 0.5 V step (ns), row settle_fall: at most 800 ns at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 217.4 | 217.8 | 215.9 | 211.4 |
-| 100 pF | 286.6 | 348.2 | 287.2 | 239.8 |
-| 200 pF | 350.6 | 431.9 | 352.6 | 287.8 |
-| 300 pF | 386.4 | 478.2 | 389.1 | 314.4 |
-| 500 pF | 433.9 | 538.6 | 438.1 | 352.3 |
+| 50 pF | 210.9 | 213.3 | 209.5 | 187.3 |
+| 100 pF | 287.9 | 347.5 | 289.7 | 237.3 |
+| 200 pF | 350.5 | 432.2 | 352.5 | 286.9 |
+| 300 pF | 386.8 | 478.8 | 389.5 | 315.4 |
+| 500 pF | 435.1 | 539.7 | 439.4 | 353.9 |
 
 Overshoot, rising step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 0.002692 | 0.002784 | 0.01388 | 0.6828 |
-| 100 pF | 0.001466 | 0.001396 | 0.001473 | 0.001553 |
-| 200 pF | 0.0007339 | 0.0006989 | 0.0007373 | 0.0007352 |
-| 300 pF | 0.0004895 | 0.0004654 | 0.0004918 | 0.0004398 |
-| 500 pF | 0.009414 | 0.01294 | 0.3504 | 0.02737 |
+| 50 pF | 0.002856 | 0.002739 | 0.002872 | 0.00336 |
+| 100 pF | 0.001432 | 0.001288 | 0.00144 | 0.001506 |
+| 200 pF | 0.0007166 | 0.0006872 | 0.0007207 | 0.0007538 |
+| 300 pF | 0.000478 | 0.0004583 | 0.0004807 | 0.0004974 |
+| 500 pF | 0.0007873 | 0.009327 | 0.3421 | 0.001809 |
 
 Undershoot, falling step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 21.05 | 12.62 | 26.37 | 27.08 |
-| 100 pF | 49.27 | 49.91 | 61.27 | 49.75 |
-| 200 pF | 71.77 | 77.25 | 88.6 | 69.19 |
-| 300 pF | 84.46 | 91.81 | 103.5 | 80.64 |
-| 500 pF | 101 | 110.1 | 122.4 | 95.78 |
+| 50 pF | 20.09 | 11.68 | 25.5 | 26.02 |
+| 100 pF | 49.06 | 49.68 | 61.11 | 49.39 |
+| 200 pF | 71.95 | 77.5 | 88.9 | 69.33 |
+| 300 pF | 84.81 | 92.22 | 104 | 80.94 |
+| 500 pF | 101.4 | 110.7 | 123 | 96.17 |
 
 Time n2 spends below 0.1 V (ns).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 126.4 | 132.4 | 125.2 | 116.7 |
-| 100 pF | 174.1 | 195.9 | 173.1 | 152.8 |
-| 200 pF | 225.2 | 262.7 | 226.6 | 193 |
-| 300 pF | 258.6 | 305.6 | 261.9 | 219.6 |
-| 500 pF | 305.5 | 365.6 | 311.8 | 257.2 |
+| 50 pF | 126.2 | 132.1 | 125.2 | 116.7 |
+| 100 pF | 174.2 | 195.7 | 173.4 | 152.8 |
+| 200 pF | 225.5 | 262.8 | 227.2 | 193.2 |
+| 300 pF | 259 | 306 | 262.6 | 219.9 |
+| 500 pF | 306.2 | 366.4 | 312.7 | 257.7 |
 
 ## Input level
 
-The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0601 MHz, the phase margin by at most 0.817 deg and the gain margin by at most 0.2381 dB at any load and corner.
+The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0581 MHz, the phase margin by at most 0.798 deg and the gain margin by at most 0.263 dB at any load and corner.
 
 ## Outside the 200 pF limits
 
 | Figure | Load | Input | Corner | Value | Limit at 200 pF |
 |---|---|---|---|---|---|
-| Gain margin | 50 pF | 1.25 V | ff_cold | 3.703 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_cold | 3.941 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_cold | 3.467 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ff_hot | 5.993 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_hot | 6.197 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_hot | 5.787 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ss_hot | 7.109 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ss_hot | 7.282 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ss_hot | 6.943 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | tt | 5.473 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | tt | 5.672 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | tt | 5.28 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ff_cold | 4.812 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_cold | 5.074 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_cold | 4.553 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ff_hot | 7.822 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_hot | 8.017 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_hot | 7.628 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ss_hot | 8.424 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ss_hot | 8.597 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ss_hot | 8.262 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | tt | 6.692 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | tt | 6.955 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | tt | 6.489 dB | at least 10 dB |
