@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading and hand calculation. Each finding
-below gives the failing case, its severity, the fix taken into the plan, and the test or run that
-covers it. Figures are from ``signoff run signoff/frost_drive.toml`` on the schematic unless the
-entry says otherwise. Where a cover is still missing, the entry says so, and the gap is listed in
-``signoff/pending``.
+The plan was reviewed before any circuit work by reading and hand calculation (R1 to R9), the
+first cut was reviewed from its netlists and waveforms (F1 to F3), and the layout plan was
+reviewed before the core was drawn (L1 to L6). Each finding below gives the failing case, its
+severity, the fix, and the test or run that covers it now. Figures are from ``signoff run``
+of both configurations on the extracted core, or on the schematic where the entry says so.
+Where a cover is still missing, the entry says so, and the gap is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,21 +38,26 @@ entry says otherwise. Where a cover is still missing, the entry says so, and the
      - On a falling step M9 cuts off and the output undershoots 70 to 90 mV. Power-up peaks too.
      - Serious
      - Keeper beside M7, M14 at 10 uA, falling edge budgeted on its own.
-     - Partly covered. The step bench probes n1, n2 and the follower and prints overshoot_mv,
-       undershoot_mv and n2_low_ns at every corner, and the hold bench prints
-       powerup_overshoot_mv. The fix did not remove the undershoot (72 mV at tt), whose cause is
-       in doc/failures.md. Settling still holds at every corner.
+     - Partly covered. The step bench probes n1, n2 and the follower on the extracted core and
+       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (72 mV and 225 ns at
+       tt, 89 mV at ff_hot, 92 mV at the crossing of slow hot transistors with best-case
+       passives in doc/crossings.md), and the hold bench prints powerup_overshoot_mv (246 mV).
+       The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
+       Settling still holds at every corner and crossing.
    * - R4
      - The n2 pole falls to three or four times the unity frequency at ff_hot and at slow hot
        transistors with best-case passives, where the phase margin nears 55 degrees.
      - Serious
      - C(n2) at most 100 fF, gm2 at least 400 uA/V at tt, loop judged by gain margin and the
        -180 degree frequency.
-     - Covered at the locked corners. The stage3 bench prints cn2_ff (92 to 96 fF, row of at most
-       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 355 uA/V at ss_hot).
-       At the crossing of slow hot transistors with best-case passives the phase margin is
-       78.7 degrees and the gain margin 17.2 dB, recorded outside CI in doc/crossings.md
-       (``make crossings``), not kept as a row.
+     - Covered. The stage3 bench prints cn2_ff (90 to 94 fF on the schematic, row of at most
+       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 355 uA/V at ss_hot), and
+       the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
+       extracted core the loop holds 79.2 degrees and 17.1 dB at the worst locked corners, and
+       at the crossing of slow hot transistors with best-case passives 79.0 degrees and
+       19.3 dB, and at fast transistors, 3.0 V and 105 C 79.1 degrees and 19.0 dB, recorded in
+       doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
+       as a corner of CI.
    * - R5
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
@@ -86,3 +92,66 @@ entry says otherwise. Where a cover is still missing, the entry says so, and the
      - Separate budgets for each edge, with the n1 step and the follower in the model's slewing.
      - Covered at the bench. The step bench reports each edge at every corner (falling edge 288
        to 432 ns). The model's slewing waits for the model.
+   * - F1
+     - A 0.5 V falling step undershoots 72 mV at tt and up to 90 mV at ss_hot and ff_hot, and n2
+       stays near ground for 225 ns, because n1 must rise for M10 to sink the slewing current.
+     - Serious
+     - None in the plain topology without cost to a row. The undershoot is printed and named in
+       the README.
+     - Covered as a printed figure. The step bench prints undershoot_mv and n2_low_ns at every
+       corner on the extracted core (72.0 mV at tt, 88.9 mV at ff_hot).
+   * - F2
+     - At 50 pF the gain margin falls to 3.7 dB at ff_cold on the schematic, so a missing or small
+       decoupling capacitor would ring.
+     - Serious
+     - Loop rows at 160 and 240 pF at every corner, and a recorded load sweep from 50 to 500 pF.
+     - Covered. The rows ugf_load, phase_margin_load and gain_margin_load hold at every corner on
+       the extracted core (15.5 dB at worst). doc/load_sweep.md records 4.8 dB at ff_cold and
+       50 pF on the extracted core, under the 10 dB of the 200 pF row, as it is. It gates nothing,
+       since the specification names 200 pF.
+   * - F3
+     - The loop was judged at one input level.
+     - Minor
+     - The loop rows run at inputs of 1.0 and 1.5 V too.
+     - Covered. The rows ugf_input, phase_margin_input and gain_margin_input hold at every corner
+       on the extracted core (78.7 degrees and 17.0 dB at worst).
+   * - L1
+     - The n2 budget was spent, and the stage3 bench, built from block schematics, could not see
+       the drawn wiring of n2.
+     - Serious
+     - The wiring bench reads the capacitors on n2 from the extracted netlist, held to the 15 fF
+       that the rows were met with, and the crossings run again on the extracted core.
+     - Covered. The first drawn core gave 16.4 fF and missed. With M6 over M5, M13 beside M6 and
+       n2 reduced to two Metal2 buses and one riser it gives 14.2 fF (row n2_wiring). The
+       crossings in doc/crossings.md are on the extracted core.
+   * - L2
+     - The layout script draws from its own sizes, so a planted cell fault could not move a row
+       of the drawn core.
+     - Serious
+     - The circuit fault is aimed at a bench of block schematics.
+     - Covered. The fault m7_double_width sets M7 at twice its width in the output cell, and the
+       n2 capacitance row of the stage3 bench reads 123 to 131 fF against 100 fF.
+   * - L3
+     - A lost tie strip fails nothing, since the ties on the other side still hold LU.b.
+     - Serious
+     - The layout fault is the pair's well on vdd instead of its common source.
+     - Covered. The fault pair_well_on_vdd draws the pair in the well of M11, and LVS finds tail
+       shorted to vdd.
+   * - L4
+     - The loop bench probed an inner net that is not labelled in the drawn top cell.
+     - Minor
+     - The loop bench probes only out and inn. n1, n2 and fol are labelled in the top cell for the
+       step bench.
+     - Covered. The loop bench no longer probes g8, and the stage3 bench prints the mirror pole.
+   * - L5
+     - Offset and noise are rows of the schematic, and the operating bench reads devices by name,
+       but every bench that instantiates frost_drive moves to the extracted netlist.
+     - Minor
+     - A schematic twin, frost_drive_twin, with the six instances and the wire loads.
+     - Covered. The offset, noise and operating benches instantiate the twin.
+   * - L6
+     - A core configuration that lists only frost_drive has no subcircuits for its instances.
+     - Minor
+     - signoff/frost_drive_core.toml lists the six blocks with no layout and gives frost_drive its
+       GDS.
+     - Covered. LVS of the core matches, and the configuration ends SIGNOFF PASS.

@@ -9,8 +9,10 @@ Buffer and Resistor" (IEEE Transactions on Circuits and Systems II, 2007, Sectio
 Both zeros of the compensation network sit on the two intermediate poles above the unity
 frequency, so the loop looks like one pole up to the parasitic poles.
 
-This is the first cut: every block is hand-written SPICE on the kit's devices, every figure below
-comes from the schematic with estimated wire loads, and the core is not drawn yet.
+Every block is hand-written SPICE on the kit's devices, and the whole amplifier is drawn by a
+short klayout.db script (layout/frost_drive.py). The rows that the specification puts on
+extracted transistors are signed off on the extracted core, and the offset and noise rows on the
+schematic. The Python model of the loop is not built yet.
 
 ## Block diagram
 
@@ -57,99 +59,176 @@ and RC in series with CC1 forms the outer branch from out to n1. In use, out is 
 | frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1 | 25 + 100 uA |
 | frost_drive_follower | M13 pMOS follower, M14 source | 10 uA |
 | frost_drive_comp | CC1 and CC2 (cap_cmim), RC (rppd) | none |
-| frost_drive | the top: wiring and the estimated wire loads | |
+| frost_drive | the top: the six blocks and their wiring, as drawn | |
+| frost_drive_twin | the schematic twin of the top, with the estimated wire loads | |
 
 Each device line in cells/ carries the reason for its size. The first-cut arithmetic and what
-simulation changed are in doc/sizing.md.
+simulation changed are in doc/sizing.md. The drawn cell frost_drive holds no wire load, because LVS
+refuses ideal elements, so the twin keeps the estimates for the benches that the specification
+puts on the schematic (offset and noise) and for the operating bench, which reads devices by name.
+
+## Layout
+
+![frost_drive layout](doc/layout.png)
+
+The core is 208 x 59 um (12,256 um2, the bounding box of the drawn cell), most of it the 5 pF of
+CC1. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) in
+two rows around a routing channel and draws its own straight wires: Metal2 buses along each
+block, Metal3 risers, and Metal4 tracks in the channel. The nMOS row sits on the vss rail with its
+substrate ties, and the pMOS row hangs from the vdd rail. `make gds` writes
+build/gds/frost_drive.gds, which is never committed, and `python3 layout/plot_layout.py` redraws
+the picture above from it.
+
+| Matched group | Arrangement |
+|---|---|
+| M1/M2 input pair | two rows, D A B B A D over D B A A B D, in an n-well of its own on the common source (tail) |
+| M3/M4 mirror | D A B B A D, two fingers a unit |
+| M8:M9 output mirror | D B B A B B D, M8 in the centre |
+| M5 and M10 | side by side, on the same 7 um finger |
+| pMOS sources | MB3, M11, M14 on 5 um fingers in the vdd row |
+
+D is a dummy with every terminal on the rail, which LVS drops. M6 sits over M5 and M13 beside M6,
+in a well of its own on fol, so that n2 is two Metal2 buses joined by one riser. The capacitors
+keep their bottom plates on the driven side (join for CC1, fol for CC2), and one TopMetal1 bridge
+takes n1 to both top plates.
+
+Wiring capacitance of the extracted core against the estimates that the schematic twin carries
+(wiring bench, `signoff run signoff/frost_drive.toml`, extracted layout):
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| n1 | 30 fF | 119.5 fF |
+| n2 | 15 fF | 14.2 fF |
+| out | 60 fF | 49.7 fF |
+| fol | 20 fF | 30.6 fF |
+
+n1 carries the long Metal4 track to the capacitors and the TopMetal1 bridge, which is large
+against the estimate but small beside CC1's 5 pF. The n2 figure is held to 15 fF by a row.
 
 ## Results
 
-All figures come from `signoff run signoff/frost_drive.toml` on the schematic netlist (cells/*.sp
-with estimated wire loads), at the five corners of the specification: tt (3.3 V, 27 C), ss_hot and
-ss_cold (3.0 V, 105 and -40 C, worst-case passives), ff_hot and ff_cold (3.6 V, best-case
-passives). No figure comes from an extracted layout yet, and none from the model.
+The extracted figures come from `signoff run signoff/frost_drive.toml` on the extracted core
+(frost_drive from build/gds/frost_drive.gds, capacitance only), at the five corners of the
+specification: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 105 and -40 C, worst-case passives),
+ff_hot and ff_cold (3.6 V, best-case passives). The schematic columns are the first cut's
+`signoff run` on the schematic with estimated wire loads (commit 73684de), before M7 moved from two
+to four fingers of the same total width. Offset and noise come from the schematic twin in both.
+No figure comes from the model.
 
-| Row of the specification | Limit | tt | Worst, corner | Status |
-|---|---|---|---|---|
-| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 5.66 MHz | 4.07 MHz, ss_hot | met on the schematic |
-| Phase margin, 200 pF | at least 55 deg | 84.5 deg | 78.8 deg, ff_hot | met on the schematic |
-| DC open-loop gain | at least 85 dB | 121.1 dB | 120.1 dB, ff_hot | met on the schematic |
-| Settling to 1%, rising 0.5 V step | at most 800 ns | 208 ns | 260 ns, ss_hot | met on the schematic |
-| Settling to 1%, falling 0.5 V step | at most 800 ns | 351 ns | 432 ns, ss_hot | met on the schematic |
-| Input offset, mean and 3 sigma | within 15 mV | 5.4 mV | tt only | met on the schematic |
-| Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA | 226 uA, ff | met on the schematic |
-| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | tt only | met on the schematic |
-| Output error after power-up (hold) | at most 5 mV | 0.15 mV | 0.21 mV, ss_hot | met on the schematic |
-| Model unity frequency against the transistors | at most 15% | | | not built, pending |
-| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz | tt only | met on the schematic |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 103 dB | tt only | met on the schematic |
+| Row of the specification | Limit | Extracted, tt | Extracted, worst | Schematic, tt | Schematic, worst | Status |
+|---|---|---|---|---|---|---|
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 5.64 MHz | 4.06 MHz, ss_hot | 5.66 MHz | 4.07 MHz, ss_hot | met |
+| Phase margin, 200 pF | at least 55 deg | 85.2 deg | 79.2 deg, ff_hot | 84.5 deg | 78.8 deg, ff_hot | met |
+| DC open-loop gain | at least 85 dB | 121.3 dB | 120.2 dB, ff_hot | 121.1 dB | 120.1 dB, ff_hot | met |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 208 ns | 261 ns, ss_hot | 208 ns | 260 ns, ss_hot | met |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 351 ns | 432 ns, ss_hot | 351 ns | 432 ns, ss_hot | met |
+| Input offset, mean and 3 sigma | within 15 mV | | | 5.4 mV | tt only | met on the schematic |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA | 226 uA, ff | 223 uA | 226 uA, ff | met |
+| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | tt only | 0.15 mV | tt only | met |
+| Output error after power-up (hold) | at most 5 mV | 0.15 mV | 0.21 mV, ss_hot | 0.15 mV | 0.21 mV, ss_hot | met |
+| Model unity frequency against the transistors | at most 15% | | | | | not built, pending |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | | | 22.7 nV/rtHz | tt only | met on the schematic |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 106 dB | tt only | 103 dB | tt only | met |
 
 The offset is the mean plus three sigma of 50 fixed-seed mismatch samples at tt. The supply
 current is taken at 3.3 V and 27 C at each process corner, with the reference current included.
 
-Design rows of our own, from the plan's review, run in the same sign-off:
+Design rows of our own, from the plan's reviews, run in the same sign-off. The stage3 and
+operating benches simulate block schematics and the twin; the others the extracted core.
 
 | Design row | Limit | tt | Worst, corner |
 |---|---|---|---|
-| Output mirror gate-node pole (stage3 bench) | at least 80 MHz | 221 MHz | 195 MHz, ss_hot |
-| Gain margin (loop bench) | at least 10 dB | 17.7 dB | 15.5 dB, ff_cold |
-| Capacitance on n2, wire estimate excluded (stage3 bench) | at most 100 fF | 94 fF | 96 fF, ff_cold |
-| Second-stage transconductance (stage3 bench) | at least 400 uA/V, tt | 432 uA/V | tt only |
-| Least vds less vdsat of M11, M1, M2, M14 (operating bench) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
+| Output mirror gate-node pole (stage3 bench, schematic) | at least 80 MHz | 222 MHz | 195 MHz, ss_hot |
+| Gain margin (loop bench) | at least 10 dB | 19.3 dB | 17.1 dB, ff_cold |
+| Capacitance on n2, wiring excluded (stage3 bench, schematic) | at most 100 fF | 92 fF | 94 fF, ff_cold |
+| Wiring capacitance of n2 (wiring bench, extracted) | at most 15 fF | 14.2 fF | the same at every corner |
+| Second-stage transconductance (stage3 bench, schematic) | at least 400 uA/V, tt | 432 uA/V | tt only |
+| Least vds less vdsat of M11, M1, M2, M14 (operating bench, twin) | at least 0.1 V | 0.88 V | 0.52 V, ss_cold |
 | Overshoot on a 10 mV step (smallstep bench) | at most 5% | 0% | 0% at every corner |
-| Unity frequency, 160 and 240 pF (loop bench) | at least 2.5 MHz | 5.59 MHz | 4.03 MHz, ss_hot, 240 pF |
-| Phase margin, 160 and 240 pF (loop bench) | at least 55 deg | 80.3 deg | 74.7 deg, ff_hot, 240 pF |
-| Gain margin, 160 and 240 pF (loop bench) | at least 10 dB | 16.1 dB | 14.0 dB, ff_cold, 160 pF |
-| Unity frequency, inputs of 1.0 and 1.5 V (loop bench) | at least 2.5 MHz | 5.66 MHz | 4.07 MHz, ss_hot, 1.5 V |
-| Phase margin, inputs of 1.0 and 1.5 V (loop bench) | at least 55 deg | 83.9 deg | 78.4 deg, ff_hot, 1.0 V |
-| Gain margin, inputs of 1.0 and 1.5 V (loop bench) | at least 10 dB | 17.6 dB | 15.4 dB, ff_cold, 1.5 V |
+| Unity frequency, 160 and 240 pF (loop bench) | at least 2.5 MHz | | 4.02 MHz, ss_hot, 240 pF |
+| Phase margin, 160 and 240 pF (loop bench) | at least 55 deg | | 75.1 deg, ff_hot, 240 pF |
+| Gain margin, 160 and 240 pF (loop bench) | at least 10 dB | | 15.5 dB, ff_cold, 160 pF |
+| Unity frequency, inputs of 1.0 and 1.5 V (loop bench) | at least 2.5 MHz | | 4.06 MHz, ss_hot, 1.5 V |
+| Phase margin, inputs of 1.0 and 1.5 V (loop bench) | at least 55 deg | | 78.7 deg, ff_hot, 1.0 V |
+| Gain margin, inputs of 1.0 and 1.5 V (loop bench) | at least 10 dB | | 17.0 dB, ff_cold, 1.5 V |
 
-Further figures at tt, printed by `make` (one `signoff sim` of each bench at tt, schematic):
+The core's own configuration adds three rows, all met: the unity frequency of the extracted core at
+tt, ss_hot and ff_cold (4.06 MHz at worst), the largest distance from N+ Activ outside a well to a
+substrate tie (13.1 um, LU.b allows 20 um) and the count of spaces beside wide metal below the
+kit's rule (0), the last two from layout/check_rules.py on the built GDS.
 
-| Figure | tt | Bench |
-|---|---|---|
-| Phase reaches -180 deg at | 33.1 MHz | loop |
-| Overshoot, rising 0.5 V step | 0.0 mV | step |
-| Undershoot, falling 0.5 V step | 71.8 mV | step |
-| Time n2 spends below 0.1 V | 225 ns | step |
-| Overshoot while the supply comes up | 245 mV | hold |
-| gm1 | 165 uA/V | operating |
-| gm2, gm3 | 432 uA/V, 1.47 mA/V | stage3 |
-| rv = 1/gm13 | 20.2 kOhm | operating |
-| Rest levels of n1, n2 and the follower | 0.67, 0.69 and 1.74 V | operating |
+Further figures of the same run on the extracted core:
 
-The falling-edge undershoot and the power-up overshoot are open design problems, described in
-doc/failures.md.
+| Figure | tt | Worst, corner | Bench |
+|---|---|---|---|
+| Phase reaches -180 deg at | 38.0 MHz | | loop |
+| Overshoot, rising 0.5 V step | 0.0 mV | 0.0 mV | step |
+| Undershoot, falling 0.5 V step | 72.0 mV | 88.9 mV, ff_hot | step |
+| Time n2 spends below 0.1 V | 225 ns | 263 ns, ss_hot | step |
+| Overshoot while the supply comes up | 246 mV | | hold |
+
+The falling-edge undershoot is a property of this topology and stays as it is. When the output
+slews down, M10 needs n1 about 0.17 V above rest to sink the slewing current, that rise drives M5
+hard, n2 falls to ground and M9 turns off, and the loop runs as two integrators until n1 comes back
+through CC1. The step bench prints the undershoot at every corner, and settling to 1% still holds
+with at least 368 ns to spare. The power-up overshoot comes from the same mode. Both are described
+in doc/failures.md.
+
+The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on the
+extracted core). At 50 pF the gain margin falls to 4.8 dB at ff_cold (6.7 dB at tt), under the
+10 dB that the 200 pF row asks, while 500 pF keeps 56 degrees of phase margin. The crossings of
+the specification's ranges that the locked corners do not pair are in doc/crossings.md
+(`make crossings`); every row holds there.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machines (it is not part
-of this repository). It runs every bench at every corner of signoff/frost_drive.limits.toml, a
-locked copy of the specification's limits, and holds each figure to its row. Only a run whose last
-line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items in
-signoff/pending are not built or not met yet. CI prints that list after every run.
+of this repository). Only a run whose last line is SIGNOFF PASS is signed off. There are two
+configurations:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the six blocks listed without layout so that LVS finds their subcircuits; the core's loop at tt and two extremes; the rule figures; the layout fault |
+| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners; the circuit fault |
+
+The core configuration ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the
+items in signoff/pending (the model and what comes with it) are not built yet. CI prints that list
+after every run.
+
+Two planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
+signoff applies to a copy of the project:
+
+| Fault | Caught by |
+|---|---|
+| M7 at twice its width in the output cell | the n2 capacitance row, 123 to 131 fF against 100 fF |
+| the input pair drawn in the well of M11, on vdd | LVS, which finds tail shorted to vdd |
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make` | every bench once at tt, printing its figures |
-| `make test` | the measurement tests (pytest), then the whole sign-off |
+| `make gds` | the drawn core, build/gds/frost_drive.gds, from layout/frost_drive.py |
+| `make test` | the tests (pytest), then both sign-off configurations |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
 | `make crossings` | the shortest bench of each block at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 
 The measurement code in frostdrive/ reads the tables that the benches write with ngspice's
-wrdata and prints the loop, step and supply figures. It needs numpy, and its tests need pytest
-(requirements.txt). ngspice, the IHP SG13G2 kit under PDK_ROOT and signoff come with the machine.
+wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
+the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, and the
+tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
+PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` takes about CI_MINUTES on
+8 cores.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block |
+| cells/ | one hand-written SPICE subcircuit a block, the top cell and its schematic twin |
+| layout/ | the layout script, the rule figures (check_rules.py) and the picture's generator |
 | benches/ | plain ngspice decks, one a bench, and crossings.toml, the corners of `make crossings` |
 | frostdrive/ | measurement code used by the benches' post scripts, and the generators of the load sweep and crossings |
-| tests/ | tests of the measurement code |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | sizing notes, design review table, design failures, and the generated load sweep and crossings |
+| tests/ | tests of the measurement code, the wiring sums and the rule figures; small inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | sizing notes, design review table, design failures, the generated load sweep and crossings, and the layout picture |

@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
-from ngspice on the schematic. "Exploratory runs" were ngspice runs of copies of the cells with
+Each entry is a failure met while building the design, with its cause and the fix. Figures of the
+first cut come from ngspice on the schematic, and those of the layout from the kit's DRC deck, LVS
+and the extracted netlist, as run by `signoff run signoff/frost_drive_core.toml`. "Exploratory runs" were ngspice runs of copies of the cells with
 one size changed, made while sizing and not kept in the repository.
 
 ## Loop peaking from a high follower resistance and a heavy n2
@@ -76,3 +77,47 @@ it settles (hold bench, tt, schematic). This is the same mode as the falling-edg
 the error after power-up is 0.15 mV.
 
 Status: open, printed by the hold bench as powerup_overshoot_mv.
+
+## Thick oxide broken between mirror units
+
+The first drawn core placed the M3/M4 units 1 um apart. Each nmosHV PCell draws its ThickGateOx
+only 0.27 um beyond the Activ, so seven gaps of 0.46 um were left, under the 0.86 um of TGO.e.
+The pMOS units in the vdd row, 1.6 um apart with 0.62 um borders, gave two more.
+
+Fix: every block draws one ThickGateOx box over all its units, and the pMOS blocks of the left
+group sit 1 um apart, so that their borders overlap.
+
+## Shapes off the drawing grid
+
+Bus heights at thirds of a finger, and rows stacked from them, put shapes of Metal1 to Metal3,
+Via1 and Via2 off the 5 nm grid, and the deck's offgrid rules gave 186 markers.
+
+Fix: the script snaps every box to the 5 nm grid as it draws it. A via and its pads are drawn from
+one centre with offsets on the grid, so they move together and keep their enclosures.
+
+## TopMetal1 bridge short of the capacitor plates
+
+The cmim PCell draws its TopMetal1 plate inside the MIM, by 0.12 um for CC2 and 0.5 um for CC1.
+The n1 bridge was drawn to the MIM edge, which left notches of 0.02 and 0.4 um (TM1.b), and LVS
+found both top plates cut off from n1.
+
+Fix: the bridge reaches 2 um into each plate.
+
+## Risers of one net too close
+
+Two vbp risers 0.3 um apart (from MB2 and M6), and two output risers 0.49 um apart (from M10 and
+M9), formed notches on Metal3 and Via3 spaces under the rule (M3.b, V3.b). The script's own check
+of the risers skipped every pair of the same net.
+
+Fix: the check covers every pair that is not at one x, and the risers moved.
+
+## n2 wiring above its budget
+
+The first drawn core carried 16.4 fF of wiring on n2 (sum of the extracted capacitors), against
+the 15 fF that the rows were met with. A scratch extraction of M5 alone gave 5.4 fF from its own
+drain strips and bus, and lengthening the pMOS row's risers by 5 um added 0.6 fF, so the routing
+(four risers and a Metal4 track across the channel) carried most of the rest.
+
+Fix: M6 sits over M5 and M13 beside M6, M7 has four 4.5 um fingers so that its gate bus lies at
+the height of M5's drain bus, and M13's gate bus at the height of M6's drain bus. n2 is then two
+Metal2 buses joined by one riser with no track, and reads 14.2 fF (wiring bench).
