@@ -18,7 +18,6 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
-PIN = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2)}
 
 # Rule-driven sizes, um
 CUT = {"cont": 0.16, "via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
@@ -64,13 +63,13 @@ class Core:
         if cell is None:
             raise SystemExit(f"frost_drive.py: the kit has no PCell {name}")
         rotation = db.DTrans.M0 if flip else db.DTrans.R0
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+        origin = db.DVector(snap(x), snap(y))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, origin)))
         return cell
 
-    def label(self, layer, text, x, y, pin_box=None):
-        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-        if pin_box:
-            self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(*pin_box))
+    def label(self, layer, text, x, y):
+        position = db.DTrans(db.DVector(snap(x), snap(y)))
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, position))
 
     # Vias with the pads that their enclosure rules want
 
@@ -110,7 +109,7 @@ class Core:
         self.risers.append((net, x, low, high))
 
     def check_risers(self):
-        """Two risers of different nets must not touch or crowd; a slip here is a short."""
+        """Risers may share a place only as one net at one x; anything closer is a short or a notch."""
         for i, (net_a, x_a, low_a, high_a) in enumerate(self.risers):
             for net_b, x_b, low_b, high_b in self.risers[i + 1:]:
                 if net_a == net_b and abs(x_a - x_b) < 1e-6:
@@ -142,7 +141,6 @@ class Mos:
         self.gates = sorted((s.bbox().left * dbu, s.bbox().right * dbu) for s in cell.shapes(poly).each())
         self.finger = max(s.bbox().height() for s in cell.shapes(activ).each()) * dbu
         self.width = max(s.bbox().width() for s in cell.shapes(activ).each()) * dbu
-        self.ng = ng
 
     # Frame
 
@@ -175,34 +173,18 @@ class Mos:
         self.box("metal1", centres[0] - 0.13, self.finger + GATE_BAR[0],
                  centres[-1] + 0.13, self.finger + GATE_BAR[1])
         self.gate_centres = centres
-        return self.gy(self.finger + sum(GATE_BAR) / 2)
 
     def strips_to_rail(self, strips, rail):
         """Metal1 strips straight down to a rail at local y = rail (negative)."""
         for x in strips:
             self.box("metal1", x - 0.08, rail, x + 0.08, 0)
 
-    def strips_to_bus(self, strips, local_y, x1=None, x2=None):
-        """Via1 on each strip at local_y, under one Metal2 bus across them."""
-        y = self.gy(local_y)
-        for x in strips:
-            self.core.via12(self.gx(x), y)
-        left = self.gx(strips[0]) - 0.145 if x1 is None else x1
-        right = self.gx(strips[-1]) + 0.145 if x2 is None else x2
-        self.core.box("metal2", left, y - WIRE / 2, right, y + WIRE / 2)
-        return y
-
-    def gate_to_bus(self, local_y, x1=None, x2=None):
-        """Metal1 tab from the gate bar to local_y, Via1 there and a Metal2 bus."""
+    def gate_to_bus(self, local_y):
+        """Metal1 tab from the gate bar to the bus at local_y, and Via1 there."""
         x = self.gx(self.gate_centres[len(self.gate_centres) // 2])
         bar = self.finger + GATE_BAR[0]
         self.core.box("metal1", x - 0.105, self.gy(bar), x + 0.105, self.gy(local_y + 0.145))
-        y = self.gy(local_y)
-        self.core.via12(x, y)
-        left = x - 0.145 if x1 is None else x1
-        right = x + 0.145 if x2 is None else x2
-        self.core.box("metal2", left, y - WIRE / 2, right, y + WIRE / 2)
-        return y
+        self.core.via12(x, self.gy(local_y))
 
     def tie_gate_to_source(self):
         """Dummy: the gate bar joins the first source strip, which is the rail's net."""
@@ -277,14 +259,10 @@ class Block:
         levels = self.buses[net] + [y for other in others for y in other.buses[net]]
         self.core.riser(net, x, min(levels + [track_y]), max(levels + [track_y]), levels, [track_y])
 
-    def column(self, index):
-        """x between unit index - 1 and unit index, a free place for a riser."""
-        return (self.units[index - 1].x + self.units[index - 1].width + self.units[index].x) / 2
-
-    def over(self, index, offset=0.0):
+    def over(self, index):
         """x over the middle of unit index."""
         unit = self.units[index]
-        return unit.x + unit.width / 2 + offset
+        return unit.x + unit.width / 2
 
 
 def rail(core, x1, x2, y1, y2, tap, taps=None):
@@ -303,6 +281,8 @@ def rail_riser(core, net, x, rail_y, track_y):
 def build():
     core = Core("frost_drive")
     blocks = {}
+
+    # Device sizes are typed again here from cells/, and LVS holds the two together.
 
     # nMOS row on vss, gates up
     x = 0.0
@@ -330,7 +310,8 @@ def build():
     track["out"] += 0.45
     channel_top = track["out"] + 0.6
 
-    # pMOS row on vdd, gates down
+    # pMOS row on vdd, gates down. Its lowest buses, under M8:M9's 10 um fingers, clear the
+    # channel by about 1 um.
     row_p = channel_top + 10.0 + 2.4
     x = 0.0
     for name, size, pattern, nets, gap in [
@@ -345,7 +326,7 @@ def build():
         x = blocks[name].x2 + gap
     well_left = (-1.2, blocks["m6"].x2 + 1.0)
 
-    # Follower device in a well of its own on fol
+    # Follower device in a well of its own on fol, 1.8 um from the vdd wells (NW.b1)
     m13_x = well_left[1] + 1.8 + 2.6
     blocks["m13"] = Block(core, "pmosHV", (4, 1, 1), m13_x, row_p, "A", {"A": ("vss", "n2")},
                           flip=True, source="fol", reach=1.6, order=("vss", "fol"))
@@ -359,7 +340,7 @@ def build():
     blocks["m89"] = Block(core, "pmosHV", (20, 0.5, 2), x, row_p, "DBBABBD",
                           {"A": ("g8", "g8"), "B": ("out", "g8")}, flip=True, order=("g8", "out"))
     pair_x = blocks["mirror"].x1 - 1.0
-    m11_x = pair_x - 4.0 - 5.82
+    m11_x = pair_x - 4.0 - 5.82  # M11's Activ is 5.82 um wide; its well clears the pair's by 1.8 um
     blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True)
     well_right = (blocks["m89"].x1 - 1.0, blocks["m11"].x2 + 1.0)
     rail(core, -1.0, well_right[1], row_p + 0.8, row_p + 2.4, "ntap1",
@@ -426,7 +407,7 @@ def build():
     cc1_x = x + 17.0
     core.pcell("cmim", {"w": "57.7u", "l": "57.7u"}, cc1_x, -2.0)
 
-    # out to the lower end of RC
+    # out to the lower end of RC, at the centres of the PCell's end contacts
     rc_low, rc_high = channel_top + 1.5 - 0.28, channel_top + 1.5 + 8.28
     rc_x = x + 2.0
     core.stack(rc_x, rc_low)
