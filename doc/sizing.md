@@ -55,3 +55,11 @@ whole or half number of units (M11 two, M6 two and a half, M14 one). M10 has the
 and four times its width, so its current is four times that of M6 and tracks it. The operating
 bench reads 21 uA in the tail, 27 uA in M5, 25 uA in M7 with the keeper, 116 uA in M9 and 11 uA
 in M14 at tt, and the supply bench 223 uA in all with the reference current.
+
+## Changes for the layout
+
+M7 keeps its 18/0.5 um but moved from two fingers to four, so that its gate bus in the drawn core
+lies at the height of M5's drain bus and n2 needs no track. The stage3 bench now reads C(n2) =
+92 fF at tt and 94 fF at ff_cold without wiring (signoff run, block schematics), and the wiring
+bench reads 14.2 fF of drawn wiring on n2 from the extracted core, against the 15 fF estimate
+that the rows were first met with.
