@@ -126,12 +126,16 @@ def test_load_accepts_the_sweep_case():
     assert netlists == {"loop": "schematic", "step": "schematic"}
 
 
+def load_sweep_case(folder):
+    return load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
+                ["tt", "ff_cold"], {"cload": ["50p", "200p"]})
+
+
 def test_load_refuses_a_missing_run(tmp_path):
     folder = copy_case(SWEEP, tmp_path / "case")
     replace_line(folder / "sim.log", "loop ff_cold cload=50p vin=1.5:", None)
     with pytest.raises(SimLogError, match="printed no figures"):
-        load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
-             ["tt", "ff_cold"], {"cload": ["50p", "200p"]})
+        load_sweep_case(folder)
 
 
 def test_load_refuses_a_run_that_lacks_a_figure(tmp_path):
@@ -139,8 +143,7 @@ def test_load_refuses_a_run_that_lacks_a_figure(tmp_path):
     replace_line(folder / "sim.log", "step tt cload=50p:",
                  "step tt cload=50p: settle_rise_ns=220.84, settle_fall_ns=217.36")
     with pytest.raises(SimLogError, match="prints"):
-        load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
-             ["tt", "ff_cold"], {"cload": ["50p", "200p"]})
+        load_sweep_case(folder)
 
 
 def test_load_refuses_a_verdict_that_disagrees(tmp_path):
@@ -148,16 +151,14 @@ def test_load_refuses_a_verdict_that_disagrees(tmp_path):
     replace_line(folder / "sim.log", "row gain_margin,",
                  "row gain_margin, met on the schematic: 3.7 dB (at least 10) at tt; 4 values")
     with pytest.raises(SimLogError, match="gain_margin"):
-        load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
-             ["tt", "ff_cold"], {"cload": ["50p", "200p"]})
+        load_sweep_case(folder)
 
 
 def test_load_refuses_missing_values(tmp_path):
     folder = copy_case(SWEEP, tmp_path / "case")
     (folder / "spec" / "values.csv").unlink()
     with pytest.raises(SimLogError, match="values.csv"):
-        load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
-             ["tt", "ff_cold"], {"cload": ["50p", "200p"]})
+        load_sweep_case(folder)
 
 
 # Generated files
