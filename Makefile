@@ -6,8 +6,8 @@ GDS := build/gds/frost_drive.gds
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
-# Records outside CI. Once the core has a layout, SIM_FLAGS=--schematic keeps
-# them on the schematic; by default they follow the sign-off's netlists.
+# Records outside CI, on the sign-off's netlists (the extracted core) by default;
+# SIM_FLAGS=--schematic runs them on the schematic instead.
 SIM_FLAGS ?=
 JOBS := 3
 

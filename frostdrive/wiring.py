@@ -2,11 +2,9 @@
 
 import argparse
 import os
-import re
 import sys
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?f?$", re.IGNORECASE)
+from frostdrive.simlog import SimLogError, spice_value
 
 
 class WiringError(Exception):
@@ -14,11 +12,10 @@ class WiringError(Exception):
 
 
 def value_of(text):
-    match = VALUE.match(text)
-    if not match:
-        raise WiringError(f"cannot read the capacitance {text!r}")
-    number, prefix = match.groups()
-    return float(number) * (SCALE[prefix.lower()] if prefix else 1.0)
+    try:
+        return spice_value(text)
+    except SimLogError:
+        raise WiringError(f"cannot read the capacitance {text!r}") from None
 
 
 def subcircuit(lines, cell):

@@ -202,7 +202,7 @@ class Block:
     def __init__(self, core, kind, size, x, y, pattern, nets, flip=False, gap=1.0, rail=-0.8,
                  source=None, reach=0.1, order=(), levels=None):
         w, l, ng = size
-        self.core, self.flip = core, flip
+        self.core = core
         self.units = []
         cursor = x
         for letter in pattern:
@@ -353,7 +353,6 @@ def build():
     order = ("d1", "n1", "inn", "inp")
     lower = Block(core, "pmosHV", (15, 0.7, 2), pair_x, row_p, "DABBAD", pair, flip=True, order=order)
     upper = Block(core, "pmosHV", (15, 0.7, 2), pair_x, row_p + 3.2, "DBAABD", pair, order=order)
-    blocks["pair"], blocks["pair_upper"] = lower, upper
     rail(core, pair_x - 1.0, lower.x2 + 1.0, row_p + 0.8, row_p + 2.4, "ntap1")
     core.box("nwell", pair_x - 1.2, row_p - 9.6, lower.x2 + 1.2, row_p + 3.2 + 9.6)
 

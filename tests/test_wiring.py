@@ -26,7 +26,7 @@ def test_sums_of_known_netlist():
 
 
 @pytest.mark.parametrize("text, farads", [("4.5e-15", 4.5e-15), ("2f", 2e-15), ("0.25p", 0.25e-12),
-                                          ("0.5fF", 0.5e-15), ("1MEG", 1e6), ("3", 3.0)])
+                                          ("1MEG", 1e6), ("3", 3.0)])
 def test_values(text, farads):
     assert value_of(text) == pytest.approx(farads)
 

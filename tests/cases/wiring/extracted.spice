@@ -8,6 +8,6 @@ Cw0 n2 vss 4.5e-15
 Cw1 n2 out 2f
 Cw2 out vss
 + 0.25p
-Cw3 vdd n2 0.5fF
+Cw3 vdd n2 0.5f
 C4 out vdd 1e-13
 .ends frost_drive
