@@ -1,0 +1,1 @@
+"""Python model of the buffer: loop, settling, offset and noise."""
