@@ -20,7 +20,16 @@ CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
 CROSSING_BENCHES := operating stage3 loop smallstep step
 CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings clean
+SPREAD_CONFIG := benches/spread.toml
+SPREAD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+SPREAD_SAMPLES := 30
+STEP_SAMPLES := 10
+SPREAD_MODEL_CORNERS = signoff sim $(SPREAD_CONFIG) settling --corner $(SPREAD_CORNERS) -j $(JOBS) --out build/spread/model_corners
+SPREAD_MODEL_SAMPLES = signoff sim $(SPREAD_CONFIG) settling --corner tt --samples $(SPREAD_SAMPLES) -j $(JOBS) --out build/spread/model_samples
+SPREAD_STEP_CORNERS = signoff sim $(CONFIG) step --corner $(SPREAD_CORNERS) -j $(JOBS) --out build/spread/step_corners
+SPREAD_STEP_SAMPLES = signoff sim $(CONFIG) step --corner tt --samples $(STEP_SAMPLES) -j $(JOBS) --out build/spread/step_samples
+
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread clean
 
 all: typical
 
@@ -58,6 +67,20 @@ crossings: gds
 	$(PYTHON) -m frostdrive.crossings --log build/crossings.log --runs build/crossings \
 	    --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --command "$(CROSSING)" --out doc/crossings.md
+
+# The model and the transistors' step bench over the corners and mismatch at tt.
+# A run that fails is listed in doc/spread.md, so the runs' exit codes are not kept.
+spread: gds
+	rm -rf build/spread
+	mkdir -p build/spread doc/plots
+	-$(SPREAD_MODEL_CORNERS) > build/spread/model_corners.log
+	-$(SPREAD_MODEL_SAMPLES) > build/spread/model_samples.log
+	-$(SPREAD_STEP_CORNERS) > build/spread/step_corners.log
+	-$(SPREAD_STEP_SAMPLES) > build/spread/step_samples.log
+	$(PYTHON) -m frostdrive.spread --runs build/spread --samples $(SPREAD_SAMPLES) \
+	    --step-samples $(STEP_SAMPLES) --command "$(SPREAD_MODEL_CORNERS)" \
+	    --command "$(SPREAD_MODEL_SAMPLES)" --command "$(SPREAD_STEP_CORNERS)" \
+	    --command "$(SPREAD_STEP_SAMPLES)" --out doc/spread.md --plot doc/plots/spread.png
 
 clean:
 	rm -rf build .pytest_cache
