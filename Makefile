@@ -20,7 +20,7 @@ CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
 CROSSING_BENCHES := operating stage3 loop smallstep step
 CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings budgets clean
 
 all: typical
 
@@ -58,6 +58,11 @@ crossings: gds
 	$(PYTHON) -m frostdrive.crossings --log build/crossings.log --runs build/crossings \
 	    --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --command "$(CROSSING)" --out doc/crossings.md
+
+# The offset budget and the noise split, on the schematic twin at tt (not in CI).
+# The generator runs signoff sim into build/budgets, one simulation at a time.
+budgets:
+	$(PYTHON) -m frostdrive.model.budgets --runs build/budgets --log build/budgets.log --out doc/budgets.md
 
 clean:
 	rm -rf build .pytest_cache

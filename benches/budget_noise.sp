@@ -1,0 +1,29 @@
+frost-drive noise of every device at 100 kHz, unity gain
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+VIN src 0 dc 1.25 ac 1
+RIN src inp 1k
+
+XDUT vdd 0 ibias inp out out frost_drive_twin
+CL out 0 200p
+
+* ngspice refuses .noise under KLU, so the solver is named here in case a
+* start-up file or the header ever selects KLU.
+.option sparse
+
+.control
+* gain from the source to the output
+ac lin 1 100k 100k
+let gain_100k = abs(v(out))
+print gain_100k
+
+* the last argument gives every noise generator's share at each point
+noise v(out) VIN lin 1 100k 100k 1
+setplot noise1
+echo noise table begins
+print all
+echo noise table ends
+.endc
+.end

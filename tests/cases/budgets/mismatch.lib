@@ -1,0 +1,10 @@
+* hv MOS mismatch constants, a cut-down copy in the kit's format
+.param sg13g2_hv_nmos_delvto_mm  = 0.010
+.param sg13g2_hv_nmos_factuo_mm  = 0.010
+.param sg13g2_hv_nmos_dw_mm      = 3e-9
+.param sg13g2_hv_nmos_dl_mm      = 3e-9
+
+.param sg13g2_hv_pmos_delvto_mm  = 0.005
+.param sg13g2_hv_pmos_factuo_mm  = 0.005
+.param sg13g2_hv_pmos_dw_mm      = 3e-9
+.param sg13g2_hv_pmos_dl_mm      = 6e-9

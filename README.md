@@ -213,6 +213,7 @@ signoff applies to a copy of the project:
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
 | `make crossings` | the shortest bench of each block at five crossings of the ranges, written to doc/crossings.md (not in CI) |
+| `make budgets` | the offset budget from the kit's mismatch constants and the noise of each device, on the schematic twin at tt, written to doc/budgets.md (not in CI) |
 
 The measurement code in frostdrive/ reads the tables that the benches write with ngspice's
 wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
