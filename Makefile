@@ -29,7 +29,7 @@ SPREAD_MODEL_SAMPLES = signoff sim $(SPREAD_CONFIG) settling --corner tt --sampl
 SPREAD_STEP_CORNERS = signoff sim $(CONFIG) step --corner $(SPREAD_CORNERS) -j $(JOBS) --out build/spread/step_corners
 SPREAD_STEP_SAMPLES = signoff sim $(CONFIG) step --corner tt --samples $(STEP_SAMPLES) -j $(JOBS) --out build/spread/step_samples
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread budgets clean
 
 all: typical
 
@@ -81,6 +81,11 @@ spread: gds
 	    --step-samples $(STEP_SAMPLES) --command "$(SPREAD_MODEL_CORNERS)" \
 	    --command "$(SPREAD_MODEL_SAMPLES)" --command "$(SPREAD_STEP_CORNERS)" \
 	    --command "$(SPREAD_STEP_SAMPLES)" --out doc/spread.md --plot doc/plots/spread.png
+
+# The offset budget and the noise split, on the schematic twin at tt (not in CI).
+# The generator runs signoff sim into build/budgets, one simulation at a time.
+budgets:
+	$(PYTHON) -m frostdrive.model.budgets --runs build/budgets --log build/budgets.log --out doc/budgets.md
 
 clean:
 	rm -rf build .pytest_cache
