@@ -3,6 +3,7 @@
 CONFIG := signoff/frost_drive.toml
 CORE_CONFIG := signoff/frost_drive_core.toml
 GDS := build/gds/frost_drive.gds
+RUNS := build/signoff/frost_drive
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
@@ -20,7 +21,7 @@ CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
 CROSSING_BENCHES := operating stage3 loop smallstep step
 CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings plots clean
 
 all: typical
 
@@ -58,6 +59,11 @@ crossings: gds
 	$(PYTHON) -m frostdrive.crossings --log build/crossings.log --runs build/crossings \
 	    --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --command "$(CROSSING)" --out doc/crossings.md
+
+# Datasheet plots and doc/layout.png from the last `signoff run $(CONFIG)`. The generator
+# refuses a run whose inputs differ from this checkout, so run the sign-off first.
+plots:
+	$(PYTHON) -m frostdrive.plots --runs $(RUNS) --config $(CONFIG) --out doc/plots --layout doc/layout.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -16,5 +16,13 @@ noise v(out) VIN lin 1 100k 100k
 setplot noise1
 let vn_100k_nv = inoise_spectrum*1e9
 print vn_100k_nv
+
+* spectrum for the datasheet plot; the one-point analysis above makes no
+* integrated plot, so this spectrum lands in noise2
+noise v(out) VIN dec 10 10 100meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

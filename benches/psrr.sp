@@ -13,5 +13,9 @@ CL out 0 200p
 ac dec 20 100 10meg
 let rejection = -db(v(out))
 meas ac psrr_10k_db find rejection at=10k
+
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

@@ -1,0 +1,411 @@
+"""Datasheet plots from the run folders of `signoff run`, and the layout picture."""
+
+import argparse
+import csv
+import hashlib
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from frostdrive.measure import MeasureError, find_edges, read_table, unity_gain  # noqa: E402
+from frostdrive.measure.loop import loop_curves  # noqa: E402
+from frostdrive.measure.step import window  # noqa: E402
+from frostdrive.measure.table import NUMBER, WaveformError  # noqa: E402
+from frostdrive.simlog import SimLogError, read_configuration, read_netlists  # noqa: E402
+from layout.plot_layout import LayoutError, checkout, draw_layout  # noqa: E402
+
+GENERATOR = "frostdrive/plots.py"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
+           "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
+TYPICAL = "tt"
+BENCHES = ("loop", "step", "offset", "noise", "psrr")
+NETLISTS = {"configured": "extracted layout (capacitance only)",
+            "schematic": "schematic twin (estimated wire loads)"}
+
+# Scale and extent of each table, as the benches sweep them
+RECORDS = {
+    "loop.txt": ("frequency", 1e-2, 1e10),
+    "step.txt": ("time", 0.0, 5e-6),
+    "noise.txt": ("frequency", 10.0, 1e8),
+    "psrr.txt": ("frequency", 100.0, 1e7),
+}
+
+# The loop gain is below -39 dB past 100 MHz, where only parasitics and feedthrough remain.
+LOOP_PLOT_STOP_HZ = 1e8
+NOISE_POINT_HZ = 100e3
+PSRR_POINT_HZ = 10e3
+SAMPLES = re.compile(r"(?P<corner>\w+), 3sigma of (?P<count>\d+) samples")
+
+SIZE = (6.4, 4.0)
+DPI = 100
+FOOTNOTE_SIZE = 7
+
+
+class PlotError(Exception):
+    """A run folder that cannot be plotted as it stands."""
+
+
+# Readers
+
+def read_record(path):
+    scale, first, last = RECORDS[Path(path).name]
+    table = read_table(path, stop=last)
+    table.require_scale(scale)
+    if abs(table.scale[0] - first) > 1e-6 * last:
+        raise WaveformError(f"{path}: the record starts at {scale} = {table.scale[0]:g}, "
+                            f"not {first:g}")
+    return table
+
+
+def read_loop(path):
+    table = read_record(path)
+    return table.scale, table.complex("loop")
+
+
+def read_step(path):
+    """Source and output against time from each edge, keyed rising and falling."""
+    table = read_record(path)
+    time, source, output = table.scale, table.real("v(src)"), table.real("v(out)")
+    edges, _ = find_edges(time, source)
+    if sorted(rising for _, rising in edges) != [False, True]:
+        raise MeasureError(f"{path}: the source has {len(edges)} edges, "
+                           "one rising and one falling are expected")
+
+    windows = {}
+    for n, (start, rising) in enumerate(edges):
+        end = edges[n + 1][0] if n + 1 < len(edges) else time[-1]
+        window_time, window_source = window(time, source, start, end)
+        _, window_output = window(time, output, start, end)
+        windows["rising" if rising else "falling"] = (window_time - start, window_source,
+                                                      window_output)
+    return windows
+
+
+def read_noise(path):
+    table = read_record(path)
+    density = table.real("inoise_spectrum")
+    if np.any(density <= 0):
+        raise WaveformError(f"{path}: the noise density is not positive at every frequency")
+    return table.scale, density
+
+
+def read_psrr(path):
+    table = read_record(path)
+    return table.scale, table.real("rejection")
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise PlotError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"{path}: cannot be read: {error}") from None
+
+
+def read_printed(path, name):
+    """The value that a run log prints under name, which must appear exactly once."""
+    pattern = re.compile(rf"^{name}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    hits = pattern.findall(read_text(path))
+    if len(hits) != 1:
+        raise PlotError(f"{path}: {name} is printed {len(hits)} times, once is expected")
+    if not NUMBER.fullmatch(hits[0]):
+        raise PlotError(f"{path}: {name} = {hits[0]} is not a number")
+    return float(hits[0])
+
+
+def read_values(path):
+    text = read_text(path)
+    records = list(csv.DictReader(text.splitlines()))
+    if not records or not {"row", "where", "value", "netlist"} <= set(records[0]):
+        raise PlotError(f"{path}: no row, where, value and netlist columns")
+    return records
+
+
+def read_offsets(folder, corner, count):
+    """The offset of every mismatch sample at corner, in sample order."""
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no such folder")
+    found = {}
+    for child in folder.iterdir():
+        match = pattern.fullmatch(child.name)
+        if match:
+            found[int(match[1])] = child
+    expected = set(range(1, count + 1))
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        raise PlotError(f"{folder}: {count} samples are expected; "
+                        f"missing {missing or 'none'}, unexpected {extra or 'none'}")
+    return np.array([read_printed(found[n] / "run.log", "vos_mv") for n in sorted(found)])
+
+
+def spread(values):
+    # signoff takes the sample standard deviation (n - 1) for its 3 sigma rows.
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def interpolate(frequency, values, point):
+    if not frequency[0] <= point <= frequency[-1]:
+        raise PlotError(f"{point:g} Hz is outside the sweep")
+    return float(np.interp(np.log10(point), np.log10(frequency), values))
+
+
+# Run folder and checkout
+
+def sha256(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError:
+        return None
+
+
+def check_report(runs, config, gds):
+    """The run is a whole `signoff run` of config, made from the files in this checkout."""
+    path = runs / "report.json"
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: not JSON: {error}") from None
+
+    try:
+        name = tomllib.loads(read_text(config)).get("name", Path(config).stem)
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"{config}: {error}") from None
+    if report.get("name") != name:
+        raise PlotError(f"{path}: the run is of {report.get('name')}, not of {config}")
+    if report.get("not_run"):
+        raise PlotError(f"{path}: the run left out {', '.join(report['not_run'])}; "
+                        f"the plots need a whole signoff run {config}")
+
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise PlotError(f"{path}: no inputs are recorded")
+    if str(gds) not in inputs:
+        raise PlotError(f"{path}: {gds} is not among the run's inputs")
+    stale = [file for file, digest in inputs.items() if sha256(file) != digest]
+    if stale:
+        raise PlotError(f"{', '.join(stale)} differ from the run in {runs}; "
+                        f"run signoff run {config} again")
+
+
+def corner_label(configuration, corner):
+    if corner not in configuration.corners:
+        raise PlotError(f"the configuration has no corner {corner}")
+    settings = configuration.corners[corner]
+    return f"{corner} ({settings['vdd']:.1f} V, {settings['temp']:g} C)"
+
+
+def gather(runs, config, gds):
+    """Every table and figure the plots need, read and checked before any is drawn."""
+    check_report(runs, config, gds)
+    try:
+        configuration = read_configuration(config)
+        netlists = read_netlists(runs, configuration, BENCHES)
+    except SimLogError as error:
+        raise PlotError(str(error)) from None
+    sources = {}
+    for bench, kind in netlists.items():
+        if kind not in NETLISTS:
+            raise PlotError(f"bench {bench} ran on {kind} netlists; one kind is expected")
+        sources[bench] = NETLISTS[kind]
+
+    spec = runs / "spec"
+    data = {"labels": {corner: corner_label(configuration, corner) for corner in CORNERS},
+            "sources": sources}
+    data["loop"] = {corner: read_loop(spec / "loop" / corner / "loop.txt") for corner in CORNERS}
+    data["step"] = {corner: read_step(spec / "step" / corner / "step.txt") for corner in CORNERS}
+
+    # Offset, checked against the statistic that signoff judged
+    records = [record for record in read_values(spec / "values.csv") if record["row"] == "offset"]
+    places = {record["where"] for record in records}
+    place = SAMPLES.fullmatch(places.pop()) if len(places) == 1 else None
+    if len(records) != 2 or place is None:
+        raise PlotError(f"{spec / 'values.csv'}: the offset row is not a 3 sigma of samples")
+    offsets = read_offsets(spec / "offset", place["corner"], int(place["count"]))
+    low, high = sorted(float(record["value"]) for record in records)
+    mean, sigma = spread(offsets)
+    if not np.allclose([mean - 3 * sigma, mean + 3 * sigma], [low, high], rtol=1e-6):
+        raise PlotError(f"{spec / 'offset'}: the samples give {mean - 3 * sigma:.4g} to "
+                        f"{mean + 3 * sigma:.4g} mV, signoff judged {low:.4g} to {high:.4g} mV")
+    data["offset"] = (place["corner"], offsets)
+
+    # Noise and supply rejection, checked against the printed figures
+    folder = spec / "noise" / TYPICAL
+    frequency, density = read_noise(folder / "noise.txt")
+    printed = read_printed(folder / "run.log", "vn_100k_nv")
+    at_point = interpolate(frequency, density, NOISE_POINT_HZ) * 1e9
+    if not np.isclose(at_point, printed, rtol=1e-3):
+        raise PlotError(f"{folder}: the spectrum gives {at_point:.4g} nV/rtHz at 100 kHz, "
+                        f"the run printed {printed:.4g}")
+    data["noise"] = (frequency, density, printed)
+
+    folder = spec / "psrr" / TYPICAL
+    frequency, rejection = read_psrr(folder / "psrr.txt")
+    printed = read_printed(folder / "run.log", "psrr_10k_db")
+    at_point = interpolate(frequency, rejection, PSRR_POINT_HZ)
+    if abs(at_point - printed) > 0.01:
+        raise PlotError(f"{folder}: the sweep gives {at_point:.4g} dB at 10 kHz, "
+                        f"the run printed {printed:.4g}")
+    data["psrr"] = (frequency, rejection, printed)
+    return data
+
+
+# Plots
+
+def save(figure, path, footnote, comment):
+    figure.text(0.01, 0.012, footnote, fontsize=FOOTNOTE_SIZE, color="0.3")
+    figure.tight_layout(rect=(0, 0.035, 1, 1))
+    figure.savefig(path, dpi=DPI, metadata={"Comment": comment, "Software": None},
+                   pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
+def plot_loop(curves, labels, path, footnote, comment):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    for corner, (frequency, gain) in curves.items():
+        _, gain_db, phase_deg = loop_curves(frequency, gain)
+        ugf, margin = unity_gain(frequency, gain)
+        label = f"{labels[corner]}: {ugf / 1e6:.2f} MHz, {margin:.1f} deg"
+        shown = frequency <= LOOP_PLOT_STOP_HZ
+        magnitude.semilogx(frequency[shown], gain_db[shown], color=COLOURS[corner],
+                           linewidth=1.1, label=label)
+        phase.semilogx(frequency[shown], phase_deg[shown], color=COLOURS[corner], linewidth=1.1)
+
+    magnitude.axhline(0, color="0.5", linewidth=0.6)
+    phase.axhline(-180, color="0.5", linewidth=0.6)
+    magnitude.set_ylabel("Magnitude (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_ylim(-280, 15)
+    phase.set_yticks([-270, -180, -90, 0])
+    for axes in (magnitude, phase):
+        axes.grid(True, which="major", color="0.88", linewidth=0.6)
+    magnitude.legend(fontsize=7, title="Unity frequency and phase margin", title_fontsize=7,
+                     loc="lower left", frameon=False)
+    magnitude.set_title("Loop gain, 200 pF load", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
+def plot_step(steps, labels, path, footnote, comment):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE, dpi=DPI)
+    for side, edge in zip(axes, ("rising", "falling")):
+        time, source, _ = steps[TYPICAL][edge]
+        side.plot(time * 1e9, source, color="0.55", linestyle="--", linewidth=1.0, label="input")
+        for corner, windows in steps.items():
+            time, _, output = windows[edge]
+            side.plot(time * 1e9, output, color=COLOURS[corner], linewidth=1.1,
+                      label=labels[corner])
+        side.set_title(f"{edge.capitalize()} edge", fontsize=10)
+        side.set_xlabel("Time from the edge (ns)")
+        side.set_xlim(0, 1000)
+        side.grid(True, color="0.88", linewidth=0.6)
+    axes[0].set_ylabel("Output (V)")
+    axes[1].legend(fontsize=7, loc="upper right", frameon=False)
+    figure.suptitle("0.5 V steps through 1 kOhm, 10 ns edges, 200 pF load", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
+def plot_offset(corner, offsets, path, footnote, comment):
+    mean, sigma = spread(offsets)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    span = max(abs(mean - 3 * sigma), abs(mean + 3 * sigma)) * 1.15
+    axes.hist(offsets, bins=np.linspace(-span, span, 25), color="tab:blue", alpha=0.75,
+              edgecolor="white")
+    axes.axvline(mean, color="black", linewidth=1.2, label=f"mean {mean:.2f} mV")
+    for bound in (mean - 3 * sigma, mean + 3 * sigma):
+        axes.axvline(bound, color="tab:red", linestyle="--", linewidth=1.1)
+    axes.plot([], [], color="tab:red", linestyle="--",
+              label=f"mean +/- 3 sigma, {mean - 3 * sigma:.2f} to {mean + 3 * sigma:.2f} mV")
+    axes.set_xlabel("Input offset (mV)")
+    axes.set_ylabel("Samples")
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    axes.legend(fontsize=8, loc="upper left", frameon=False)
+    axes.set_title(f"Input offset, {len(offsets)} fixed-seed mismatch samples at {corner}",
+                   fontsize=11)
+    save(figure, path, footnote, comment)
+
+
+def plot_noise(frequency, density, printed, path, footnote, comment):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.loglog(frequency, density * 1e9, color="black", linewidth=1.2)
+    axes.plot(NOISE_POINT_HZ, printed, "o", color="tab:red", markersize=5)
+    axes.annotate(f"{printed:.1f} nV/rtHz at 100 kHz", (NOISE_POINT_HZ, printed),
+                  xytext=(6, 10), textcoords="offset points", fontsize=8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.grid(True, which="major", color="0.88", linewidth=0.6)
+    axes.set_title("Input-referred noise at tt, 1 kOhm source, 200 pF load", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
+def plot_psrr(frequency, rejection, printed, path, footnote, comment):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.semilogx(frequency, rejection, color="black", linewidth=1.2)
+    axes.plot(PSRR_POINT_HZ, printed, "o", color="tab:red", markersize=5)
+    axes.annotate(f"{printed:.1f} dB at 10 kHz", (PSRR_POINT_HZ, printed),
+                  xytext=(8, 8), textcoords="offset points", fontsize=8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection (dB)")
+    axes.grid(True, which="major", color="0.88", linewidth=0.6)
+    axes.set_title("Supply rejection at tt, output against vdd, 200 pF load", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m frostdrive.plots", description=__doc__)
+    parser.add_argument("--runs", type=Path, required=True, help="the run folder of signoff run")
+    parser.add_argument("--config", type=Path, default=Path("signoff/frost_drive.toml"))
+    parser.add_argument("--out", type=Path, required=True, help="folder of the plots")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds/frost_drive.gds"))
+    parser.add_argument("--layout", type=Path, default=Path("doc/layout.png"),
+                        help="path of the layout picture")
+    options = parser.parse_args(argv)
+
+    command = f"signoff run {options.config}"
+    try:
+        data = gather(options.runs, options.config, options.gds)
+        commit = checkout([options.out, options.layout])
+    except (PlotError, MeasureError, LayoutError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+
+    def footnote(bench):
+        return f"{command} at commit {commit}, {data['sources'][bench]}"
+
+    comment = f"Generated by {GENERATOR} from {options.runs} ({command}, commit {commit})"
+    labels = data["labels"]
+    out = options.out
+    out.mkdir(parents=True, exist_ok=True)
+    plot_loop(data["loop"], labels, out / "loop_gain.png", footnote("loop"), comment)
+    plot_step(data["step"], labels, out / "step.png", footnote("step"), comment)
+    plot_offset(*data["offset"], out / "offset.png", footnote("offset"), comment)
+    plot_noise(*data["noise"], out / "noise.png", footnote("noise"), comment)
+    plot_psrr(*data["psrr"], out / "psrr.png", footnote("psrr"), comment)
+
+    # The run's inputs hold the GDS with its hash, so this is the layout that was extracted.
+    try:
+        draw_layout(options.gds, options.layout,
+                    f"Drawn layout {options.gds}, as extracted by {command}, commit {commit}",
+                    comment)
+    except LayoutError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+
+    print(f"plots: wrote loop_gain, step, offset, noise and psrr in {out}, and {options.layout}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

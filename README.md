@@ -76,8 +76,8 @@ CC1. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, 
 two rows around a routing channel and draws its own straight wires: Metal2 buses along each
 block, Metal3 risers, and Metal4 tracks in the channel. The nMOS row sits on the vss rail with its
 substrate ties, and the pMOS row hangs from the vdd rail. `make gds` writes
-build/gds/frost_drive.gds, which is never committed, and `python3 layout/plot_layout.py` redraws
-the picture above from it.
+build/gds/frost_drive.gds, which is never committed. `make plots` redraws the picture above from
+it with the datasheet plots, and `python3 layout/plot_layout.py` draws it alone.
 
 | Matched group | Arrangement |
 |---|---|
@@ -180,6 +180,29 @@ extracted core). At 50 pF the gain margin falls to 4.8 dB at ff_cold (6.7 dB at 
 the specification's ranges that the locked corners do not pair are in doc/crossings.md
 (`make crossings`); every row holds there.
 
+## Plots
+
+`make plots` (frostdrive/plots.py) draws the datasheet plots into doc/plots/, and the layout
+picture, from the run folders of the last `signoff run signoff/frost_drive.toml`. Every plot names
+that command, the commit and the netlist in its footnote, and its PNG comment names the generator.
+The generator refuses a run whose recorded inputs (benches, cells and the GDS) differ from the
+checkout, a missing corner or sample, and a table that is cut short or garbled. It also checks the
+noise and supply-rejection curves against the figures that their benches print, and the offset
+samples against the 3 sigma figure that signoff judged.
+
+| Plot | What it shows | Netlist |
+|---|---|---|
+| doc/plots/loop_gain.png | loop gain, magnitude and phase, at the five corners | extracted |
+| doc/plots/step.png | output after the rising and the falling 0.5 V edge, at the five corners | extracted |
+| doc/plots/offset.png | offsets of the 50 mismatch samples at tt, with the mean and mean +/- 3 sigma | schematic twin |
+| doc/plots/noise.png | input-referred noise from 10 Hz to 100 MHz at tt | schematic twin |
+| doc/plots/psrr.png | supply rejection from 100 Hz to 10 MHz at tt | extracted |
+| doc/layout.png | the drawn core | GDS |
+
+The loop-gain plot stops at 100 MHz, where the loop gain is below -39 dB, although the sweep runs
+to 10 GHz. The noise bench keeps its one-point analysis at 100 kHz for vn_100k_nv and runs the
+spectrum after it (noise.txt), and the psrr bench writes its sweep to psrr.txt.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machines (it is not part
@@ -213,11 +236,12 @@ signoff applies to a copy of the project:
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
 | `make crossings` | the shortest bench of each block at five crossings of the ranges, written to doc/crossings.md (not in CI) |
+| `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive (not in CI) |
 
 The measurement code in frostdrive/ reads the tables that the benches write with ngspice's
 wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
-the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, and the
-tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
+the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the
+plots need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
 PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 81 s in a fresh clone on an 8-core
 machine, most of it the two sign-off runs.
 
@@ -228,7 +252,7 @@ machine, most of it the two sign-off runs.
 | cells/ | one hand-written SPICE subcircuit a block, the top cell and its schematic twin |
 | layout/ | the layout script, the rule figures (check_rules.py) and the picture's generator |
 | benches/ | plain ngspice decks, one a bench, and crossings.toml, the corners of `make crossings` |
-| frostdrive/ | measurement code used by the benches' post scripts, and the generators of the load sweep and crossings |
-| tests/ | tests of the measurement code, the wiring sums and the rule figures; small inputs in tests/cases/, planted faults in tests/faults/ |
+| frostdrive/ | measurement code used by the benches' post scripts, and the generators of the load sweep, crossings and plots |
+| tests/ | tests of the measurement code, the wiring sums, the rule figures and the plot readers; small inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | sizing notes, design review table, design failures, the generated load sweep and crossings, and the layout picture |
+| doc/ | sizing notes, design review table, design failures, the generated load sweep and crossings, the layout picture and the datasheet plots (plots/) |
