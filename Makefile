@@ -3,6 +3,7 @@
 CONFIG := signoff/frost_drive.toml
 CORE_CONFIG := signoff/frost_drive_core.toml
 GDS := build/gds/frost_drive.gds
+RUNS := build/signoff/frost_drive
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
@@ -29,7 +30,7 @@ SPREAD_MODEL_SAMPLES = signoff sim $(SPREAD_CONFIG) settling --corner tt --sampl
 SPREAD_STEP_CORNERS = signoff sim $(CONFIG) step --corner $(SPREAD_CORNERS) -j $(JOBS) --out build/spread/step_corners
 SPREAD_STEP_SAMPLES = signoff sim $(CONFIG) step --corner tt --samples $(STEP_SAMPLES) -j $(JOBS) --out build/spread/step_samples
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread budgets clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread budgets plots clean
 
 all: typical
 
@@ -86,6 +87,11 @@ spread: gds
 # The generator runs signoff sim into build/budgets, one simulation at a time.
 budgets:
 	$(PYTHON) -m frostdrive.model.budgets --runs build/budgets --log build/budgets.log --out doc/budgets.md
+
+# Datasheet plots and doc/layout.png from the last `signoff run $(CONFIG)`. The generator
+# refuses a run whose inputs differ from this checkout, so run the sign-off first.
+plots:
+	$(PYTHON) -m frostdrive.plots --runs $(RUNS) --config $(CONFIG) --out doc/plots --layout doc/layout.png
 
 clean:
 	rm -rf build .pytest_cache
