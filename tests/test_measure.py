@@ -200,9 +200,14 @@ def step_record(rise_tau, fall_tau, rise_first):
 def test_exponential_settling(tmp_path, rise_first):
     time, source, output = step_record(80e-9, 300e-9, rise_first)
     figures = measure_step(read_table(write_step(tmp_path, time, source, output), stop=STEP_STOP))
-    assert list(figures) == ["settle_rise_ns", "settle_fall_ns", "overshoot_mv", "undershoot_mv", "n2_low_ns"]
+    assert list(figures) == ["settle_rise_ns", "settle_fall_ns", "overshoot_mv", "undershoot_mv", "n2_low_ns",
+                             "slew_rise_v_us", "slew_fall_v_us"]
     assert figures["settle_rise_ns"] == pytest.approx(80 * math.log(100), rel=0.001)
     assert figures["settle_fall_ns"] == pytest.approx(300 * math.log(100), rel=0.001)
+
+    # 20% to 80% of an exponential takes tau ln 4
+    assert figures["slew_rise_v_us"] == pytest.approx(0.3 / (0.080 * math.log(4)), rel=0.005)
+    assert figures["slew_fall_v_us"] == pytest.approx(0.3 / (0.300 * math.log(4)), rel=0.005)
     assert figures["overshoot_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["undershoot_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["n2_low_ns"] == 0
@@ -226,6 +231,28 @@ def test_damped_overshoot(tmp_path):
     assert figures["overshoot_mv"] == pytest.approx(peak(0.5), rel=0.005)
     assert figures["undershoot_mv"] == pytest.approx(peak(0.3), rel=0.005)
     assert figures["settle_rise_ns"] < figures["settle_fall_ns"]
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_slew_rate_of_ramps(tmp_path, rise_first):
+    edges = [(1e-6, True), (8e-6, False)] if rise_first else [(1e-6, False), (8e-6, True)]
+    time = np.union1d(np.arange(0, STEP_STOP + 1e-12, 2e-9), [at + 0.01 * EDGE for at, _ in edges])
+    source = source_wave(time, *edges)
+
+    # 4 V/us up and 2.5 V/us down, each a ramp from the 1% point of its source edge
+    rates = {True: 4e6, False: 2.5e6}
+    level = 1.0 if rise_first else 1.5
+    output = np.full(time.shape, level)
+    for at, rising in edges:
+        start = at + 0.01 * EDGE
+        target = 1.5 if rising else 1.0
+        ramp = level + np.sign(target - level) * rates[rising] * (time - start)
+        ramp = np.minimum(ramp, target) if rising else np.maximum(ramp, target)
+        output = np.where(time > start, ramp, output)
+        level = target
+    figures = measure_step(read_table(write_step(tmp_path, time, source, output)))
+    assert figures["slew_rise_v_us"] == pytest.approx(4.0, rel=0.002)
+    assert figures["slew_fall_v_us"] == pytest.approx(2.5, rel=0.002)
 
 
 def test_n2_low_time(tmp_path):

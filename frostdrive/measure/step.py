@@ -8,6 +8,8 @@ EDGE_FRACTION = 0.01
 BAND_FRACTION = 0.01
 SETTLED_TAIL = 0.05
 N2_LOW_LEVEL = 0.1
+SLEW_FROM = 0.2
+SLEW_TO = 0.8
 
 
 def find_edges(time, source):
@@ -87,6 +89,27 @@ def time_below(time, values, level):
     return float(np.sum(below * np.diff(time)))
 
 
+def first_crossing(time, values, level, rising):
+    """Time of the first crossing of level in the given direction, interpolated."""
+    beyond = values >= level if rising else values <= level
+    hits = np.nonzero(beyond)[0]
+    if hits.size == 0 or hits[0] == 0:
+        return None
+    k = int(hits[0])
+    fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+
+
+def slew_rate(time, values, start_level, step, rising):
+    """Mean slope from 20% to 80% of the step, in V/s, as a magnitude."""
+    sign = 1 if rising else -1
+    low = first_crossing(time, values, start_level + sign * SLEW_FROM * step, rising)
+    high = first_crossing(time, values, start_level + sign * SLEW_TO * step, rising)
+    if low is None or high is None or high <= low:
+        raise MeasureError("the output does not pass 20% and 80% of the step after the edge")
+    return (SLEW_TO - SLEW_FROM) * step / (high - low)
+
+
 def measure_step(table):
     table.require_scale("time")
     time = table.scale
@@ -111,14 +134,18 @@ def measure_step(table):
         window_time, window_output = window(time, output, start, end)
         settle = settling(window_time, window_output, band)
         final = window_output[-1]
+        slew = slew_rate(window_time, window_output, window_output[0], step, rising)
         if rising:
             figures["settle_rise_ns"] = settle * 1e9
             figures["overshoot_mv"] = max(float(np.max(window_output) - final), 0.0) * 1e3
+            figures["slew_rise_v_us"] = slew / 1e6
         else:
             figures["settle_fall_ns"] = settle * 1e9
             figures["undershoot_mv"] = max(float(final - np.min(window_output)), 0.0) * 1e3
+            figures["slew_fall_v_us"] = slew / 1e6
 
     # Whole record
     figures["n2_low_ns"] = time_below(time, n2, N2_LOW_LEVEL) * 1e9
-    order = ["settle_rise_ns", "settle_fall_ns", "overshoot_mv", "undershoot_mv", "n2_low_ns"]
+    order = ["settle_rise_ns", "settle_fall_ns", "overshoot_mv", "undershoot_mv", "n2_low_ns",
+             "slew_rise_v_us", "slew_fall_v_us"]
     return {name: float(figures[name]) for name in order}
