@@ -34,12 +34,6 @@ PARASITICS = ("c_n1", "c_n2", "c_fol", "c_join", "c_g8", "c_out")
 LIMIT_GAIN_DB = 80.0
 LIMIT_SWEEP = np.logspace(-9, 11, 20 * 100 + 1)
 
-POLES_FAULT = (
-    "network.poles() takes the eigenvalues of G^-1 C in one piece; their error grows with the "
-    "dominant time constant, so with nodes that hold no capacitance and the dominant pole at "
-    "a few uHz it returns spurious right-half-plane poles and misplaces the others"
-)
-
 
 def value_sets():
     sets = tomllib.loads(VALUES.read_text())
@@ -242,11 +236,7 @@ def test_model_reduces_to_equation_one(name):
     assert magnitude < 0.01 and phase < 1.0, (magnitude, phase)
 
 
-@pytest.mark.parametrize("name", [
-    "typical",
-    # a spurious pole at +2.8 THz
-    pytest.param("paper", marks=pytest.mark.xfail(strict=True, reason=POLES_FAULT)),
-])
+@pytest.mark.parametrize("name", ["typical", "paper"])
 def test_roots_reduce_to_equation_one(name):
     values = limit_values(SETS[name])
     _, _, poles, zeros = equation_one_roots(values)
@@ -261,11 +251,7 @@ def test_equation_one_misses_the_typical_design():
     assert magnitude > 0.05 and phase > 10, (magnitude, phase)
 
 
-@pytest.mark.parametrize("gain_db", [
-    60.0,
-    # the pole at 113 MHz against 105 MHz in the network, and one at +2.3 GHz
-    pytest.param(80.0, marks=pytest.mark.xfail(strict=True, reason=POLES_FAULT)),
-])
+@pytest.mark.parametrize("gain_db", [60.0, 80.0])
 def test_n2_capacitance_adds_the_parasitic_pole(gain_db):
     typical = SETS["typical"]
     values = limit_values(typical, gain_db=gain_db, c_n2=typical["c_n2"])
@@ -285,16 +271,14 @@ def test_n2_capacitance_adds_the_parasitic_pole(gain_db):
 
 def pole_cases():
     typical, paper = SETS["typical"], SETS["paper"]
-    fault = pytest.mark.xfail(strict=True, reason=POLES_FAULT)
     return [
         pytest.param(typical, id="typical"),
         pytest.param(SETS["exaggerated"], id="exaggerated"),
         pytest.param(limit_values(typical), id="typical-limit"),
         pytest.param(limit_values(typical, gain_db=60.0, c_n2=typical["c_n2"]), id="typical-limit-n2-60db"),
-        # +2.3 GHz
-        pytest.param(limit_values(typical, c_n2=typical["c_n2"]), id="typical-limit-n2", marks=fault),
-        # +2.8 THz
-        pytest.param(limit_values(paper), id="paper-limit", marks=fault),
+        # a DC gain of 240 dB, where the roots need the shift
+        pytest.param(limit_values(typical, c_n2=typical["c_n2"]), id="typical-limit-n2"),
+        pytest.param(limit_values(paper), id="paper-limit"),
     ]
 
 

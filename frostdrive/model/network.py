@@ -36,6 +36,7 @@ REQUIRED = {
 # Capacitance between two nodes of the network, c_<a>_<b> in the order of NODES; zero when left out.
 BRIDGES = {f"c_{a}_{b}": (a, b) for a, b in itertools.combinations(NODES, 2)}
 
+ROOT_SHIFT_HZ = 1e6
 SWEEP_START_HZ = 1e-3
 SWEEP_STOP_HZ = 1e11
 POINTS_PER_DECADE = 400
@@ -55,7 +56,10 @@ def checked(values):
         raise ModelError(f"missing small-signal values: {', '.join(missing)}")
     numbers = {}
     for name, value in values.items():
-        number = float(value)
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"{name} is not a number: {value!r}") from None
         if not np.isfinite(number):
             raise ModelError(f"{name} is not a finite number")
         numbers[name] = number
@@ -155,13 +159,19 @@ def loop_gain(values, frequency):
 
 
 def roots(constant, linear):
-    """Finite s where constant + s linear is singular, from the eigenvalues of constant^-1 linear."""
+    """Finite s where constant + s linear is singular.
+
+    We take the eigenvalues mu of (constant + shift linear)^-1 linear, so s = shift - 1/mu.
+    The shift sits among the poles; without it, a DC gain of 120 dB leaves constant so
+    near singular that rounding puts false poles in the right half plane.
+    """
+    shift = 2 * np.pi * ROOT_SHIFT_HZ
     try:
-        mu = np.linalg.eigvals(np.linalg.solve(constant, linear))
+        mu = np.linalg.eigvals(np.linalg.solve(constant + shift * linear, linear))
     except np.linalg.LinAlgError:
-        raise ModelError("the network is singular at DC") from None
-    mu = mu[np.abs(mu) > 1 / (2 * np.pi * POLE_LIMIT_HZ)]
-    return np.sort_complex(-1 / mu)
+        raise ModelError("the network is singular at the root shift") from None
+    s = shift - 1 / mu[np.abs(mu) > 1 / (2 * np.pi * POLE_LIMIT_HZ)]
+    return np.sort_complex(s[np.abs(s) < 2 * np.pi * POLE_LIMIT_HZ])
 
 
 def poles(values):

@@ -121,3 +121,14 @@ drain strips and bus, and lengthening the pMOS row's risers by 5 um added 0.6 fF
 Fix: M6 sits over M5 and M13 beside M6, M7 has four 4.5 um fingers so that its gate bus lies at
 the height of M5's drain bus, and M13's gate bus at the height of M6's drain bus. n2 is then two
 Metal2 buses joined by one riser with no track, and reads 14.2 fF (wiring bench).
+
+## False poles from the loop model
+
+The model's first pole finder took the eigenvalues of G^-1 C. With the network at 80 dB a stage
+and no capacitance on some nodes (the form that reduces to the paper's equation), G is so near
+singular that rounding gave a pole at +2.3 GHz in the right half plane and moved the C(n2) pole
+from 105 to 113 MHz. The tests of the model against equation (1) caught it. The design's own
+values, with capacitance on every node, were not affected.
+
+Fix: the finder shifts the pencil to 1 MHz, among the poles, and takes s = shift - 1/mu from the
+eigenvalues mu of (G + shift C)^-1 C.
