@@ -4,6 +4,7 @@ CONFIG := signoff/frost_drive.toml
 CORE_CONFIG := signoff/frost_drive_core.toml
 GDS := build/gds/frost_drive.gds
 RUNS := build/signoff/frost_drive
+CORE_RUNS := build/signoff/frost_drive_core
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
 PYTHON ?= python3
 
@@ -30,7 +31,7 @@ SPREAD_MODEL_SAMPLES = signoff sim $(SPREAD_CONFIG) settling --corner tt --sampl
 SPREAD_STEP_CORNERS = signoff sim $(CONFIG) step --corner $(SPREAD_CORNERS) -j $(JOBS) --out build/spread/step_corners
 SPREAD_STEP_SAMPLES = signoff sim $(CONFIG) step --corner tt --samples $(STEP_SAMPLES) -j $(JOBS) --out build/spread/step_samples
 
-.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread budgets plots clean
+.PHONY: all typical $(BENCHES) gds test pytest signoff load-sweep crossings spread budgets plots datasheet clean
 
 all: typical
 
@@ -92,6 +93,14 @@ budgets:
 # refuses a run whose inputs differ from this checkout, so run the sign-off first.
 plots:
 	$(PYTHON) -m frostdrive.plots --runs $(RUNS) --config $(CONFIG) --out doc/plots --layout doc/layout.png
+
+# doc/datasheet.md from doc/datasheet.md.in, the last `signoff run` of both configurations and
+# the run folders of `make budgets`. The generator refuses sign-off runs whose inputs differ
+# from this checkout, so run `make signoff` and `make budgets` first.
+datasheet:
+	$(PYTHON) -m frostdrive.datasheet --runs $(RUNS) --config $(CONFIG) --core-runs $(CORE_RUNS) \
+	    --core-config $(CORE_CONFIG) --budgets build/budgets --budgets-log build/budgets.log \
+	    --template doc/datasheet.md.in --out doc/datasheet.md
 
 clean:
 	rm -rf build .pytest_cache

@@ -8,6 +8,7 @@ import shlex
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from frostdrive.model import noise, offset
@@ -299,6 +300,40 @@ def write(runs, command, verdict, mismatch, operating_point, samples, run_figure
     return "\n".join(lines)
 
 
+@dataclass
+class Budgets:
+    """What one run of the budgets holds, read and checked."""
+    command: str
+    verdict: str
+    mismatch: dict
+    operating_point: tuple
+    samples: offset.Samples
+    run_figures: tuple
+    split: noise.Split
+
+
+def read_budgets(runs, log):
+    """The budgets of the run folders under runs (relative to the project) and its sim log."""
+    command = shlex.join(sim_command(runs))
+    folder = ROOT / runs
+    verdict = check_log(read_text(ROOT / log))
+    mismatch = offset.read_mismatch()
+    operating_point = offset.read_operating_point(run_log(folder, "budget_op"),
+                                                  f"{runs} budget_op")
+    samples = offset.read_samples(folder / "spec" / "offset", offset_samples(CONFIG))
+    run_figures = offset_figures(folder)
+
+    # our statistics of the samples must be signoff's
+    for ours, theirs, name in ((samples.mean, run_figures[0], "mean"),
+                               (samples.sigma, run_figures[1], "sigma")):
+        if not math.isclose(ours, theirs, rel_tol=1e-6, abs_tol=1e-12):
+            raise BudgetError(f"the samples give a {name} of {ours * 1e3:.6g} mV, "
+                              f"values.csv {theirs * 1e3:.6g} mV")
+
+    split = noise.split(run_log(folder, "budget_noise"))
+    return Budgets(command, verdict, mismatch, operating_point, samples, run_figures, split)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m frostdrive.model.budgets", description=__doc__)
     parser.add_argument("--runs", default="build/budgets", help="signoff sim's --out folder")
@@ -308,28 +343,12 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/budgets.md")
     options = parser.parse_args(argv)
 
-    runs, log = ROOT / options.runs, ROOT / options.log
-    command = shlex.join(sim_command(options.runs))
     try:
         if not options.reuse:
-            simulate(options.runs, log)
-        verdict = check_log(read_text(log))
-        mismatch = offset.read_mismatch()
-        operating_point = offset.read_operating_point(run_log(runs, "budget_op"),
-                                                      f"{options.runs} budget_op")
-        samples = offset.read_samples(runs / "spec" / "offset", offset_samples(CONFIG))
-        run_figures = offset_figures(runs)
-
-        # our statistics of the samples must be signoff's
-        for ours, theirs, name in ((samples.mean, run_figures[0], "mean"),
-                                   (samples.sigma, run_figures[1], "sigma")):
-            if not math.isclose(ours, theirs, rel_tol=1e-6, abs_tol=1e-12):
-                raise BudgetError(f"the samples give a {name} of {ours * 1e3:.6g} mV, "
-                                  f"values.csv {theirs * 1e3:.6g} mV")
-
-        result = noise.split(run_log(runs, "budget_noise"))
-        text = write(options.runs, command, verdict, mismatch, operating_point, samples,
-                     run_figures, result)
+            simulate(options.runs, ROOT / options.log)
+        found = read_budgets(options.runs, options.log)
+        text = write(options.runs, found.command, found.verdict, found.mismatch,
+                     found.operating_point, found.samples, found.run_figures, found.split)
     except (BudgetError, offset.OffsetError, noise.NoiseError) as error:
         print(f"budgets: {error}", file=sys.stderr)
         return 1
