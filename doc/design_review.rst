@@ -5,8 +5,9 @@ The plan was reviewed before any circuit work by reading and hand calculation (R
 first cut was reviewed from its netlists and waveforms (F1 to F3), and the layout plan was
 reviewed before the core was drawn (L1 to L6). Each finding below gives the failing case, its
 severity, the fix, and the test or run that covers it now. Figures are from ``signoff run``
-of both configurations on the extracted core, or on the schematic where the entry says so.
-Where a cover is still missing, the entry says so, and the gap is listed in ``signoff/pending``.
+of both configurations on the extracted core, or on the schematic or from the model where the
+entry says so. Every finding has a cover, and ``signoff/pending`` is empty; where a cover is
+partial, the entry says what is left out.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,15 @@ Where a cover is still missing, the entry says so, and the gap is listed in ``si
        on it fails model_ugf.
      - Serious
      - The model solves the whole small-signal network from block simulations.
-     - Not covered yet. The model, its solver test against ngspice .ac and the model bench are
-       pending.
+     - Covered. The model (frostdrive/model/) solves the six-node network by nodal analysis with
+       values from block simulations of the leaf cells (schematic) and the extracted wiring. The
+       model bench runs the extracted transistors' loop beside it, and model_ugf is met at every
+       corner: the model's unity frequency is 0.02 to 0.28% from the transistors' (``signoff
+       run`` of the models configuration). tests/test_model.py holds the solver to ngspice .ac
+       of the same network of ideal elements for five sets of values, one with a doublet under
+       the unity frequency, within 1% and 1 degree, catches a doubled capacitance and a swapped
+       transconductance, and shows the limit of equation (1). The fault cc1_half_area, CC1 at
+       half its area in the comp cell, fails model_ugf.
    * - R3
      - On a falling step M9 cuts off and the output undershoots 70 to 90 mV. Power-up peaks too.
      - Serious
@@ -43,7 +51,8 @@ Where a cover is still missing, the entry says so, and the gap is listed in ``si
        tt, 89 mV at ff_hot, 92 mV at the crossing of slow hot transistors with best-case
        passives in doc/crossings.md), and the hold bench prints powerup_overshoot_mv (246 mV).
        The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
-       Settling still holds at every corner and crossing.
+       Settling still holds at every corner and crossing. The datasheet names the undershoot and
+       the power-up overshoot for the user.
    * - R4
      - The n2 pole falls to three or four times the unity frequency at ff_hot and at slow hot
        transistors with best-case passives, where the phase margin nears 55 degrees.
@@ -62,9 +71,12 @@ Where a cover is still missing, the entry says so, and the gap is listed in ``si
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
      - 80 um2 mirror devices, budget of 6 mV for mean plus 3 sigma.
-     - Covered in part. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.4 mV for
-       mean plus 3 sigma. The split runs with mismatch on the pair alone and on the mirror alone
-       are not built yet.
+     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.4 mV for mean plus
+       3 sigma (schematic). The model's offset budget (``make budgets``, doc/budgets.md) splits
+       the sigma device by device from the kit's mismatch constants: the pair gives 53% of the
+       variance and the mirror 47%, and the budget's 1.62 mV sigma is 6% under the samples'
+       1.72 mV. No run turns mismatch off in one block, since no cell carries such a switch;
+       the budget stands in for split runs.
    * - R6
      - At ss_cold with -40 C thresholds and the pair's well on vdd, the common-mode ceiling drops
        to 1.69 V.
@@ -83,21 +95,29 @@ Where a cover is still missing, the entry says so, and the gap is listed in ``si
      - The doublet row mixed condition (4) with the zeros, and the n2 rule tested the wrong thing.
      - Minor
      - Condition (4) and the zeros given apart, gain margin and f180 budgeted.
-     - Covered at the bench. The loop bench prints gain_margin_db and f180_mhz at every corner
-       (gain margin 15.5 to 19.4 dB). The comparison with the model's poles and zeros waits for
-       the model.
+     - Covered. The loop bench prints gain_margin_db and f180_mhz at every corner (gain margin
+       17.1 to 21.0 dB at 200 pF, 15.5 dB at worst at 160 and 240 pF). The model bench prints the network's poles and zeros at every corner
+       beside the transistors' gain margin and f180: at tt the intermediate poles are a pair at
+       17.6 MHz and the compensation zeros sit at 14.8 and 22.9 MHz. At every corner the zeros
+       lie within 0.7 to 1.4 times the intermediate pair, and the lower zero at 1.96 (ss_cold)
+       to 3.5 times the unity frequency. The model's gain margin is 0.7 to 1.2 dB above the
+       transistors'.
    * - R9
      - The falling-edge budget left out n1's step and the follower's recovery.
      - Minor
      - Separate budgets for each edge, with the n1 step and the follower in the model's slewing.
-     - Covered at the bench. The step bench reports each edge at every corner (falling edge 288
-       to 432 ns). The model's slewing waits for the model.
+     - Covered. The step bench reports each edge at every corner (falling edge 287 to 432 ns).
+       The model's settling slews each edge on its own and adds, ahead of the falling edge, the
+       rise of n1 that M10 needs (155 to 228 mV) and the follower's drop, 54 to 78 ns in all. It
+       prints each edge beside the transistors' at every corner: the rising edge within 8%, the
+       falling edge 75 to 109 ns short, because it does not follow the undershoot of F1.
+       ``make spread`` records both over the corners and 30 mismatch samples (doc/spread.md).
    * - F1
      - A 0.5 V falling step undershoots 72 mV at tt and up to 90 mV at ss_hot and ff_hot, and n2
        stays near ground for 225 ns, because n1 must rise for M10 to sink the slewing current.
      - Serious
      - None in the plain topology without cost to a row. The undershoot is printed and named in
-       the README.
+       the README and the datasheet.
      - Covered as a printed figure. The step bench prints undershoot_mv and n2_low_ns at every
        corner on the extracted core (72.0 mV at tt, 88.9 mV at ff_hot).
    * - F2
