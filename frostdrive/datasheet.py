@@ -147,14 +147,14 @@ def read_values(path):
     if not records or tuple(records[0]) != FIELDS:
         raise DatasheetError(f"{path}: the columns are not {', '.join(FIELDS)}")
     values = {}
-    for number, record in enumerate(records, start=2):
+    for line, record in enumerate(records, start=2):
         if (None in record or any(record[field] is None for field in FIELDS)
                 or not all(record[field] for field in ("row", "where", "value", "netlist"))):
-            raise DatasheetError(f"{path}: line {number} does not fill the columns")
+            raise DatasheetError(f"{path}: line {line} does not fill the columns")
         if not re.fullmatch(NUMBER, record["value"] or ""):
-            raise DatasheetError(f"{path}: line {number}: {record['value']!r} is not a number")
+            raise DatasheetError(f"{path}: line {line}: {record['value']!r} is not a number")
         if record["netlist"] not in NETLISTS:
-            raise DatasheetError(f"{path}: line {number}: unknown netlist {record['netlist']!r}")
+            raise DatasheetError(f"{path}: line {line}: unknown netlist {record['netlist']!r}")
         values.setdefault(record["row"], []).append(
             Value(record["where"], float(record["value"]), record["unit"],
                   NETLISTS[record["netlist"]]))
@@ -170,12 +170,13 @@ def read_run(runs, config, gds):
         raise DatasheetError(str(error)) from None
     top, specs, locked = read_specs(config)
     values = read_values(runs / "spec" / "values.csv")
-    items = report.get("checks", {}).get("spec", {}).get("items")
+    spec_check = report.get("checks", {}).get("spec", {})
+    items = spec_check.get("items")
     if not isinstance(items, list):
         raise DatasheetError(f"{runs / 'report.json'}: no items of the spec check")
     statuses = {item.get("name"): item.get("status") for item in items}
     # A stretch row is no item of the check; signoff reports it in a note.
-    for note in report["checks"]["spec"].get("notes", []):
+    for note in spec_check.get("notes", []):
         match = STRETCH_NOTE.match(note)
         if match:
             statuses[match["name"]] = match["status"]
@@ -208,7 +209,7 @@ def read_model(folder):
     if not isinstance(figures, dict) or not isinstance(values, dict):
         raise DatasheetError(f"{path}: no figures and values")
     needed = [name for pair in MODEL_FIGURES for name in pair[:2]]
-    needed += [each[0] for each in MODEL_ONLY] + ["ugf_error_pct", "pm_error_deg"]
+    needed += [each[0] for each in MODEL_ONLY] + ["ugf_error_pct", "pm_error_deg", "undershoot_mv"]
     missing = [name for name in needed if not isinstance(figures.get(name), (int, float))]
     if missing:
         raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
@@ -491,7 +492,8 @@ def model_notes(models):
 
 
 def interface_section(typical):
-    lines = ["| Name | What it is | Unit | Extracted core at tt |", "|---|---|---|---|"]
+    lines = ["| Name | What it is | Unit | Model bench at tt (schematic blocks, extracted wiring) |",
+             "|---|---|---|---|"]
     for name, about in network.REQUIRED.items():
         unit = next(unit for unit, prefixes in UNITS.items()
                     if name in prefixes or name.startswith(prefixes))
