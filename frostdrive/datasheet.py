@@ -14,6 +14,7 @@ from pathlib import Path
 from frostdrive.measure.table import NUMBER
 from frostdrive.model import budgets, network, noise, offset
 from frostdrive.plots import PlotError, check_report, read_printed, read_text
+from frostdrive.simlog import SimLogError, read_configuration
 from layout.plot_layout import LayoutError, checkout
 
 GENERATOR = "frostdrive/datasheet.py"
@@ -269,7 +270,10 @@ def engineering(value, unit):
 def corners_section(config):
     lines = ["| Corner | Process | Supply | Temperature | Resistors and capacitors |",
              "|---|---|---|---|---|"]
-    corners = {corner["name"]: corner for corner in read_corners(config)}
+    try:
+        corners = read_configuration(config).corners
+    except SimLogError as error:
+        raise DatasheetError(str(error)) from None
     for name in CORNERS:
         corner = corners.get(name)
         if corner is None:
@@ -279,14 +283,6 @@ def corners_section(config):
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']:.1f} V "
                      f"| {corner['temp']:g} C | {passives} |")
     return lines
-
-
-def read_corners(config, root=Path(".")):
-    top = read_toml(config)
-    corners = list(top.get("corner", []))
-    for include in includes_of(top):
-        corners += read_toml(root / include).get("corner", [])
-    return corners
 
 
 def netlist_of(values):
@@ -445,7 +441,7 @@ def model_section(models):
     return lines
 
 
-def model_notes(models):
+def model_notes(models, limit_pct):
     def figure(name):
         return [models[corner]["figures"][name] for corner in CORNERS]
 
@@ -469,8 +465,8 @@ def model_notes(models):
     return [
         f"The model's unity frequency is within "
         f"{number(models[worst]['figures']['ugf_error_pct'], 2)}% of the transistors' at every "
-        f"corner (the most at {worst}), against the 15% that model_ugf allows. Its phase margin "
-        f"is {signed(pm, 'degrees', 1)} the transistors', and the frequency where the phase "
+        f"corner (the most at {worst}), against the {limit_pct:g}% that model_ugf allows. Its phase "
+        f"margin is {signed(pm, 'degrees', 1)} the transistors', and the frequency where the phase "
         f"reaches -180 degrees {signed([100 * each for each in f180], '%', 0)}. The network "
         "has no node for d1, the mirror node of the first stage, whose pole, with a zero at "
         "twice its frequency, lies well above the unity frequency: it takes phase from the "
@@ -565,6 +561,10 @@ def build(options):
         raise DatasheetError(str(error)) from None
 
     locked = [spec for spec in main_run.specs if spec["name"] in main_run.locked]
+    model_rows = [spec for spec in main_run.specs if spec["name"] == "model_ugf"]
+    if len(model_rows) != 1 or "max" not in model_rows[0]:
+        raise DatasheetError(f"{options.config}: no single model_ugf row with a greatest value")
+    model_limit = model_rows[0]["max"]
     design = [spec for spec in main_run.specs if spec["name"] not in main_run.locked]
     core_corners = {value.corner for values in core_run.values.values() for value in values}
     design_lines = row_table(main_run, design, pending)
@@ -581,7 +581,7 @@ def build(options):
         "characteristics": characteristics_section(main_run, options.runs / "spec"),
         "budgets": budgets_section(found),
         "model": model_section(models),
-        "model_notes": model_notes(models),
+        "model_notes": model_notes(models, model_limit),
         "interface": interface_section(models[TYPICAL]["values"]),
         "example": example_section(),
     }

@@ -186,7 +186,7 @@ def test_model_garbled(tmp_path, change):
 def test_model_notes():
     data = read_model(CASES)
     models = {corner: data for corner in CORNERS}
-    notes = " ".join(model_notes(models))
+    notes = " ".join(model_notes(models, 15))
     assert "within 0.21% of the transistors'" in notes
     assert "3.4 degrees above the transistors'" in notes
     assert "12 ns below the transistors'" in notes

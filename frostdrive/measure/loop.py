@@ -77,9 +77,11 @@ def phase_crossover(frequency, gain):
 
 def measure_loop(table):
     table.require_scale("frequency")
-    frequency = table.scale
-    gain = table.complex("loop")
+    return loop_figures(table.scale, table.complex("loop"))
 
+
+def loop_figures(frequency, gain):
+    """DC gain, unity frequency, phase margin, -180 degree frequency and gain margin."""
     ugf, phase_margin = unity_gain(frequency, gain)
     f180, gain_margin = phase_crossover(frequency, gain)
     return {

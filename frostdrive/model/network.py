@@ -4,7 +4,7 @@ import itertools
 
 import numpy as np
 
-from frostdrive.measure.loop import phase_crossover, unity_gain
+from frostdrive.measure.loop import loop_figures
 
 NODES = ("n1", "n2", "fol", "join", "g8", "out")
 
@@ -201,16 +201,7 @@ def sweep():
 def figures(values):
     """Unity frequency, phase and gain margins and DC gain, as the loop bench reports them."""
     frequency = sweep()
-    gain = loop_gain(values, frequency)
-    ugf, phase_margin = unity_gain(frequency, gain)
-    f180, gain_margin = phase_crossover(frequency, gain)
-    return {
-        "gain_db": float(20 * np.log10(abs(gain[0]))),
-        "ugf_mhz": float(ugf / 1e6),
-        "pm_deg": float(phase_margin),
-        "f180_mhz": float(f180 / 1e6),
-        "gain_margin_db": float(gain_margin),
-    }
+    return loop_figures(frequency, loop_gain(values, frequency))
 
 
 def equation_one(values, frequency):
