@@ -3,10 +3,14 @@ frost-drive noise of every device at 100 kHz, unity gain
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 VIN src 0 dc 1.25 ac 1
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive_twin
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive_twin
 CL out 0 200p
 
 * ngspice refuses .noise under KLU, so the solver is named here in case a

@@ -3,10 +3,14 @@ frost-drive operating point of the offset budget, unity gain at 1.25 V
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 VIN src 0 1.25
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive_twin
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive_twin
 CL out 0 200p
 
 * Copies of M1, M3, M5 and M6 outside the loop, as drawn, 10 nm longer and

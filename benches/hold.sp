@@ -3,23 +3,29 @@ frost-drive holding 1.0, 1.25 and 1.5 V after power-up
 * supply ramps from zero in 1 us, reference current from the same rail
 VDD vdd 0 pwl(0 0 1u {vdd})
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 * one buffer for each input level, each with its own reference and load
 IBIAS1 vdd ibias1 10u
 VIN1 src1 0 1.0
 RIN1 src1 inp1 1k
-XLOW vdd 0 ibias1 inp1 out1 out1 frost_drive
+RPD1 pdsrc pd1 1k
+XLOW vdd 0 ibias1 inp1 out1 out1 pd1 frost_drive
 CL1 out1 0 200p
 
 IBIAS2 vdd ibias2 10u
 VIN2 src2 0 1.25
 RIN2 src2 inp2 1k
-XMID vdd 0 ibias2 inp2 out2 out2 frost_drive
+RPD2 pdsrc pd2 1k
+XMID vdd 0 ibias2 inp2 out2 out2 pd2 frost_drive
 CL2 out2 0 200p
 
 IBIAS3 vdd ibias3 10u
 VIN3 src3 0 1.5
 RIN3 src3 inp3 1k
-XHIGH vdd 0 ibias3 inp3 out3 out3 frost_drive
+RPD3 pdsrc pd3 1k
+XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
 .options method=gear reltol=1e-4

@@ -7,12 +7,16 @@ frost-drive loop gain, unity gain, 200 pF
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 * input through the source resistance
 VIN src 0 {vin}
 RIN src inp 1k
 
 * loop broken at inn: DC closes through LB, AC enters through CB
-XDUT vdd 0 ibias inp inn out frost_drive
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp inn out pd frost_drive
 CL out 0 {cload}
 LB out inn 1G
 CB inn stim 1

@@ -3,11 +3,15 @@ frost-drive input-referred noise, unity gain
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 * the 1 kOhm source resistance stays in, about 4 nV/rtHz of the total
 VIN src 0 dc 1.25 ac 1
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive_twin
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive_twin
 CL out 0 200p
 
 .control

@@ -3,10 +3,14 @@ frost-drive supply rejection, unity gain
 VDD vdd 0 dc {vdd} ac 1
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 VIN src 0 1.25
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 200p
 
 .control

@@ -3,11 +3,15 @@ frost-drive 10 mV step, small-signal overshoot
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 * 10 mV up at 1 us, down at 3 us, 10 ns edges through 1 kOhm
 VIN src 0 pwl(0 1.25 1u 1.25 1.01u 1.26 3u 1.26 3.01u 1.25 5u 1.25)
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 200p
 
 .options method=gear reltol=1e-4

@@ -2,7 +2,12 @@ frost-drive output stage, n2 to out with out held
 
 VDD vdd 0 {vdd}
 IBIAS vdd vbn 10u
-XBIAS vdd 0 vbn vbp frost_drive_bias
+XBIAS vdd 0 vbn vbp pd pdb frost_drive_bias
+
+* pd held low through 1 kOhm; the control cell drives the switches as in the buffer
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XCONTROL vdd 0 vbp pd pdb run n1 frost_drive_control
 
 * n1 at its quiescent level from a diode-connected copy of stage 2
 XREF vdd 0 vbp n1 n1 frost_drive_gain
@@ -14,7 +19,7 @@ VN1AC n1ac 0 dc 0 ac 0
 XGAIN vdd 0 vbp n1 n2 frost_drive_gain
 XFOLLOWER vdd 0 vbp n2 fol frost_drive_follower
 XCC2 n1 fol cap_cmim w=14.1u l=14.1u
-XOUTPUT vdd 0 vbn n1 n2 out frost_drive_output
+XOUTPUT vdd 0 vbn n1 n2 out run g8 frost_drive_output
 
 * out held at 1.25 V; n2 is driven directly, its DC found below
 VN2 n2 0 dc 0.7 ac 1

@@ -7,11 +7,15 @@ frost-drive step response, 1.0 V to 1.5 V and back, 200 pF
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 * 0.5 V steps with 10 ns edges through 1 kOhm
 VIN src 0 pwl(0 1.0 1u 1.0 1.01u 1.5 3u 1.5 3.01u 1.0 5u 1.0)
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 {cload}
 
 .options method=gear reltol=1e-4

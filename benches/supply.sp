@@ -4,10 +4,14 @@ frost-drive supply current after power-up
 VDD vdd 0 pwl(0 0 1u {vdd})
 IBIAS vdd ibias 10u
 
+* pd held low through 1 kOhm, as a converter drives it
+VPD pdsrc 0 0
+
 VIN src 0 1.25
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out frost_drive
+RPD pdsrc pd 1k
+XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 200p
 
 .options method=gear reltol=1e-4

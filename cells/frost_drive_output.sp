@@ -1,14 +1,24 @@
 * frost-drive output stage
-.subckt frost_drive_output vdd vss vbn n1 n2 out
+.subckt frost_drive_output vdd vss vbn n1 n2 out run g8
 * gm3 = 4 gm7 through the mirror, gm7 near 370 uA/V at 25 uA
 * short and narrow, since its gate is most of C(n2); its drain sees only the mirror diode
 * four 4.5 um fingers put its gate bus level with M5's drain bus in the layout
-XM7 g8 n2 vss vss sg13_hv_nmos w=18u l=0.5u ng=4
+XM7 g8 n2 s7 vss sg13_hv_nmos w=18u l=0.5u ng=4
 * keeper, a quarter of the reference, holds M9 at a tenth of its current
 XMK g8 vbn vss vss sg13_hv_nmos w=2.5u l=2u
 * 1:4 mirror at L = 0.5 um keeps its gate-node pole far above the unity frequency
 XM8 g8 g8 vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XM9 out g8 vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8
 * pull-down on n1, same length as M5 and four times its width, 100 uA
-XM10 out n1 vss vss sg13_hv_nmos w=280u l=1u ng=40
+XM10 out n1 s10 vss sg13_hv_nmos w=280u l=1u ng=40
+
+* power-down switches, all on run
+* g8 to vdd turns M8 and M9 off; 4 um holds g8 against the keeper, about 5 fF on g8
+XMC3 g8 run vdd vdd sg13_hv_pmos w=4u l=0.45u
+* M10 cannot be cut at its gate without moving n1, so its source opens
+* 25 mV at 2 mA (tt), 37 mV at ss_hot; its drain adds about 0.2 pF on s10 only
+XMS10 s10 run vss vss sg13_hv_nmos w=112u l=0.45u ng=16
+* M7 stays off until run, so that n2 cannot pull g8 down while the bias returns
+* about 20 Ohm, under 1% of gm7 lost to degeneration
+XMS7 s7 run vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 .ends frost_drive_output

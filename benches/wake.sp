@@ -1,0 +1,38 @@
+frost-drive wake-up into the charged load after 100 us of power-down
+
+VDD vdd 0 {vdd}
+
+* pd rises at 5 us and falls at 105 us, 10 ns edges through 1 kOhm
+VPD pdsrc 0 pwl(0 0 5u 0 5.01u {vdd} 105u {vdd} 105.01u 0)
+
+* one buffer at each input level, each with its own reference, pd resistor and load
+IBIAS1 vdd ibias1 10u
+VIN1 src1 0 1.0
+RIN1 src1 inp1 1k
+RPD1 pdsrc pd1 1k
+XLOW vdd 0 ibias1 inp1 out1 out1 pd1 frost_drive
+CL1 out1 0 200p
+
+IBIAS2 vdd ibias2 10u
+VIN2 src2 0 1.25
+RIN2 src2 inp2 1k
+RPD2 pdsrc pd2 1k
+XMID vdd 0 ibias2 inp2 out2 out2 pd2 frost_drive
+CL2 out2 0 200p
+
+IBIAS3 vdd ibias3 10u
+VIN3 src3 0 1.5
+RIN3 src3 inp3 1k
+RPD3 pdsrc pd3 1k
+XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
+CL3 out3 0 200p
+
+.options method=gear reltol=1e-4
+.control
+save v(pd1) v(out1) v(xlow.n1) v(xlow.run) v(pd2) v(out2) v(xmid.n1) v(xmid.run) v(pd3) v(out3) v(xhigh.n1) v(xhigh.run)
+tran 2n 110u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd1) v(out1) v(xlow.n1) v(xlow.run) v(pd2) v(out2) v(xmid.n1) v(xmid.run) v(pd3) v(out3) v(xhigh.n1) v(xhigh.run)
+.endc
+.end
