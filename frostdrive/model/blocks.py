@@ -17,17 +17,19 @@ SWEEP_STEP_V = 2e-3
 SUPPLY_MARGIN_V = 0.1
 
 # Nets of the extracted core that are nodes of the model; every other net is AC ground.
-EXTRACTED_NODES = {"n1": "n1", "n2": "n2", "fol": "fol", "out": "out", "xcomp_join": "join", "xoutput_g8": "g8"}
+EXTRACTED_NODES = {"n1": "n1", "n2": "n2", "fol": "fol", "out": "out", "xcomp_join": "join", "g8": "g8"}
 
 # Block ports that the AC runs drive, each block held at the buffer's operating point
 BLOCKS = {
     "input": ("frost_drive_input", ["vdd", "0", "vbp", "inp", "inn", "n1"]),
     "gain": ("frost_drive_gain", ["vdd", "0", "vbp", "n1", "n2"]),
-    "output": ("frost_drive_output", ["vdd", "0", "vbn", "n1", "n2", "out"]),
+    "output": ("frost_drive_output", ["vdd", "0", "vbn", "n1", "n2", "out", "vdd", "g8"]),
     "follower": ("frost_drive_follower", ["vdd", "0", "vbp", "n2", "fol"]),
     "comp": ("frost_drive_comp", ["0", "n1", "fol", "out"]),
 }
 SHARED = {"vdd", "0", "vbp", "vbn"}
+# Block ports that are only probed, never driven
+PROBED = {"g8"}
 DRIVES = ("inn", "n1", "n2", "fol", "out")
 
 OPERATING = {
@@ -94,10 +96,11 @@ def operating_deck(header, netlist, vin, cload):
         "IBIAS vdd vbn 10u",
         f"VIN src 0 {vin}",
         "RIN src inp 1k",
-        "Xbias vdd 0 vbn vbp frost_drive_bias",
+        "* pd low and run high, as in operation",
+        "Xbias vdd 0 vbn vbp 0 vdd frost_drive_bias",
         "Xinput vdd 0 vbp inp out n1 frost_drive_input",
         "Xgain vdd 0 vbp n1 n2 frost_drive_gain",
-        "Xoutput vdd 0 vbn n1 n2 out frost_drive_output",
+        "Xoutput vdd 0 vbn n1 n2 out vdd g8 frost_drive_output",
         "Xfollower vdd 0 vbp n2 fol frost_drive_follower",
         "Xcomp 0 n1 fol out frost_drive_comp",
         f"CL out 0 {cload}",
@@ -135,14 +138,14 @@ def ac_deck(header, netlist, op):
     for block, (cell, ports) in BLOCKS.items():
         nets = [port_net(block, port) for port in ports]
         for port in ports:
-            if port not in SHARED:
+            if port not in SHARED | PROBED:
                 name = source_name(block, port)
                 lines.append(f"{name} {port_net(block, port)} 0 dc {level[port]:.9g} ac 0")
                 sources.append((block, port, name))
         lines += [f"X{block} {' '.join(nets)} {cell}", ""]
 
     lines += [".control"]
-    saved = " ".join(f"i({name})" for _, _, name in sources) + " v(xoutput.g8)"
+    saved = " ".join(f"i({name})" for _, _, name in sources) + " v(output_g8)"
     lines.append(f"save {saved}")
     lines += ["set wr_singlescale", "set wr_vecnames"]
     for drive in DRIVES:
@@ -169,7 +172,7 @@ class Admittance:
             for block, port, name in sources:
                 # current into the block at its port
                 self.current[block, port, drive] = -table.complex(f"i({name})")[[0, -1]]
-            self.g8[drive] = table.complex("v(xoutput.g8)")[[0, -1]]
+            self.g8[drive] = table.complex("v(output_g8)")[[0, -1]]
 
     def y(self, block, port, drive):
         return self.current[block, port, drive]
@@ -248,7 +251,7 @@ def transconductance_m7(folder, header, netlist, op):
         f"VN1 n1 0 {op['n1']:.9g}",
         f"VN2 n2 0 {op['n2']:.9g}",
         f"VOUT out 0 {op['out']:.9g}",
-        "Xoutput vdd 0 vbn n1 n2 out frost_drive_output",
+        "Xoutput vdd 0 vbn n1 n2 out vdd g8 frost_drive_output",
         ".control",
         "op",
         "let gm7 = @n.xoutput.xm7.nsg13_hv_nmos[gm]",
@@ -311,13 +314,13 @@ def large_signal_deck(header, netlist, op, vdd):
         "VSINK_N1 sink_n1 0 0",
         "VSINK_N2 sink_n2 0 0",
         f"VSINK_OUT sink_out 0 {op['out']:.9g}",
-        "Xsink vdd 0 vbn sink_n1 sink_n2 sink_out frost_drive_output",
+        "Xsink vdd 0 vbn sink_n1 sink_n2 sink_out vdd sink_g8 frost_drive_output",
         "",
         "* rising edge: n1 at rest, n2 rising",
         f"VSOURCE_N1 source_n1 0 {op['n1']:.9g}",
         "VSOURCE_N2 source_n2 0 0",
         f"VSOURCE_OUT source_out 0 {op['out']:.9g}",
-        "Xsource vdd 0 vbn source_n1 source_n2 source_out frost_drive_output",
+        "Xsource vdd 0 vbn source_n1 source_n2 source_out vdd source_g8 frost_drive_output",
         "",
         "* follower with n2 at ground",
         "VFOLLOWER_N2 follower_n2 0 0",
