@@ -132,3 +132,40 @@ values, with capacitance on every node, were not affected.
 
 Fix: the finder shifts the pencil to 1 MHz, among the poles, and takes s = shift - 1/mu from the
 eigenvalues mu of (G + shift C)^-1 C.
+
+## Wake-up with the output stage released with the bias
+
+The first power-down cut released every clamp and switch together when pd fell. After 100 us of
+power-down the output jumped 81 mV up within 60 ns of the wake-up and settled 104 mV away at worst
+(exploratory run of the wake bench, tt, schematic). In power-down the follower output had fallen
+from 1.73 V to 0.33 V with M14 off, which CC2 coupled into n1, and d1 had decayed through M3, so
+n1 was 89 mV under its rest. When the bias came back, M6 raised n2 before n1 had returned, M7
+pulled g8 down and M9 drove the load.
+
+Fix: a release delay in the control cell. The bias comes back first, and run rises about 180 ns
+later, releasing the g8 clamp and M10's source switch.
+
+## g8 clamp overpowered by M7 during the delay
+
+With the release delay in place but M7 still live, n2 rose to 1.2 V as soon as M6 was back, and
+M7 pulled g8 to 2.06 V through the 4 um clamp. M9 lifted the output by 37 mV in power-down's last
+moment, the pair was then 40 mV out of balance, and n1 ran away. The wake-up excursion was 72 mV
+(exploratory run, tt, schematic).
+
+Fix: M7 is cut at its source by a switch on run, like M10. In the delay the inner Miller loop
+(M5, the follower and CC2) then brings n1 back to within 0.5 mV of its rest, and the excursion fell
+to 11 mV at tt.
+
+## Overshoot at a first power-up with pd held high
+
+With the supply ramped up under pd and pd released 10 us later, the buffer holding 1.0 V
+overshot by 128 mV (powerup bench, tt, schematic). The load starts at 0 V, the saturated input
+stage holds n1 at ground through the delay, and when run rises M9 drives the load with
+milliamps until the output has lifted n1 through CC1, about 1.1 V later. The 1.25 V and 1.5 V
+buffers did not overshoot, because their inputs lie above that point.
+
+Fix: an n1 pre-charge in the control cell, active only while the bias is up and run is low. A
+diode replica of M5 at a tenth of its current density, shifted by a diode, drives a small nMOS
+whose source is n1, so that n1 is held no lower than about 0.2 V under its rest. At n1's rest the
+pull-up passes tens of nA, so a wake-up from the charged load is not disturbed. The overshoot fell
+to 0.17 mV at tt and 6.7 mV at ff_hot (schematic).
