@@ -41,6 +41,27 @@ CHARACTERISTICS = (
     ("loop/{corner}/post.log", "f180_mhz", "Loop phase reaches -180 deg at", "MHz", 1),
     ("hold/{corner}/run.log", "powerup_overshoot_mv", "Overshoot while the supply comes up", "mV", 0),
     ("hold/{corner}/run.log", "error_mv", "Largest output error after power-up", "mV", 3),
+    ("kick/{corner}/post.log", "kick_draw_dip_mv", "Dip as 2.5 pC is drawn from out in 5 ns", "mV", 1),
+    ("kick/{corner}/post.log", "kick_draw_ns", "Recovery to within 0.1 mV after the draw", "ns", 0),
+    ("kick/{corner}/post.log", "kick_back_peak_mv", "Peak as the 2.5 pC is returned", "mV", 1),
+    ("kick/{corner}/post.log", "kick_back_ns", "Recovery to within 0.1 mV after the return", "ns", 0),
+)
+
+# Figures of power-down and wake-up: file, figure, what it is, unit
+POWER_DOWN = (
+    ("pd/{corner}/run.log", "pd_entry_mv", "Output excursion in the 2 us after pd rises", "mV"),
+    ("pd/{corner}/run.log", "pd_droop_mv", "Output droop over the next 100 us", "mV"),
+    ("pd/{corner}/run.log", "pd_idd_ua", "vdd current with pd high, reference excluded", "uA"),
+    ("pd/{corner}/run.log", "pd_ibias_ua", "Current into ibias with pd high, taken to vss", "uA"),
+    ("wake/{corner}/post.log", "wake_time_ns", "Wake-up, pd falling to out within 1 mV of its held value",
+     "ns"),
+    ("wake/{corner}/post.log", "wake_excursion_mv", "Output excursion during the wake-up", "mV"),
+    ("wake/{corner}/post.log", "n1_release_error_mv", "n1 away from its rest when run rises", "mV"),
+    ("wake/{corner}/post.log", "release_ns", "Release delay, pd falling to run rising", "ns"),
+    ("powerup/{corner}/run.log", "powerup_pd_overshoot_mv", "Overshoot, supply ramped with pd high",
+     "mV"),
+    ("powerup/{corner}/run.log", "powerup_pd_error_mv", "Output error after that power-up", "mV"),
+    ("switch/{corner}/run.log", "switch_drop_mv", "Drop across M10's source switch at 2 mA", "mV"),
 )
 
 # Model figure and the transistors' figure that the model bench prints beside it
@@ -309,6 +330,21 @@ def sources_section(runs):
     return lines
 
 
+def bench_netlist(run, bench):
+    """The one netlist kind of every row that bench judges in run."""
+    values = [value for spec in run.specs if spec["figure"].partition(".")[0] == bench
+              for value in run.values[spec["name"]]]
+    if not values:
+        raise DatasheetError(f"`{run.command}` has no row on the {bench} bench to name its netlist")
+    return netlist_of(values)
+
+
+def judged(run, figure, corner):
+    """Values of figure at corner that signoff judged, from every row on it."""
+    return [value.value for spec in run.specs if spec["figure"] == figure
+            for value in run.values[spec["name"]] if value.where == corner]
+
+
 def netlist_label(spec, values):
     kind = netlist_of(values)
     if spec["figure"].partition(".")[0] == "model":
@@ -353,8 +389,7 @@ def row_table(run, specs, pending):
 
 def characteristics_section(run, folder):
     benches = sorted({file.partition("/")[0] for file, *_ in CHARACTERISTICS})
-    kinds = {netlist_of(values) for spec in run.specs if spec["figure"].partition(".")[0] in benches
-             for values in [run.values[spec["name"]]]}
+    kinds = {bench_netlist(run, bench) for bench in benches}
     if len(kinds) != 1:
         raise DatasheetError(f"the {', '.join(benches)} benches ran on more than one netlist")
     lines = [f"From the {', '.join(benches[:-1])} and {benches[-1]} benches of `{run.command}`, on the "
@@ -365,6 +400,30 @@ def characteristics_section(run, folder):
         cells = [number(printed(folder / file.format(corner=corner), name), places)
                  for corner in CORNERS]
         lines.append(f"| {about} | {unit} | {' | '.join(cells)} | {file.partition('/')[0]} |")
+    return lines
+
+
+def power_down_section(run, folder):
+    benches = list(dict.fromkeys(file.partition("/")[0] for file, *_ in POWER_DOWN))
+    lines = [f"From the {', '.join(benches[:-1])} and {benches[-1]} benches of `{run.command}`, "
+             "over the five corners:", "",
+             "| Figure | Least | Typical (tt) | Greatest | Bench | Netlist |",
+             "|---|---|---|---|---|---|"]
+    for file, name, about, unit in POWER_DOWN:
+        bench = file.partition("/")[0]
+        found = {}
+        for corner in CORNERS:
+            path = folder / file.format(corner=corner)
+            found[corner] = printed(path, name)
+            for value in judged(run, f"{bench}.{name}", corner):
+                if not math.isclose(value, found[corner], rel_tol=1e-4, abs_tol=1e-9):
+                    raise DatasheetError(f"{path}: {name} = {found[corner]:.6g}, "
+                                         f"values.csv judged {value:.6g} at {corner}")
+        low, high = min(CORNERS, key=found.get), max(CORNERS, key=found.get)
+        lines.append(f"| {about} | {with_unit(number(found[low]), unit)} ({low}) "
+                     f"| {with_unit(number(found[TYPICAL]), unit)} "
+                     f"| {with_unit(number(found[high]), unit)} ({high}) "
+                     f"| {bench} | {bench_netlist(run, bench)} |")
     return lines
 
 
@@ -579,6 +638,7 @@ def build(options):
         "specification": row_table(main_run, locked, pending),
         "design": design_lines,
         "characteristics": characteristics_section(main_run, options.runs / "spec"),
+        "power_down": power_down_section(main_run, options.runs / "spec"),
         "budgets": budgets_section(found),
         "model": model_section(models),
         "model_notes": model_notes(models, model_limit),

@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 from frostdrive.measure import MeasureError, find_edges, read_table, unity_gain  # noqa: E402
 from frostdrive.measure.loop import loop_curves  # noqa: E402
 from frostdrive.measure.step import window  # noqa: E402
+from frostdrive.measure.recover import HOLD_WINDOW, held_value  # noqa: E402
 from frostdrive.measure.table import NUMBER, WaveformError  # noqa: E402
 from frostdrive.simlog import SimLogError, read_configuration, read_netlists  # noqa: E402
 from layout.plot_layout import LayoutError, checkout, draw_layout  # noqa: E402
@@ -28,7 +29,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 TYPICAL = "tt"
-BENCHES = ("loop", "step", "offset", "noise", "psrr")
+BENCHES = ("loop", "step", "offset", "noise", "psrr", "wake")
 NETLISTS = {"configured": "extracted layout (capacitance only)",
             "schematic": "schematic twin (estimated wire loads)"}
 
@@ -38,7 +39,14 @@ RECORDS = {
     "step.txt": ("time", 0.0, 5e-6),
     "noise.txt": ("frequency", 10.0, 1e8),
     "psrr.txt": ("frequency", 100.0, 1e7),
+    "wake.txt": ("time", 0.0, 110e-6),
 }
+
+# pd and the 1.25 V buffer of the wake bench, and the window around pd falling. The held
+# output and n1's rest are taken as the wake figures take them.
+WAKE_COLUMNS = ("v(pd2)", "v(out2)", "v(xmid.n1)")
+WAKE_BEFORE = 0.2e-6
+WAKE_AFTER = 1e-6
 
 # The loop gain is below -39 dB past 100 MHz, where only parasitics and feedthrough remain.
 LOOP_PLOT_STOP_HZ = 1e8
@@ -47,6 +55,7 @@ PSRR_POINT_HZ = 10e3
 SAMPLES = re.compile(r"(?P<corner>\w+), 3sigma of (?P<count>\d+) samples")
 
 SIZE = (6.4, 4.0)
+WAKE_SIZE = (6.4, 5.6)
 DPI = 100
 FOOTNOTE_SIZE = 7
 
@@ -89,6 +98,32 @@ def read_step(path):
         windows["rising" if rising else "falling"] = (window_time - start, window_source,
                                                       window_output)
     return windows
+
+
+def read_wake(path):
+    """pd, the output less its held value and n1 less its rest, against time from pd falling."""
+    table = read_record(path)
+    time = table.scale
+    pd, output, n1 = (table.real(name) for name in WAKE_COLUMNS)
+    edges, _ = find_edges(time, pd)
+    if [rising for _, rising in edges] != [True, False]:
+        raise MeasureError(f"{path}: pd has {len(edges)} edges, a rise and then a fall "
+                           "are expected")
+
+    (rises, _), (falls, _) = edges
+    start, end = falls - WAKE_BEFORE, falls + WAKE_AFTER
+    if rises - HOLD_WINDOW < time[0] or start < rises or end > time[-1]:
+        raise MeasureError(f"{path}: pd rises at {rises:g} s and falls at {falls:g} s; the record "
+                           f"needs {HOLD_WINDOW * 1e6:g} us before the rise, "
+                           f"{WAKE_BEFORE * 1e6:g} us before the fall and "
+                           f"{WAKE_AFTER * 1e6:g} us after it")
+    held = held_value(time, output, rises)
+    rest = held_value(time, n1, rises)
+
+    window_time, window_pd = window(time, pd, start, end)
+    _, window_output = window(time, output - held, start, end)
+    _, window_n1 = window(time, n1 - rest, start, end)
+    return window_time - falls, window_pd, window_output, window_n1
 
 
 def read_noise(path):
@@ -154,6 +189,11 @@ def read_offsets(folder, corner, count):
 def spread(values):
     # signoff takes the sample standard deviation (n - 1) for its 3 sigma rows.
     return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def read_corners(spec, bench, reader):
+    """The table of bench at every corner, each from its own run folder."""
+    return {corner: reader(spec / bench / corner / f"{bench}.txt") for corner in CORNERS}
 
 
 def interpolate(frequency, values, point):
@@ -224,8 +264,9 @@ def gather(runs, config, gds):
     spec = runs / "spec"
     data = {"labels": {corner: corner_label(configuration, corner) for corner in CORNERS},
             "sources": sources}
-    data["loop"] = {corner: read_loop(spec / "loop" / corner / "loop.txt") for corner in CORNERS}
-    data["step"] = {corner: read_step(spec / "step" / corner / "step.txt") for corner in CORNERS}
+    data["loop"] = read_corners(spec, "loop", read_loop)
+    data["step"] = read_corners(spec, "step", read_step)
+    data["wake"] = read_corners(spec, "wake", read_wake)
 
     # Offset, checked against the statistic that signoff judged
     records = [record for record in read_values(spec / "values.csv") if record["row"] == "offset"]
@@ -317,6 +358,30 @@ def plot_step(steps, labels, path, footnote, comment):
     save(figure, path, footnote, comment)
 
 
+def plot_wake(wakes, labels, path, footnote, comment):
+    figure, (pd, output, n1) = plt.subplots(3, 1, sharex=True, figsize=WAKE_SIZE, dpi=DPI,
+                                            gridspec_kw={"height_ratios": (1, 2, 2)})
+    for corner, (time, pd_level, output_error, n1_error) in wakes.items():
+        pd.plot(time * 1e9, pd_level, color=COLOURS[corner], linewidth=1.0)
+        output.plot(time * 1e9, output_error * 1e3, color=COLOURS[corner], linewidth=1.1,
+                    label=labels[corner])
+        n1.plot(time * 1e9, n1_error * 1e3, color=COLOURS[corner], linewidth=1.1)
+
+    pd.set_ylabel("pd (V)")
+    output.set_ylabel("out, from held (mV)")
+    n1.set_ylabel("n1, from rest (mV)")
+    n1.set_xlabel("Time from pd falling (ns)")
+    n1.set_xlim(-WAKE_BEFORE * 1e9, WAKE_AFTER * 1e9)
+    for axes in (pd, output, n1):
+        axes.axvline(0, color="0.5", linewidth=0.6)
+        axes.grid(True, color="0.88", linewidth=0.6)
+    for axes in (output, n1):
+        axes.axhline(0, color="0.5", linewidth=0.6)
+    output.legend(fontsize=7, loc="lower right", frameon=False)
+    pd.set_title("Wake-up after 100 us of power-down, 1.25 V held on 200 pF", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
 def plot_offset(corner, offsets, path, footnote, comment):
     mean, sigma = spread(offsets)
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -393,6 +458,7 @@ def main(argv=None):
     plot_offset(*data["offset"], out / "offset.png", footnote("offset"), comment)
     plot_noise(*data["noise"], out / "noise.png", footnote("noise"), comment)
     plot_psrr(*data["psrr"], out / "psrr.png", footnote("psrr"), comment)
+    plot_wake(data["wake"], labels, out / "wake.png", footnote("wake"), comment)
 
     # The run's inputs hold the GDS with its hash, so this is the layout that was extracted.
     try:
@@ -403,7 +469,8 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    print(f"plots: wrote loop_gain, step, offset, noise and psrr in {out}, and {options.layout}")
+    print(f"plots: wrote loop_gain, step, offset, noise, psrr and wake in {out}, "
+          f"and {options.layout}")
     return 0
 
 

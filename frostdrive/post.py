@@ -12,9 +12,11 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 from frostdrive.measure import (  # noqa: E402
     MeasureError,
+    measure_kick,
     measure_loop,
     measure_step,
     measure_supply,
+    measure_wake,
     read_table,
 )
 
@@ -29,6 +31,14 @@ def step(folder, options):
 
 def supply(folder, options):
     return measure_supply(read_table(folder / "supply.txt"), options.start, options.end)
+
+
+def wake(folder, options):
+    return measure_wake(read_table(folder / "wake.txt"))
+
+
+def kick(folder, options):
+    return measure_kick(read_table(folder / "kick.txt"), options.draw, options.back)
 
 
 def parser():
@@ -49,6 +59,16 @@ def parser():
     bench.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS")
     bench.add_argument("--to", dest="end", type=float, required=True, metavar="SECONDS")
     bench.set_defaults(measure=supply)
+
+    bench = benches.add_parser("wake", help="wake-up after power-down from wake.txt")
+    bench.set_defaults(measure=wake)
+
+    bench = benches.add_parser("kick", help="recovery from charge kicks from kick.txt")
+    bench.add_argument("--draw", type=float, required=True, metavar="SECONDS",
+                       help="time the charge is drawn from the output")
+    bench.add_argument("--back", type=float, required=True, metavar="SECONDS",
+                       help="time the charge is returned")
+    bench.set_defaults(measure=kick)
     return top
 
 

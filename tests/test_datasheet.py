@@ -8,13 +8,16 @@ from pathlib import Path
 import pytest
 
 from frostdrive.datasheet import (
+    POWER_DOWN,
     STRETCH_NOTE,
     DatasheetError,
     Run,
+    Value,
     engineering,
     example_section,
     fill,
     model_notes,
+    power_down_section,
     read_model,
     read_pending,
     read_specs,
@@ -157,6 +160,88 @@ def test_pending():
     pending = read_pending(CASES / "pending")
     assert pending == {"ugf_load": "the load rows wait for the wider sweep",
                        "datasheet": "the sheet is not built yet"}
+
+
+# Power-down and wake-up figures
+
+WAKE_TIMES = {"tt": 230.0, "ss_hot": 270.0, "ss_cold": 250.0, "ff_hot": 200.0, "ff_cold": 210.0}
+POWER_DOWN_ROWS = {"pd_droop": "pd.pd_droop_mv", "wake_time": "wake.wake_time_ns",
+                   "powerup_pd_overshoot": "powerup.powerup_pd_overshoot_mv",
+                   "m10_switch_drop": "switch.switch_drop_mv"}
+
+
+def power_down_value(name, number):
+    if name == "wake_time_ns":
+        return WAKE_TIMES[CORNERS[number]]
+    return 2.5 * (1 + number / 10)
+
+
+def power_down_run(folder):
+    """Logs of the pd, wake, powerup and switch benches at every corner, and a run with one
+    row on each bench. The switch bench ran on the schematic."""
+    for file, name, _, _ in POWER_DOWN:
+        for number, corner in enumerate(CORNERS):
+            path = folder / file.format(corner=corner)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            with path.open("a") as log:
+                log.write(f"{name} = {power_down_value(name, number):.10e}\n")
+
+    specs, values = [], {}
+    for row, figure in POWER_DOWN_ROWS.items():
+        bench, _, name = figure.partition(".")
+        specs.append({"name": row, "figure": figure, "about": row})
+        netlist = "schematic" if bench == "switch" else "extracted"
+        values[row] = [Value(corner, power_down_value(name, number), "", netlist)
+                       for number, corner in enumerate(CORNERS)]
+    return Run("signoff run config.toml", {}, set(), specs, values, {}, {})
+
+
+def test_power_down_case(tmp_path):
+    lines = power_down_section(power_down_run(tmp_path), tmp_path)
+    assert lines[0] == ("From the pd, wake, powerup and switch benches of "
+                        "`signoff run config.toml`, over the five corners:")
+    assert len(lines) == 4 + len(POWER_DOWN)
+    rows = {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1:] for line in lines[4:]}
+
+    wake = rows["Wake-up, pd falling to out within 1 mV of its held value"]
+    assert wake == ["200.0 ns (ff_hot)", "230.0 ns", "270.0 ns (ss_hot)", "wake", "extracted |"]
+    switch = rows["Drop across M10's source switch at 2 mA"]
+    assert switch == ["2.500 mV (tt)", "2.500 mV", "3.500 mV (ff_cold)", "switch", "schematic |"]
+    ibias = rows["Current into ibias with pd high, taken to vss"]
+    assert ibias[3:] == ["pd", "extracted |"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no such file"),
+    ("garbled", "not a number"),
+    ("truncated", "0 times"),
+])
+def test_power_down_damaged_log(tmp_path, damage, message):
+    run = power_down_run(tmp_path)
+    path = tmp_path / "wake" / "ss_cold" / "post.log"
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text("".join(lines).replace("e+02", "x+02", 1))
+    else:
+        path.write_text("".join(lines[:-1]))
+    with pytest.raises(DatasheetError, match=message):
+        power_down_section(run, tmp_path)
+
+
+def test_power_down_against_judged(tmp_path):
+    run = power_down_run(tmp_path)
+    run.values["wake_time"][0] = Value("tt", 231.0, "ns", "extracted")
+    with pytest.raises(DatasheetError, match="judged 231"):
+        power_down_section(run, tmp_path)
+
+
+def test_power_down_bench_without_row(tmp_path):
+    run = power_down_run(tmp_path)
+    run.specs = [spec for spec in run.specs if spec["name"] != "m10_switch_drop"]
+    with pytest.raises(DatasheetError, match="no row on the switch bench"):
+        power_down_section(run, tmp_path)
 
 
 # model.json

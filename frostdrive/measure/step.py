@@ -55,18 +55,21 @@ def window(time, values, start, end):
     return window_time, window_values
 
 
-def settling(time, values, band):
-    """Settling time from time[0] into final +/- band, with final the last value."""
-    final = values[-1]
+def settling(time, values, band, final=None):
+    """Settling time from time[0] into final +/- band, with final the last value unless given."""
+    final = values[-1] if final is None else final
     error = values - final
     outside = np.nonzero(np.abs(error) > band)[0]
     if outside.size == 0:
         return 0.0
 
     k = int(outside[-1])
-    level = band if error[k] > 0 else -band
-    fraction = (level - error[k]) / (error[k + 1] - error[k])
-    settled = time[k] + fraction * (time[k + 1] - time[k])
+    if k == len(values) - 1:
+        settled = time[-1]
+    else:
+        level = band if error[k] > 0 else -band
+        fraction = (level - error[k]) / (error[k + 1] - error[k])
+        settled = time[k] + fraction * (time[k + 1] - time[k])
 
     span = time[-1] - time[0]
     if settled > time[-1] - SETTLED_TAIL * span:

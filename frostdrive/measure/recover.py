@@ -1,0 +1,128 @@
+"""Recovery figures from the wake and kick benches."""
+
+import numpy as np
+
+from .step import first_crossing, settling, window
+from .supply import average
+from .table import MeasureError
+
+HOLD_WINDOW = 1e-6
+WAKE_BAND = 1e-3
+KICK_BAND = 0.1e-3
+EDGE_LEVEL = 0.5
+
+# n1 is read as run starts to rise, before the switches that run drives kick its
+# charge into n1 (a glitch of tens of mV that the loop takes back within 20 ns).
+RUN_START_LEVEL = 0.1
+
+# A logic node that never reaches 0.5 V has only solver noise to cross half its
+# largest value, so we take it as never switching.
+LOGIC_HIGH_MIN = 0.5
+
+BUFFERS = (("1", "xlow"), ("2", "xmid"), ("3", "xhigh"))
+
+
+def half_crossing(time, values, rising, after=None, level=EDGE_LEVEL):
+    """First crossing of a share of the largest value (half by default), after a given time if any."""
+    top = float(np.max(values))
+    if top < LOGIC_HIGH_MIN:
+        return None
+    if after is not None:
+        later = time > after
+        time, values = time[later], values[later]
+    return first_crossing(time, values, level * top, rising)
+
+
+def held_value(time, values, at):
+    """Mean of values over the hold window that ends at a given time."""
+    start = at - HOLD_WINDOW
+    if start < time[0]:
+        raise MeasureError(
+            f"the record starts at {time[0]:g} s, less than {HOLD_WINDOW * 1e6:g} us "
+            f"before {at:g} s"
+        )
+    return average(*window(time, values, start, at))
+
+
+def recovery(time, values, start, end, held, band):
+    """Time from start to the last exit from held +/- band, and the deviation from held."""
+    window_time, window_values = window(time, values, start, end)
+    return settling(window_time, window_values, band, final=held), window_values - held
+
+
+def wake_buffer(time, pd, out, n1, run):
+    # Edges
+    entry = half_crossing(time, pd, rising=True)
+    if entry is None:
+        raise MeasureError("pd never rises, so the power-down never starts")
+    origin = half_crossing(time, pd, rising=False, after=entry)
+    if origin is None:
+        raise MeasureError(f"pd never falls after it rises at {entry:g} s, so the buffer never wakes")
+    release = half_crossing(time, run, rising=True, after=origin)
+    if release is None:
+        raise MeasureError(f"run never rises after the wake at {origin:g} s")
+    release_start = half_crossing(time, run, rising=True, after=origin, level=RUN_START_LEVEL)
+
+    # Levels before the power-down
+    held = held_value(time, out, entry)
+    rest = held_value(time, n1, entry)
+
+    wake, deviation = recovery(time, out, origin, time[-1], held, WAKE_BAND)
+    return {
+        "wake_time_ns": wake * 1e9,
+        "wake_excursion_mv": float(np.max(np.abs(deviation))) * 1e3,
+        "n1_release_error_mv": abs(float(np.interp(release_start, time, n1)) - rest) * 1e3,
+        "release_ns": (release - origin) * 1e9,
+    }
+
+
+def measure_wake(table):
+    table.require_scale("time")
+    time = table.scale
+
+    # Each buffer
+    results = []
+    for k, instance in BUFFERS:
+        columns = [table.real(name) for name in
+                   (f"v(pd{k})", f"v(out{k})", f"v({instance}.n1)", f"v({instance}.run)")]
+        try:
+            results.append(wake_buffer(time, *columns))
+        except MeasureError as error:
+            raise MeasureError(f"{instance}: {error}") from None
+
+    # Worst of the three
+    return {name: float(max(result[name] for result in results)) for name in results[0]}
+
+
+def measure_kick(table, draw, back):
+    table.require_scale("time")
+    time = table.scale
+    out = table.real("v(out)")
+    if back < draw + HOLD_WINDOW:
+        raise MeasureError(
+            f"the return kick at {back:g} s must come at least {HOLD_WINDOW * 1e6:g} us "
+            f"after the draw kick at {draw:g} s"
+        )
+    if back >= time[-1]:
+        raise MeasureError(
+            f"the return kick at {back:g} s is not before the end of the record at {time[-1]:g} s"
+        )
+
+    # Each kick up to the next one or the end
+    kicks = {}
+    for name, start, end in (("draw", draw, back), ("back", back, time[-1])):
+        try:
+            held = held_value(time, out, start)
+            kicks[name] = recovery(time, out, start, end, held, KICK_BAND)
+        except MeasureError as error:
+            raise MeasureError(f"{name} kick: {error}") from None
+
+    draw_settle, draw_deviation = kicks["draw"]
+    back_settle, back_deviation = kicks["back"]
+    return {
+        "kick_draw_dip_mv": -float(np.min(draw_deviation)) * 1e3,
+        "kick_back_peak_mv": float(np.max(back_deviation)) * 1e3,
+        "kick_draw_ns": draw_settle * 1e9,
+        "kick_back_ns": back_settle * 1e9,
+        "kick_recovery_ns": max(draw_settle, back_settle) * 1e9,
+    }
