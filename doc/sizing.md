@@ -63,3 +63,20 @@ lies at the height of M5's drain bus and n2 needs no track. The stage3 bench now
 92 fF at tt and 94 fF at ff_cold without wiring (signoff run, block schematics), and the wiring
 bench reads 14.2 fF of drawn wiring on n2 from the extracted core, against the 15 fF estimate
 that the rows were first met with.
+
+## Power-down devices
+
+The switches were sized from their resistance and the charge that they move, then checked with
+the switch, pd and wake benches (`signoff sim`, schematic, every corner).
+
+| Device | Size | Reason |
+|---|---|---|
+| XMS10, M10's source switch | 112/0.45 um, 16 fingers | 2 mA, twice the slewing current into 200 pF, drops 25 mV at tt and 37 mV at ss_hot, under the 50 mV budget. It sits below M10, so n1 sees none of it |
+| XMS7, M7's source switch | 20/0.45 um | about 20 Ohm against 1/gm7 of 2.7 kOhm, so gm3 loses under 1% |
+| XMC3, g8 clamp | 4/0.45 um pMOS | holds g8 at vdd against the keeper while the bias returns, about 5 fF on g8 |
+| XMC1, vbn clamp | 2/0.45 um | sinks the 10 uA reference with vbn a few mV above vss |
+| XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises near 180 ns after pd falls. The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
+| XMR3 and XMR2, pre-charge reference | half of M5 at a tenth of its density, and a 4/1 um diode | the pull-up XMP starts about 80 mV under n1's rest and passes tens of nA there |
+
+The release delay comes from the bias current and a gate capacitance, so it moves little over the
+corners: the wake bench reads 167 ns from pd falling to run at tt (schematic).
