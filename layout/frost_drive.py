@@ -26,11 +26,15 @@ WIRE = 0.30          # ordinary wire width on Metal2 to Metal4
 STRAP_GAP = 0.18     # poly finger end beyond Activ
 STRAP = 0.30         # poly strap height, one contact and its enclosure
 GATE_BAR = (0.20, 0.49)   # Metal1 over the strap contacts, above the Activ edge
+VIA_PITCH = 0.45     # Via1 down a strip under a wide bus
 
 # n2 is kept to two Metal2 buses and one riser. M7's gate bus (4.5 um fingers) and M13's
 # (4 um fingers) lie at these heights, inside the Activ of M5 and M6, whose drains join them.
 N2_LEVEL = 4.5 + 0.95
 N2_LEVEL_P = 4.0 + 0.95
+
+# M10's sources to their switch, wide for the slewing current of up to 2 mA
+SLEW = {"s10": 2.4}
 
 
 def snap(value):
@@ -48,6 +52,7 @@ class Core:
         self.cell = self.layout.create_cell(name)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.risers = []
+        self.landings = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -106,6 +111,7 @@ class Core:
             self.via23(x, y)
         for y in vias3:
             self.via34(x, y)
+            self.landings.append((net, x, y))
         self.risers.append((net, x, low, high))
 
     def check_risers(self):
@@ -196,13 +202,15 @@ class Block:
     """Units of one size in a row, each letter of the pattern a unit and D a dummy on the rail.
 
     Every drain net gets a Metal2 bus across the Activ and every gate net one beyond the gate
-    bars, so that a riser anywhere along the block can reach them.
+    bars, so that a riser anywhere along the block can reach them. A drain net of None puts
+    the drains on the rail too.
     """
 
     def __init__(self, core, kind, size, x, y, pattern, nets, flip=False, gap=1.0, rail=-0.8,
-                 source=None, reach=0.1, order=(), levels=None):
+                 source=None, reach=0.1, order=(), levels=None, wide=None):
         w, l, ng = size
         self.core = core
+        self.wide = wide or {}
         self.units = []
         cursor = x
         for letter in pattern:
@@ -218,6 +226,7 @@ class Block:
         # Bus levels, local
         rank = {net: k for k, net in enumerate(order)}
         drain_nets = list(dict.fromkeys(nets[letter][0] for letter in pattern if letter != "D"))
+        drain_nets = [net for net in drain_nets if net]
         drain_nets = sorted(drain_nets + ([source] if source else []), key=lambda net: rank.get(net, 0))
         gate_nets = list(dict.fromkeys(nets[letter][1] for letter in pattern if letter != "D"))
         gate_nets = sorted(gate_nets, key=lambda net: rank.get(net, 0))
@@ -232,7 +241,7 @@ class Block:
             unit.gate_strap()
             if source:
                 for strip in unit.sources:
-                    core.via12(unit.gx(strip), unit.gy(drain_level[source]))
+                    self.contact(unit.gx(strip), source, drain_level[source])
             else:
                 unit.strips_to_rail(unit.sources, rail)
             if unit.letter == "D":
@@ -240,19 +249,32 @@ class Block:
                 unit.tie_gate_to_source()
                 continue
             drain, gate = nets[unit.letter]
-            for strip in unit.drains:
-                core.via12(unit.gx(strip), unit.gy(drain_level[drain]))
+            if drain:
+                for strip in unit.drains:
+                    self.contact(unit.gx(strip), drain, drain_level[drain])
+            else:
+                unit.strips_to_rail(unit.drains, rail)
             unit.gate_to_bus(gate_level[gate])
 
         # Buses
         self.buses = {}
         for net, level in list(drain_level.items()) + list(gate_level.items()):
-            y = self.gy(level)
-            core.box("metal2", self.x1 - reach, y - WIRE / 2, self.x2 + reach, y + WIRE / 2)
+            y, half = self.gy(level), self.wide.get(net, WIRE) / 2
+            core.box("metal2", self.x1 - reach, y - half, self.x2 + reach, y + half)
             self.buses.setdefault(net, []).append(y)
 
     def gy(self, local):
         return self.units[0].gy(local)
+
+    def contact(self, x, net, level):
+        """Via1 from a strip to the bus of net, a column of them under a wide bus."""
+        count = max(1, int((self.wide.get(net, WIRE) - 0.5) / VIA_PITCH) + 1)
+        ends = [self.gy(level + (k - (count - 1) / 2) * VIA_PITCH) for k in range(count)]
+        for y in ends:
+            self.core.via12(x, y)
+
+        # One Metal1 pad down the column, since pads apart leave notches in the strip (M1.b)
+        self.core.box("metal1", x - 0.105, min(ends) - 0.145, x + 0.105, max(ends) + 0.145)
 
     def riser(self, net, x, track_y, *others):
         """Metal3 from every bus of net in this block (and others) to the track at track_y."""
@@ -278,6 +300,22 @@ def rail_riser(core, net, x, rail_y, track_y):
     core.riser(net, x, rail_y, track_y, [rail_y], [track_y])
 
 
+def join(core, net, left, right, width=WIRE):
+    """Metal2 across the gap between two blocks whose buses of net lie at one height."""
+    y = left.buses[net][0]
+    core.box("metal2", left.x2, y - width / 2, right.x1, y + width / 2)
+
+
+def spans(core, tracks):
+    """Left and right end of every track, from the risers that land on it."""
+    span = {}
+    for net, x, y in core.landings:
+        if tracks.get(net) == y:
+            left, right = span.get(net, (x, x))
+            span[net] = (min(left, x), max(right, x))
+    return span
+
+
 def build():
     core = Core("frost_drive")
     blocks = {}
@@ -286,24 +324,29 @@ def build():
 
     # nMOS row on vss, gates up
     x = 0.0
-    for name, size, pattern, nets in [
-        ("mb1", (10, 2, 2), "A", {"A": ("vbn", "vbn")}),
-        ("mb2", (10, 2, 2), "A", {"A": ("vbp", "vbn")}),
-        ("mk", (2.5, 2, 1), "A", {"A": ("g8", "vbn")}),
-        ("m7", (18, 0.5, 4), "A", {"A": ("g8", "n2")}),
-        ("m5", (70, 1, 10), "A", {"A": ("n2", "n1")}),
-        ("m10", (280, 1, 40), "A", {"A": ("out", "n1")}),
-        ("mirror", (24, 1.7, 2), "DABBAD", {"A": ("d1", "d1"), "B": ("n1", "d1")}),
+    for name, size, pattern, nets, options in [
+        ("mb1", (10, 2, 2), "A", {"A": ("vbn", "vbn")}, {}),
+        ("mb2", (10, 2, 2), "A", {"A": ("vbp", "vbn")}, {}),
+        ("mc1", (2, 0.45, 1), "A", {"A": ("vbn", "pd")}, {}),
+        ("mk", (2.5, 2, 1), "A", {"A": ("g8", "vbn")}, {}),
+        ("ms7", (20, 0.45, 4), "A", {"A": ("s7", "run")}, {"levels": {"s7": 1.0}}),
+        ("m7", (18, 0.5, 4), "A", {"A": ("g8", "n2")}, {"source": "s7", "levels": {"s7": 1.0, "g8": 2.6}}),
+        ("m5", (70, 1, 10), "A", {"A": ("n2", "n1")}, {"levels": {"n2": N2_LEVEL}}),
+        ("m10", (280, 1, 40), "A", {"A": ("out", "n1")},
+         {"source": "s10", "levels": {"s10": 1.5, "out": 4.6}, "wide": SLEW}),
+        ("ms10", (112, 0.45, 16), "A", {"A": ("s10", "run")}, {"levels": {"s10": 1.5}, "wide": SLEW}),
+        ("mirror", (24, 1.7, 2), "DABBAD", {"A": ("d1", "d1"), "B": ("n1", "d1")}, {}),
     ]:
-        levels = {"n2": N2_LEVEL} if name == "m5" else None
-        blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"), levels=levels)
+        blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"), **options)
         x = blocks[name].x2 + 1.6
     nmos_right = x - 1.6
+    join(core, "s7", blocks["ms7"], blocks["m7"])
+    join(core, "s10", blocks["m10"], blocks["ms10"], SLEW["s10"])
     rail(core, -1.0, nmos_right + 1.0, -2.4, -0.8, "ptap1")
     nmos_top = max(block.top for block in blocks.values())
 
     # Channel, one Metal4 track a level
-    level = {"vbn": 0, "d1": 0, "g8": 1, "tail": 1, "inn": 2, "vss": 3, "inp": 3,
+    level = {"vbn": 0, "d1": 0, "g8": 1, "tail": 1, "pd": 2, "run": 2, "inn": 2, "vss": 3, "inp": 3,
              "n1": 4, "vbp": 5, "fol": 6, "out": 7}
     width = {"out": 1.2}
     track = {net: nmos_top + 0.8 + 0.8 * index for net, index in level.items()}
@@ -339,6 +382,10 @@ def build():
     x = max(m13_well[1] + 1.8 + 1.0, blocks["m10"].x1)
     blocks["m89"] = Block(core, "pmosHV", (20, 0.5, 2), x, row_p, "DBBABBD",
                           {"A": ("g8", "g8"), "B": ("out", "g8")}, flip=True, order=("g8", "out"))
+    g8_level = row_p - blocks["m89"].buses["g8"][0]
+    blocks["mc3"] = Block(core, "pmosHV", (4, 0.45, 1), blocks["m89"].x2 + 1.0, row_p, "A",
+                          {"A": ("g8", "run")}, flip=True, levels={"g8": g8_level})
+    join(core, "g8", blocks["m89"], blocks["mc3"])
     pair_x = blocks["mirror"].x1 - 1.0
     m11_x = pair_x - 4.0 - 5.82  # M11's Activ is 5.82 um wide; its well clears the pair's by 1.8 um
     blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True)
@@ -361,10 +408,12 @@ def build():
     for name, net, x in [
         ("mb1", "vbn", b["mb1"].over(0)),
         ("mb2", "vbn", b["mb2"].x1 + 1.0), ("mb2", "vbp", b["mb2"].x2 - 1.0),
+        ("mc1", "vbn", b["mc1"].x1 + 0.15), ("mc1", "pd", b["mc1"].x2 - 0.15),
         ("mk", "vbn", b["mk"].x1 + 0.5), ("mk", "g8", b["mk"].x2 - 0.5),
         ("m7", "g8", b["m7"].x1 + 0.4),
         ("m5", "n1", b["m5"].x2 - 1.5),
         ("m10", "n1", b["m10"].x1 + 1.5),
+        ("ms10", "run", b["ms10"].over(0)),
         ("mirror", "d1", b["mirror"].over(2)), ("mirror", "n1", b["mirror"].over(3)),
         ("mb3", "vbp", b["mb3"].over(0)),
         ("m14", "vbp", b["m14"].x1 + 0.8), ("m14", "fol", b["m14"].x2 - 0.8),
@@ -391,13 +440,90 @@ def build():
     core.riser("n2", b["m6"].x1 + 4.0, low, high, [low, high])
     rail_riser(core, "vss", -0.55, -1.6, track["vss"])
 
-    # Spans of the tracks
-    span = {}
-    for net, x, low, high in core.risers:
-        if net not in track:
-            continue
-        left, right = span.get(net, (x, x))
-        span[net] = (min(left, x), max(right, x))
+    # Power-down control over the vdd rail. Its pMOS stand on the rail, its nMOS hang from a vss
+    # rail of their own, and a band of tracks lies between. XMC2 stands over MB3, on its vbp.
+    control_p_y = row_p + 3.2
+    control_p = [
+        ("mc2", (2, 0.45, 1), {"A": ("vbp", "pdb")}, {}),
+        ("mi1", (2, 0.45, 1), {"A": ("pdb", "pd")}, {}),
+        ("md1", (2.5, 1, 1), {"A": ("dly", "vbp")}, {}),
+        ("mi3", (1, 0.45, 1), {"A": ("runb", "dly")}, {}),
+        ("mi5", (8, 0.45, 1), {"A": ("run", "runb")}, {}),
+        ("mr0", (1, 0.45, 1), {"A": ("ren", "run")}, {}),
+        ("mr1", (2.5, 2, 1), {"A": ("vg", "vbp")}, {"source": "ren", "levels": {"ren": 0.5, "vg": 1.9}}),
+    ]
+    x = b["mb3"].x1
+    for name, size, nets, options in control_p:
+        b[name] = Block(core, "pmosHV", size, x, control_p_y, "A", nets, **options)
+        x = b[name].x2 + 1.0
+    well_top = control_p_y + max(b[name].units[0].finger for name, *_ in control_p) + 0.62
+    core.box("nwell", -1.2, row_p + 2.8, b["mr1"].x2 + 0.62, well_top)
+    join(core, "ren", b["mr0"], b["mr1"])
+
+    band_base = control_p_y + max(b[name].top for name, *_ in control_p)
+    band_nets = ("vbp", "pd", "pdb", "dly", "runb", "run", "vg")
+    band = {net: band_base + 0.8 * (index + 1) for index, net in enumerate(band_nets)}
+
+    # nMOS right of the risers that pass the gap in the pMOS row by XMS7. The 1 um devices
+    # hang with their gate buses level with the top track.
+    run_x = b["ms7"].over(0)
+    vss_x, pd_x = run_x - 1.2, run_x - 2.4
+    control_n_y = max(band.values()) + 1.0 + 0.95
+    control_n = [
+        ("mi2", (1, 0.45, 1), {"A": ("pdb", "pd")}, {}),
+        ("md2", (1, 0.45, 1), {"A": ("dly", "pd")}, {}),
+        ("mi4", (1, 0.45, 1), {"A": ("runb", "dly")}, {}),
+        ("mi6", (4, 0.45, 1), {"A": ("run", "runb")}, {}),
+        ("mr4", (1, 0.45, 1), {"A": ("vg", "run")}, {}),
+        ("mr2", (4, 1, 1), {"A": ("vg", "vg")}, {"source": "rep", "levels": {"rep": 1.0, "vg": 3.0}}),
+        ("mr3", (35, 1, 5), {"A": ("rep", "rep")}, {"levels": {"rep": 1.0}}),
+        ("md3", (10, 10, 1), {"A": (None, "dly")}, {}),
+    ]
+    x = b["ms7"].x2 + 1.0
+    for name, size, nets, options in control_n:
+        b[name] = Block(core, "nmosHV", size, x, control_n_y, "A", nets, flip=True, **options)
+        x = b[name].x2 + 1.6
+    rail(core, vss_x - 0.6, b["md3"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
+    join(core, "rep", b["mr2"], b["mr3"])
+    rep = b["mr3"].buses["rep"]
+    core.riser("rep", b["mr3"].x1 + 0.15, rep[0], rep[1], rep)
+
+    # Control risers, drain at the left of each device and gate at the right
+    for name, _, nets, _ in control_p + control_n:
+        drain, gate = nets["A"]
+        if drain in band:
+            b[name].riser(drain, b[name].x1 + 0.15, band[drain])
+        if gate in band and gate != drain:
+            b[name].riser(gate, b[name].x2 - 0.15, band[gate])
+    low, high = b["mb3"].buses["vbp"][0], b["mc2"].buses["vbp"][0]
+    core.riser("vbp", b["mc2"].x1 + 0.15, low, high, [low, high])
+
+    # pd, vss and XMS7's run through the gap in the pMOS row
+    core.riser("pd", pd_x, track["pd"], band["pd"], [], [track["pd"], band["pd"]])
+    rail_riser(core, "vss", vss_x, control_n_y + 1.6, track["vss"])
+    b["ms7"].riser("run", run_x, band["run"])
+
+    # run down through XMC3 to the channel, on to XMS10
+    low, high = track["run"], band["run"]
+    core.riser("run", b["mc3"].over(0), low, high, b["mc3"].buses["run"], [low, high])
+
+    # Pre-charge XMP over the end of M10, its source dropped onto M10's n1 gate bus
+    n1_y = b["m10"].buses["n1"][0]
+    mp = Mos(core, "nmosHV", 1, 1, 1, b["m10"].x2 - 3.0, n1_y + 2.05)
+    mp.gate_strap()
+    mp.box("tgo", -0.3, -0.62, mp.width + 0.3, mp.finger + 0.62)
+    mp.strips_to_rail(mp.sources, n1_y - mp.y)
+    core.via12(mp.gx(mp.sources[0]), n1_y)
+    mp.gate_to_bus(mp.finger + 0.95)
+    gate_x, gate_y = mp.gx(mp.gate_centres[0]), mp.gy(mp.finger + 0.95)
+    core.riser("vg", gate_x, gate_y, band["vg"], [gate_y], [band["vg"]])
+    drain_x, drain_y, vdd_y = mp.gx(mp.drains[0]), mp.gy(mp.finger / 2), row_p + 1.6
+    core.via12(drain_x, drain_y)
+    core.via12(drain_x, vdd_y)
+    core.riser("vdd", drain_x, drain_y, vdd_y, [drain_y, vdd_y])
+
+    span = spans(core, track)
+    band_span = spans(core, band)
 
     # Compensation: CC2 under the channel, RC over it, CC1 beside both
     x = max(blocks["mirror"].x2, lower.x2) + 4.0
@@ -437,12 +563,21 @@ def build():
     for net, (left, right) in span.items():
         half = width.get(net, WIRE) / 2
         core.box("metal4", left - 0.3, track[net] - half, right + 0.3, track[net] + half)
+    for net, (left, right) in band_span.items():
+        core.box("metal4", left - 0.3, band[net] - WIRE / 2, right + 0.3, band[net] + WIRE / 2)
+
+    # Nets that share a level keep 1 um apart
+    for net, (left, right) in span.items():
+        for other, (left_other, right_other) in span.items():
+            apart = right_other + 1.0 < left or right + 1.0 < left_other
+            if net < other and level[net] == level[other] and not apart:
+                raise SystemExit(f"frost_drive.py: the tracks of {net} and {other} meet")
 
     # Ports and probed nets
     core.label("metal1", "vss", 0.5, -1.6)
     core.label("metal1", "vdd", 0.5, row_p + 1.6)
-    for net, text in (("vbn", "ibias"), ("inp", "inp"), ("inn", "inn"), ("out", "out"),
-                      ("n1", "n1"), ("fol", "fol")):
+    for net, text in (("vbn", "ibias"), ("inp", "inp"), ("inn", "inn"), ("out", "out"), ("pd", "pd"),
+                      ("n1", "n1"), ("fol", "fol"), ("run", "run"), ("g8", "g8")):
         core.label("metal4", text, span[net][0], track[net])
     core.label("metal2", "n2", b["m5"].x1, b["m5"].buses["n2"][0])
     return core, blocks
