@@ -20,7 +20,7 @@ CL out 0 200p
 .options method=gear reltol=1e-4
 .control
 save i(vdd) i(vref) v(out)
-tran 10n 112u
+tran 50n 112u
 
 * largest move in the 2 us after pd rises
 meas tran held avg v(out) from=8u to=10u

@@ -30,7 +30,7 @@ CL3 out3 0 200p
 .options method=gear reltol=1e-4
 .control
 save v(pd1) v(out1) v(xlow.n1) v(xlow.run) v(pd2) v(out2) v(xmid.n1) v(xmid.run) v(pd3) v(out3) v(xhigh.n1) v(xhigh.run)
-tran 2n 110u
+tran 50n 110u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd1) v(out1) v(xlow.n1) v(xlow.run) v(pd2) v(out2) v(xmid.n1) v(xmid.run) v(pd3) v(out3) v(xhigh.n1) v(xhigh.run)

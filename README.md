@@ -140,8 +140,12 @@ puts on the schematic (offset and noise) and for the operating bench, which read
 
 ![frost_drive layout](doc/layout.png)
 
-The core is 208 x 59 um (12,256 um2, the bounding box of the drawn cell), most of it the 5 pF of
-CC1. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) in
+The core is 231 x 59 um (13,618 um2, the bounding box of the drawn cell). The two cap_cmim plates
+take the right 75 um, CC1 3,329 um2 and CC2 199 um2 of MIM, about a quarter of the core. The left
+155 um holds the transistors, whose active area is about 2,000 um2, with their routing channel and
+wells. The power-down devices added 23 um to that width, for M10's 112 um source switch and M7's
+switch in the nMOS row, while the control group fills the space above the vdd rail on the left,
+so the height is unchanged. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) in
 two rows around a routing channel and draws its own straight wires: Metal2 buses along each
 block, Metal3 risers, and Metal4 tracks in the channel. The nMOS row sits on the vss rail with its
 substrate ties, and the pMOS row hangs from the vdd rail. `make gds` writes
@@ -155,11 +159,16 @@ it with the datasheet plots, and `python3 layout/plot_layout.py` draws it alone.
 | M8:M9 output mirror | D B B A B B D, M8 in the centre |
 | M5 and M10 | side by side, on the same 7 um finger |
 | pMOS sources | MB3, M11, M14 on 5 um fingers in the vdd row |
+| M10 and its source switch | side by side on the vss rail, joined by a 2.4 um Metal2 bus (s10) for the slewing current |
 
 D is a dummy with every terminal on the rail, which LVS drops. M6 sits over M5 and M13 beside M6,
 in a well of its own on fol, so that n2 is two Metal2 buses joined by one riser. The capacitors
 keep their bottom plates on the driven side (join for CC1, fol for CC2), and one TopMetal1 bridge
-takes n1 to both top plates.
+takes n1 to both top plates. The control group's pMOS stand on the vdd rail with the vbp clamp
+over MB3, its nMOS hang from a vss rail of their own, and a band of Metal4 tracks between them
+carries pd, pdb, run and the delay node. The g8 clamp stands beside M8:M9, and the pre-charge
+device XMP sits over the end of M10 with its source dropped onto M10's n1 gate bus. pd, run, g8,
+n1, n2 and fol are labelled in the top cell for the benches' probes.
 
 Wiring capacitance of the extracted core against the estimates that the schematic twin carries
 (wiring bench, `signoff run signoff/frost_drive.toml`, extracted layout):
