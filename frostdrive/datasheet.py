@@ -50,6 +50,8 @@ CHARACTERISTICS = (
 # Figures of power-down and wake-up: file, figure, what it is, unit
 POWER_DOWN = (
     ("pd/{corner}/run.log", "pd_entry_mv", "Output excursion in the 2 us after pd rises", "mV"),
+    ("wake/{corner}/post.log", "entry_excursion_mv",
+     "The same, worst of inputs at 1.0, 1.25 and 1.5 V", "mV"),
     ("pd/{corner}/run.log", "pd_droop_mv", "Output droop over the next 100 us", "mV"),
     ("pd/{corner}/run.log", "pd_idd_ua", "vdd current with pd high, reference excluded", "uA"),
     ("pd/{corner}/run.log", "pd_ibias_ua", "Current into ibias with pd high, taken to vss", "uA"),

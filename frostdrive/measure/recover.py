@@ -7,6 +7,7 @@ from .supply import average
 from .table import MeasureError
 
 HOLD_WINDOW = 1e-6
+ENTRY_WINDOW = 2e-6
 WAKE_BAND = 1e-3
 KICK_BAND = 0.1e-3
 EDGE_LEVEL = 0.5
@@ -68,11 +69,13 @@ def wake_buffer(time, pd, out, n1, run):
     rest = held_value(time, n1, entry)
 
     wake, deviation = recovery(time, out, origin, time[-1], held, WAKE_BAND)
+    entry_deviation = window(time, out, entry, min(entry + ENTRY_WINDOW, origin))[1] - held
     return {
         "wake_time_ns": wake * 1e9,
         "wake_excursion_mv": float(np.max(np.abs(deviation))) * 1e3,
         "n1_release_error_mv": abs(float(np.interp(release_start, time, n1)) - rest) * 1e3,
         "release_ns": (release - origin) * 1e9,
+        "entry_excursion_mv": float(np.max(np.abs(entry_deviation))) * 1e3,
     }
 
 
