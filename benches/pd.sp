@@ -19,7 +19,7 @@ CL out 0 200p
 
 .options method=gear reltol=1e-4
 .control
-save i(vdd) i(vref) v(out)
+save i(vdd) i(vref) v(out) v(xdut.n1) v(xdut.g8)
 tran 50n 112u
 
 * largest move in the 2 us after pd rises
@@ -41,5 +41,15 @@ meas tran ref_pd avg i(vref) from=62u to=112u
 let pd_idd_ua = 1e6*abs(vdd_pd)
 let pd_ibias_ua = 1e6*abs(ref_pd)
 print pd_idd_ua pd_ibias_ua
+
+* n1 is left free and must keep its rest, g8 must sit at vdd
+meas tran n1_held avg v(xdut.n1) from=8u to=10u
+meas tran n1_entered find v(xdut.n1) at=12u
+meas tran n1_end find v(xdut.n1) at=112u
+let pd_n1_entry_mv = 1e3*(n1_entered - n1_held)
+let pd_n1_droop_mv = 1e3*(n1_end - n1_entered)
+meas tran g8_asleep avg v(xdut.g8) from=62u to=112u
+let pd_g8_v = g8_asleep
+print pd_n1_entry_mv pd_n1_droop_mv pd_g8_v
 .endc
 .end

@@ -8,7 +8,7 @@ Both budgets come from one run on the schematic twin (frost_drive_twin, the bloc
 
 The offset bench gives the fixed-seed mismatch samples, budget_op the nominal operating point and the copies of the budgeted devices, and budget_noise the noise summary. The run folders are under build/budgets, and the offset row's verdict of the same run reads:
 
-    row offset, met on the schematic: 5.381572 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -4.9524 to 5.3816
+    row offset, met on the schematic: 5.344581 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -5.2884 to 5.3446
 
 ## Input offset
 
@@ -45,13 +45,13 @@ The tail (M11) and the bias mirror move both halves of the pair alike. An error 
 
 | Figure | Budget (model) | 50 samples (schematic) |
 |---|---|---|
-| Mean | 0.150 mV, nominal operating point | 0.215 mV |
-| Sigma | 1.619 mV | 1.722 mV |
-| Mean + 3 sigma | 5.006 mV | 5.382 mV |
+| Mean | 0.150 mV, nominal operating point | 0.028 mV |
+| Sigma | 1.619 mV | 1.772 mV |
+| Mean + 3 sigma | 5.006 mV | 5.345 mV |
 
-The budget's sigma is 6.0% below that of the samples, and its mean + 3 sigma 7.0% below. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
+The budget's sigma is 8.7% below that of the samples, and its mean + 3 sigma 6.3% below. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
 
-The mean is the systematic offset. At the nominal operating point n1 rests 19.7 mV above d1, which the first stage's gain of 132 turns into 0.149 mV at the input, and the operating point reads 0.150 mV. The samples' mean differs from it by 0.065 mV, against a standard error of 0.24 mV for the mean of 50 samples.
+The mean is the systematic offset. At the nominal operating point n1 rests 19.7 mV above d1, which the first stage's gain of 132 turns into 0.149 mV at the input, and the operating point reads 0.150 mV. The samples' mean differs from it by 0.122 mV, against a standard error of 0.25 mV for the mean of 50 samples.
 
 ## Noise at 100 kHz
 
@@ -65,9 +65,9 @@ The split comes from the schematic (budget_noise). It is the noise bench's circu
 | M2 | 10.825 | 22.65 |
 | RIN | 4.071 | 3.20 |
 | M5 | 0.225 | < 0.01 |
-| MB1 | 0.175 | < 0.01 |
+| MB1 | 0.174 | < 0.01 |
 | MB2 | 0.172 | < 0.01 |
-| MB3 | 0.148 | < 0.01 |
+| MB3 | 0.147 | < 0.01 |
 | M6 | 0.133 | < 0.01 |
 | RC | 0.114 | < 0.01 |
 | M11 | 0.048 | < 0.01 |
@@ -77,8 +77,29 @@ The split comes from the schematic (budget_noise). It is the noise bench's circu
 | M8 | 0.015 | < 0.01 |
 | M10 | 0.009 | < 0.01 |
 | M9 | 0.008 | < 0.01 |
-| MK | 0.003 | < 0.01 |
+| MK | 0.004 | < 0.01 |
+| MS7 | 0.002 | < 0.01 |
 | CC1 | 0.00058 | < 0.01 |
+| MS10 | 0.00013 | < 0.01 |
+| MP | 6.3e-05 | < 0.01 |
 | CC2 | 3.5e-05 | < 0.01 |
+| MC2 | 1.7e-05 | < 0.01 |
+| MC1 | 1.5e-05 | < 0.01 |
+| MD1 | 8.5e-06 | < 0.01 |
+| MR4 | 7.1e-06 | < 0.01 |
+| MR1 | 3.8e-06 | < 0.01 |
+| MR0 | 3.3e-06 | < 0.01 |
+| MI5 | 1.3e-06 | < 0.01 |
+| MC3 | 9.6e-07 | < 0.01 |
+| RPD | 1.9e-07 | < 0.01 |
+| MI1 | 1.4e-07 | < 0.01 |
+| MD3 | 6.4e-09 | < 0.01 |
+| MD2 | 2.2e-09 | < 0.01 |
+| MR2 | 2.4e-10 | < 0.01 |
+| MI6 | 9.7e-11 | < 0.01 |
+| MI4 | 5.4e-11 | < 0.01 |
+| MI3 | 3.5e-11 | < 0.01 |
+| MR3 | 1.8e-11 | < 0.01 |
+| MI2 | 1.1e-11 | < 0.01 |
 
 The devices add up to 22.745 nV/rtHz against ngspice's total of 22.745 nV/rtHz (0.00% apart; the generator fails beyond 1%). The input stage gives 96.8% of the power, 51.4% from the mirror M3/M4. RIN, the 1 kOhm source resistor, gives 4.07 nV/rtHz, and RC 0.114 nV/rtHz.
