@@ -21,11 +21,11 @@ At 200 pF the worst corner of this run for each figure that sets the choice is:
 
 | Figure at 200 pF | Worst corner | Value |
 |---|---|---|
-| Loop-gain unity frequency | ss_hot | 4.06 MHz |
-| Settling to 1%, rising 0.5 V step | ss_hot | 261 ns |
-| Settling to 1%, falling 0.5 V step | ss_hot | 432.2 ns |
-| Phase margin | ff_hot | 79.16 deg |
-| Gain margin | ff_cold | 17.11 dB |
+| Loop-gain unity frequency | ss_hot | 4.049 MHz |
+| Settling to 1%, rising 0.5 V step | ss_hot | 259.8 ns |
+| Settling to 1%, falling 0.5 V step | ss_hot | 442.5 ns |
+| Phase margin | ff_hot | 77.94 deg |
+| Gain margin | ff_cold | 17.54 dB |
 
 The limits beside each table are those of the 200 pF rows. The specification names no limit at other loads, so a value outside is recorded here and gates nothing.
 
@@ -35,51 +35,51 @@ Loop-gain unity frequency (MHz), row ugf: at least 2.5 MHz at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 5.585 | 4.043 | 5.162 | 7.741 |
-| 100 pF | 5.664 | 4.08 | 5.2 | 7.909 |
-| 200 pF | 5.643 | 4.06 | 5.106 | 7.879 |
-| 300 pF | 5.422 | 3.932 | 4.859 | 7.462 |
-| 500 pF | 4.827 | 3.565 | 4.297 | 6.478 |
+| 50 pF | 5.592 | 4.047 | 5.166 | 7.753 |
+| 100 pF | 5.671 | 4.084 | 5.203 | 7.922 |
+| 200 pF | 5.628 | 4.049 | 5.087 | 7.854 |
+| 300 pF | 5.377 | 3.899 | 4.814 | 7.392 |
+| 500 pF | 4.75 | 3.505 | 4.229 | 6.377 |
 
 Phase margin (deg), row phase_margin: at least 55 deg at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 101.3 | 100.3 | 96.14 | 101.8 |
-| 100 pF | 96.07 | 95.68 | 90.4 | 95.61 |
-| 200 pF | 85.2 | 86.22 | 79.16 | 82.69 |
-| 300 pF | 75.55 | 77.6 | 69.75 | 71.86 |
-| 500 pF | 61.94 | 64.67 | 56.88 | 57.86 |
+| 50 pF | 101 | 99.98 | 95.79 | 101.5 |
+| 100 pF | 95.42 | 95.01 | 89.71 | 94.95 |
+| 200 pF | 83.98 | 84.94 | 77.94 | 81.46 |
+| 300 pF | 74.07 | 75.98 | 68.32 | 70.47 |
+| 500 pF | 60.45 | 62.93 | 55.47 | 56.58 |
 
 Gain margin (dB), row gain_margin: at least 10 dB at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 6.692 (outside) | 8.424 (outside) | 7.822 (outside) | 4.812 (outside) |
-| 100 pF | 13.72 | 15.33 | 14.2 | 11.84 |
-| 200 pF | 19.29 | 21.01 | 19.04 | 17.11 |
-| 300 pF | 22.34 | 24.18 | 21.56 | 19.9 |
-| 500 pF | 26.12 | 28.14 | 24.54 | 23.26 |
+| 50 pF | 7.366 (outside) | 9.135 (outside) | 8.443 (outside) | 5.386 (outside) |
+| 100 pF | 14.22 | 15.91 | 14.7 | 12.29 |
+| 200 pF | 19.78 | 21.58 | 19.53 | 17.54 |
+| 300 pF | 22.84 | 24.75 | 22.07 | 20.35 |
+| 500 pF | 26.65 | 28.75 | 25.08 | 23.75 |
 
 Frequency where the phase reaches -180 deg (MHz).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 53.1 | 45.43 | 46.52 | 60.22 |
-| 100 pF | 44.32 | 38.33 | 37.73 | 49.33 |
-| 200 pF | 38.03 | 33.36 | 31.06 | 41.26 |
-| 300 pF | 35.23 | 31.21 | 27.88 | 37.5 |
-| 500 pF | 32.42 | 29.14 | 24.43 | 33.52 |
+| 50 pF | 52.58 | 44.88 | 46.02 | 59.69 |
+| 100 pF | 44.02 | 38.02 | 37.44 | 49.04 |
+| 200 pF | 37.92 | 33.24 | 30.93 | 41.15 |
+| 300 pF | 35.22 | 31.19 | 27.83 | 37.49 |
+| 500 pF | 32.53 | 29.22 | 24.46 | 33.63 |
 
 DC open-loop gain (dB), row dc_gain: at least 85 dB at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 121.3 | 121.3 | 120.2 | 120.7 |
-| 100 pF | 121.3 | 121.3 | 120.2 | 120.7 |
-| 200 pF | 121.3 | 121.3 | 120.2 | 120.7 |
-| 300 pF | 121.3 | 121.3 | 120.2 | 120.7 |
-| 500 pF | 121.3 | 121.3 | 120.2 | 120.7 |
+| 50 pF | 121.2 | 121.2 | 120.1 | 120.7 |
+| 100 pF | 121.2 | 121.2 | 120.1 | 120.7 |
+| 200 pF | 121.2 | 121.2 | 120.1 | 120.7 |
+| 300 pF | 121.2 | 121.2 | 120.1 | 120.7 |
+| 500 pF | 121.2 | 121.2 | 120.1 | 120.7 |
 
 ## Step bench
 
@@ -87,69 +87,90 @@ Settling to 1%, rising 0.5 V step (ns), row settle_rise: at most 800 ns at 200 p
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 216.9 | 270.9 | 207.4 | 173.5 |
-| 100 pF | 212.6 | 267.3 | 203.4 | 169.7 |
-| 200 pF | 208.3 | 261 | 197.6 | 166.8 |
-| 300 pF | 204.8 | 255.7 | 193.1 | 164.4 |
-| 500 pF | 199.5 | 247.5 | 186.6 | 160.9 |
+| 50 pF | 216.1 | 270.5 | 207.9 | 173.8 |
+| 100 pF | 212.2 | 266.7 | 202.9 | 169.5 |
+| 200 pF | 207.7 | 259.8 | 196.7 | 166.4 |
+| 300 pF | 203.8 | 254 | 191.7 | 163.8 |
+| 500 pF | 198 | 244.8 | 184.6 | 160 |
 
 Settling to 1%, falling 0.5 V step (ns), row settle_fall: at most 800 ns at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 210.9 | 213.3 | 209.5 | 187.3 |
-| 100 pF | 287.9 | 347.5 | 289.7 | 237.3 |
-| 200 pF | 350.5 | 432.2 | 352.5 | 286.9 |
-| 300 pF | 386.8 | 478.8 | 389.5 | 315.4 |
-| 500 pF | 435.1 | 539.7 | 439.4 | 353.9 |
+| 50 pF | 214.5 | 219.6 | 213.6 | 189.4 |
+| 100 pF | 293.3 | 356.6 | 295.4 | 241.2 |
+| 200 pF | 357.4 | 442.5 | 359.9 | 291.6 |
+| 300 pF | 395.4 | 491.2 | 398.6 | 321.6 |
+| 500 pF | 447.2 | 556.7 | 452.1 | 362.8 |
 
 Overshoot, rising step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 0.002856 | 0.002739 | 0.002872 | 0.00336 |
-| 100 pF | 0.001432 | 0.001288 | 0.00144 | 0.001506 |
-| 200 pF | 0.0007166 | 0.0006872 | 0.0007207 | 0.0007538 |
-| 300 pF | 0.000478 | 0.0004583 | 0.0004807 | 0.0004974 |
-| 500 pF | 0.0007873 | 0.009327 | 0.3421 | 0.001809 |
+| 50 pF | 0.00286 | 0.002743 | 0.002876 | 0.003008 |
+| 100 pF | 0.001434 | 0.001375 | 0.001442 | 0.001508 |
+| 200 pF | 0.0007178 | 0.0006884 | 0.0007217 | 0.0007548 |
+| 300 pF | 0.0004787 | 0.0004591 | 0.0004813 | 0.0005034 |
+| 500 pF | 0.02261 | 0.04579 | 0.4623 | 0.01947 |
 
 Undershoot, falling step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 20.09 | 11.68 | 25.5 | 26.02 |
-| 100 pF | 49.06 | 49.68 | 61.11 | 49.39 |
-| 200 pF | 71.95 | 77.5 | 88.9 | 69.33 |
-| 300 pF | 84.81 | 92.22 | 104 | 80.94 |
-| 500 pF | 101.4 | 110.7 | 123 | 96.17 |
+| 50 pF | 22.62 | 15.57 | 28.83 | 27.89 |
+| 100 pF | 51.93 | 53.63 | 64.81 | 51.63 |
+| 200 pF | 76.12 | 82.82 | 93.96 | 72.73 |
+| 300 pF | 90.16 | 98.87 | 110.3 | 85.39 |
+| 500 pF | 108.7 | 119.5 | 131.2 | 102.3 |
 
 Time n2 spends below 0.1 V (ns).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 126.2 | 132.1 | 125.2 | 116.7 |
-| 100 pF | 174.2 | 195.7 | 173.4 | 152.8 |
-| 200 pF | 225.5 | 262.8 | 227.2 | 193.2 |
-| 300 pF | 259 | 306 | 262.6 | 219.9 |
-| 500 pF | 306.2 | 366.4 | 312.7 | 257.7 |
+| 50 pF | 129.4 | 137.4 | 128.5 | 118.7 |
+| 100 pF | 178 | 201.7 | 177.6 | 155.4 |
+| 200 pF | 231.3 | 271.5 | 233.6 | 197.2 |
+| 300 pF | 266.7 | 317.3 | 271.2 | 225.4 |
+| 500 pF | 317.5 | 382.7 | 325.4 | 266 |
+
+slew_rise_v_us.
+
+| Load | tt | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|
+| 50 pF | 3.45 | 2.922 | 3.574 | 4.154 |
+| 100 pF | 3.48 | 2.939 | 3.773 | 4.106 |
+| 200 pF | 3.547 | 3.002 | 3.861 | 4.181 |
+| 300 pF | 3.598 | 3.051 | 3.918 | 4.231 |
+| 500 pF | 3.672 | 3.125 | 3.997 | 4.303 |
+
+slew_fall_v_us.
+
+| Load | tt | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|
+| 50 pF | 3.843 | 3.331 | 4.139 | 4.435 |
+| 100 pF | 3.643 | 3.132 | 3.861 | 4.221 |
+| 200 pF | 3.368 | 2.873 | 3.518 | 3.921 |
+| 300 pF | 3.18 | 2.699 | 3.294 | 3.714 |
+| 500 pF | 2.92 | 2.462 | 2.996 | 3.428 |
 
 ## Input level
 
-The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0581 MHz, the phase margin by at most 0.798 deg and the gain margin by at most 0.263 dB at any load and corner.
+The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0556 MHz, the phase margin by at most 0.767 deg and the gain margin by at most 0.2799 dB at any load and corner.
 
 ## Outside the 200 pF limits
 
 | Figure | Load | Input | Corner | Value | Limit at 200 pF |
 |---|---|---|---|---|---|
-| Gain margin | 50 pF | 1.25 V | ff_cold | 4.812 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_cold | 5.074 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_cold | 4.553 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ff_hot | 7.822 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_hot | 8.017 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_hot | 7.628 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ss_hot | 8.424 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ss_hot | 8.597 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ss_hot | 8.262 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | tt | 6.692 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | tt | 6.955 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | tt | 6.489 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ff_cold | 5.386 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_cold | 5.666 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_cold | 5.163 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ff_hot | 8.443 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_hot | 8.607 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_hot | 8.282 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ss_hot | 9.135 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ss_hot | 9.288 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ss_hot | 9.002 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | tt | 7.366 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | tt | 7.59 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | tt | 7.149 dB | at least 10 dB |
+| Phase margin | 500 pF | 1.0 V | ff_hot | 54.99 deg | at least 55 deg |
