@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before any circuit work by reading and hand calculation (R1 to R9), the
 first cut was reviewed from its netlists and waveforms (F1 to F3), and the layout plan was
-reviewed before the core was drawn (L1 to L6). Each finding below gives the failing case, its
-severity, the fix, and the test or run that covers it now. Figures are from ``signoff run``
-of both configurations on the extracted core, or on the schematic or from the model where the
-entry says so. Every finding has a cover, and ``signoff/pending`` is empty; where a cover is
-partial, the entry says what is left out.
+reviewed before the core was drawn (L1 to L6). The plan of the two later modes, power-down and
+the 500 pF range, was reviewed by reading and hand calculation before their circuits (M1 to M5).
+Each finding below gives the failing case, its severity, the fix, and the test or run that
+covers it now. Figures are from ``signoff run`` of both configurations on the extracted core, or
+on the schematic or from the model where the entry says so. Every finding on what is built has a
+cover, and where a cover is partial, the entry says what is left out. The 500 pF range is not
+built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending`` lists the range
+(load_range) and its fault.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,8 @@ partial, the entry says what is left out.
      - Serious
      - 1:4 mirror at L = 0.5 um, pole at least ten times the unity frequency. Stage 3 takes its
        gain from M10's length.
-     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (221 MHz at tt, 195 MHz at
-       worst) against a project row of at least 80 MHz at every corner. The loop bench prints
+     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (216 MHz at tt, 189 MHz at
+       worst, with the g8 clamp of power-down on the node) against a project row of at least 80 MHz at every corner. The loop bench prints
        gain_margin_db (row of at least 10 dB) and f180_mhz at every corner. The smallstep bench
        prints the overshoot on a 10 mV step (row of at most 5%), which is 0% at every corner.
    * - R2
@@ -36,7 +39,7 @@ partial, the entry says what is left out.
      - Covered. The model (frostdrive/model/) solves the six-node network by nodal analysis with
        values from block simulations of the leaf cells (schematic) and the extracted wiring. The
        model bench runs the extracted transistors' loop beside it, and model_ugf is met at every
-       corner: the model's unity frequency is 0.02 to 0.28% from the transistors' (``signoff
+       corner: the model's unity frequency is 0.18 to 0.41% from the transistors' (``signoff
        run`` of the models configuration). tests/test_model.py holds the solver to ngspice .ac
        of the same network of ideal elements for five sets of values, one with a doublet under
        the unity frequency, within 1% and 1 degree, catches a doubled capacitance and a swapped
@@ -47,9 +50,11 @@ partial, the entry says what is left out.
      - Serious
      - Keeper beside M7, M14 at 10 uA, falling edge budgeted on its own.
      - Partly covered. The step bench probes n1, n2 and the follower on the extracted core and
-       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (72 mV and 225 ns at
-       tt, 89 mV at ff_hot, 92 mV at the crossing of slow hot transistors with best-case
-       passives in doc/crossings.md), and the hold bench prints powerup_overshoot_mv (246 mV).
+       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (76 mV and 231 ns at
+       tt, 94 mV at ff_hot, 98 mV at the crossing of slow hot transistors with best-case
+       passives in doc/crossings.md), and the hold bench prints powerup_overshoot_mv (232 mV at
+       tt, 179 to 282 mV over the corners). With pd held high while the supply ramps, the
+       overshoot is 14.5 mV at worst (powerup_pd_overshoot, see M2).
        The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
        Settling still holds at every corner and crossing. The datasheet names the undershoot and
        the power-up overshoot for the user.
@@ -59,23 +64,23 @@ partial, the entry says what is left out.
      - Serious
      - C(n2) at most 100 fF, gm2 at least 400 uA/V at tt, loop judged by gain margin and the
        -180 degree frequency.
-     - Covered. The stage3 bench prints cn2_ff (90 to 94 fF on the schematic, row of at most
-       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 355 uA/V at ss_hot), and
+     - Covered. The stage3 bench prints cn2_ff (89 to 94 fF on the schematic, row of at most
+       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 353 uA/V at ss_hot), and
        the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
-       extracted core the loop holds 79.2 degrees and 17.1 dB at the worst locked corners, and
-       at the crossing of slow hot transistors with best-case passives 79.0 degrees and
-       19.3 dB, and at fast transistors, 3.0 V and 105 C 79.1 degrees and 19.0 dB, recorded in
+       extracted core the loop holds 77.9 degrees and 17.5 dB at the worst locked corners, and
+       at the crossing of slow hot transistors with best-case passives 77.6 degrees and
+       19.9 dB, and at fast transistors, 3.0 V and 105 C 77.7 degrees and 19.6 dB, recorded in
        doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
        as a corner of CI.
    * - R5
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
      - 80 um2 mirror devices, budget of 6 mV for mean plus 3 sigma.
-     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.4 mV for mean plus
+     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.3 mV for mean plus
        3 sigma (schematic). The model's offset budget (``make budgets``, doc/budgets.md) splits
        the sigma device by device from the kit's mismatch constants: the pair gives 53% of the
-       variance and the mirror 47%, and the budget's 1.62 mV sigma is 6% under the samples'
-       1.72 mV. No run turns mismatch off in one block, since no cell carries such a switch;
+       variance and the mirror 47%, and the budget's 1.62 mV sigma is 9% under the samples'
+       1.77 mV, within the 10% standard error of a sigma from 50 samples. No run turns mismatch off in one block, since no cell carries such a switch;
        the budget stands in for split runs.
    * - R6
      - At ss_cold with -40 C thresholds and the pair's well on vdd, the common-mode ceiling drops
@@ -96,37 +101,38 @@ partial, the entry says what is left out.
      - Minor
      - Condition (4) and the zeros given apart, gain margin and f180 budgeted.
      - Covered. The loop bench prints gain_margin_db and f180_mhz at every corner (gain margin
-       17.1 to 21.0 dB at 200 pF, 15.5 dB at worst at 160 and 240 pF). The model bench prints the network's poles and zeros at every corner
+       17.5 to 21.6 dB at 200 pF, 15.9 dB at worst at 160 and 240 pF). The model bench prints
+       the network's poles and zeros at every corner
        beside the transistors' gain margin and f180: at tt the intermediate poles are a pair at
-       17.6 MHz and the compensation zeros sit at 14.8 and 22.9 MHz. At every corner the zeros
-       lie within 0.7 to 1.4 times the intermediate pair, and the lower zero at 1.96 (ss_cold)
-       to 3.5 times the unity frequency. The model's gain margin is 0.7 to 1.2 dB above the
-       transistors'.
+       17.1 MHz and the compensation zeros sit at 14.8 and 22.6 MHz. At every corner the zeros
+       lie within 0.77 to 1.42 times the intermediate pair, and the lower zero at 1.97 (ss_cold)
+       to 3.6 (ff_hot) times the unity frequency. The model's gain margin is 0.4 to 1.0 dB above
+       the transistors'.
    * - R9
      - The falling-edge budget left out n1's step and the follower's recovery.
      - Minor
      - Separate budgets for each edge, with the n1 step and the follower in the model's slewing.
-     - Covered. The step bench reports each edge at every corner (falling edge 287 to 432 ns).
+     - Covered. The step bench reports each edge at every corner (falling edge 292 to 442 ns).
        The model's settling slews each edge on its own and adds, ahead of the falling edge, the
-       rise of n1 that M10 needs (155 to 228 mV) and the follower's drop, 54 to 78 ns in all. It
-       prints each edge beside the transistors' at every corner: the rising edge within 8%, the
-       falling edge 75 to 109 ns short, because it does not follow the undershoot of F1.
+       rise of n1 that M10 needs (166 to 246 mV) and the follower's drop, 57 to 84 ns in all. It
+       prints each edge beside the transistors' at every corner: the rising edge within 9%, the
+       falling edge 77 to 116 ns short, because it does not follow the undershoot of F1.
        ``make spread`` records both over the corners and 30 mismatch samples (doc/spread.md).
    * - F1
-     - A 0.5 V falling step undershoots 72 mV at tt and up to 90 mV at ss_hot and ff_hot, and n2
-       stays near ground for 225 ns, because n1 must rise for M10 to sink the slewing current.
+     - A 0.5 V falling step undershoots 76 mV at tt and up to 94 mV at ff_hot, and n2
+       stays near ground for 231 ns, because n1 must rise for M10 to sink the slewing current.
      - Serious
      - None in the plain topology without cost to a row. The undershoot is printed and named in
        the README and the datasheet.
      - Covered as a printed figure. The step bench prints undershoot_mv and n2_low_ns at every
-       corner on the extracted core (72.0 mV at tt, 88.9 mV at ff_hot).
+       corner on the extracted core (76.1 mV at tt, 94.0 mV at ff_hot).
    * - F2
      - At 50 pF the gain margin falls to 3.7 dB at ff_cold on the schematic, so a missing or small
        decoupling capacitor would ring.
      - Serious
      - Loop rows at 160 and 240 pF at every corner, and a recorded load sweep from 50 to 500 pF.
      - Covered. The rows ugf_load, phase_margin_load and gain_margin_load hold at every corner on
-       the extracted core (15.5 dB at worst). doc/load_sweep.md records 4.8 dB at ff_cold and
+       the extracted core (15.9 dB at worst). doc/load_sweep.md records 5.4 dB at ff_cold and
        50 pF on the extracted core, under the 10 dB of the 200 pF row, as it is. It gates nothing,
        since the specification names 200 pF.
    * - F3
@@ -134,7 +140,7 @@ partial, the entry says what is left out.
      - Minor
      - The loop rows run at inputs of 1.0 and 1.5 V too.
      - Covered. The rows ugf_input, phase_margin_input and gain_margin_input hold at every corner
-       on the extracted core (78.7 degrees and 17.0 dB at worst).
+       on the extracted core (77.5 degrees and 17.4 dB at worst).
    * - L1
      - The n2 budget was spent, and the stage3 bench, built from block schematics, could not see
        the drawn wiring of n2.
@@ -150,7 +156,7 @@ partial, the entry says what is left out.
      - Serious
      - The circuit fault is aimed at a bench of block schematics.
      - Covered. The fault m7_double_width sets M7 at twice its width in the output cell, and the
-       n2 capacitance row of the stage3 bench reads 123 to 131 fF against 100 fF.
+       n2 capacitance row of the stage3 bench reads 121 to 129 fF against 100 fF.
    * - L3
      - A lost tie strip fails nothing, since the ties on the other side still hold LU.b.
      - Serious
@@ -167,11 +173,65 @@ partial, the entry says what is left out.
      - Offset and noise are rows of the schematic, and the operating bench reads devices by name,
        but every bench that instantiates frost_drive moves to the extracted netlist.
      - Minor
-     - A schematic twin, frost_drive_twin, with the six instances and the wire loads.
+     - A schematic twin, frost_drive_twin, with the seven instances and the wire loads.
      - Covered. The offset, noise and operating benches instantiate the twin.
    * - L6
      - A core configuration that lists only frost_drive has no subcircuits for its instances.
      - Minor
-     - signoff/frost_drive_core.toml lists the six blocks with no layout and gives frost_drive its
+     - signoff/frost_drive_core.toml lists the seven blocks with no layout and gives frost_drive its
        GDS.
      - Covered. LVS of the core matches, and the configuration ends SIGNOFF PASS.
+   * - M1
+     - A clamp of n1 to ground in power-down dumps CC1's charge into the load, CC1 V(n1) / (CL +
+       CC1) = 19.5 mV at tt and 24 mV at ss_cold, against an entry budget of 10 mV.
+     - Serious
+     - n1 is never clamped. The bias is clamped off, g8 is clamped to vdd, and M7 and M10 are cut
+       by switches in series with their sources, so n1 and CC1 keep their charge.
+     - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 3.3 to 4.3 mV over the
+       corners (row of at most 10 mV), and pd_droop, 0.35 to 0.60 mV in 100 us (row of at most
+       2 mV). The wake bench prints the entry excursion of buffers holding 1.0, 1.25 and 1.5 V,
+       4.4 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
+       n1, which falls by 68 to 86 mV as pd rises. That fall is CC2 carrying the follower's drop,
+       not a clamp, and the release delay of M2 takes it back. At the crossings the entry is
+       4.1 mV at worst (doc/crossings.md).
+   * - M2
+     - Released from ground, n1 is owed 4.8 pC, and the output moves by about dV(n1) (CC1 + C(n1)
+       + CC2) / CC1 when M9 and M10 return. fol falls through CC2 while M14 is off.
+     - Serious
+     - n1 must be within 40 mV of its rest when M9 and M10 return. The bias comes back first, and
+       run, a delay of transistors fed from the bias, releases the g8 clamp and the source
+       switches of M7 and M10 about 180 ns later. An n1 pre-charge, live only in the delay,
+       covers a first power-up with pd high.
+     - Covered. The wake bench wakes buffers holding 1.0, 1.25 and 1.5 V after 100 us of
+       power-down and probes n1 and run. n1 is 0.12 to 2.1 mV from its rest when run rises,
+       wake_time is 230 to 316 ns (row of at most 2 us) and wake_excursion 12.6 to 21.9 mV (row
+       of at most 50 mV) over the corners, and at the crossings 289 ns and 22.0 mV at worst. The
+       powerup bench ramps the supply with pd high and gives powerup_pd_overshoot, 14.5 mV at
+       worst at ff_hot (row of at most 20 mV). The two releases that failed on the way, and the
+       overshoot that the pre-charge removed, are in doc/failures.md.
+   * - M3
+     - A switched source beside M6 for the 500 pF range moves n1's rest by about 45 mV and
+       shares charge with vbp, an excursion near 57 mV at tt against 20 mV.
+     - Serious
+     - Sections M9b and M10b, switched in at their sources together, with their gates on g8 and
+       n1 in both ranges.
+     - Not covered. The 500 pF range is not built, and ``signoff/pending`` lists load_range and
+       its fault.
+   * - M4
+     - A switched copy of M6 on n2 takes C(n2) to 103 fF against the 100 fF row.
+     - Serious
+     - Nothing of either mode goes on n2.
+     - Covered for power-down. Its switches sit on g8, the bias lines and the sources of M7 and
+       M10, and the stage3 bench gives 89 to 94 fF on n2 (schematic, row of at most 100 fF) with
+       14.2 fF of extracted wiring (row of at most 15 fF). The range half is not covered, since
+       the range is not built.
+   * - M5
+     - The vbn clamp sinks the 10 uA that still flows into ibias, so a reference fed from vdd
+       reads 10 uA against the 1 uA power-down row.
+     - Minor
+     - The pd bench feeds the reference from its own source and prints its current beside the
+       vdd current.
+     - Covered. pd_supply is 0.00001 to 0.0034 uA over the corners (row of at most 1 uA), and
+       pd_ibias_ua is 10.0 uA at every corner. The README and the datasheet say that this
+       current goes to vss in power-down and that the user switches the reference off to save
+       it.

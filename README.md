@@ -58,31 +58,46 @@ same run (`signoff run signoff/frost_drive.toml`):
 
 | Row of the specification | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.06 MHz, ss_hot | extracted | met |
-| Phase margin, 200 pF | at least 55 deg | 79.2 deg, ff_hot | extracted | met |
-| DC open-loop gain | at least 85 dB | 120.2 dB, ff_hot | extracted | met |
-| Settling to 1%, rising 0.5 V step | at most 800 ns | 261 ns, ss_hot | extracted | met |
-| Settling to 1%, falling 0.5 V step | at most 800 ns | 432 ns, ss_hot | extracted | met |
-| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.4 mV | schematic | met |
-| Supply current at 3.3 V, 27 C | at most 500 uA | 226 uA, ff | extracted | met |
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.05 MHz, ss_hot | extracted | met |
+| Phase margin, 200 pF | at least 55 deg | 77.9 deg, ff_hot | extracted | met |
+| DC open-loop gain | at least 85 dB | 120.1 dB, ff_hot | extracted | met |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 260 ns, ss_hot | extracted | met |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 442 ns, ss_hot | extracted | met |
+| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.3 mV | schematic | met |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 222 uA, ff | extracted | met |
 | Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | extracted | met |
 | Output error after power-up (hold) | at most 5 mV | 0.21 mV, ss_hot | extracted | met |
-| Model unity frequency against the transistors | at most 15% | 0.28%, ss_hot | model against extracted | met |
+| Model unity frequency against the transistors | at most 15% | 0.41%, ss_hot | model against extracted | met |
 | Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz, tt | schematic | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 106 dB, tt | extracted | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 109 dB, tt | extracted | met |
 
-The falling edge undershoots by 61 to 89 mV, a property of this topology that stays as it is.
+The power-down rows are the project's own rows for the first later mode of the specification,
+from the same run. Every bench drives pd through 1 kOhm with 10 ns edges into the 200 pF load.
+
+| Power-down row | Limit | Worst, corner | Netlist | Status |
+|---|---|---|---|---|
+| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0034 uA, ff_hot | extracted | met |
+| Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.60 mV, ss_hot | extracted | met |
+| Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.3 mV, ss_hot | extracted | met |
+| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 316 ns, ff_hot | extracted | met |
+| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 21.9 mV, ff_cold | extracted | met |
+| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 14.5 mV, ff_hot | extracted | met |
+| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 196 ns, ss_hot | extracted | met |
+| Drop across M10's source switch at 2 mA (m10_switch_drop, a design row) | at most 50 mV | 36.9 mV, ss_hot | schematic | met |
+
+The falling edge undershoots by 64 to 94 mV, a property of this topology that stays as it is.
 When the output slews down, M10 needs n1 about 0.18 V above rest to sink the slewing current,
 that rise drives M5 hard, n2 falls to ground and M9 turns off, and the loop runs as two
-integrators until n1 comes back through CC1. Settling to 1% still holds with at least 368 ns to
+integrators until n1 comes back through CC1. Settling to 1% still holds with at least 358 ns to
 spare, and the power-up overshoot comes from the same mode. Both are described in
 doc/failures.md and named in the datasheet.
 
-The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on the
-extracted core). At 50 pF the gain margin falls to 4.8 dB at ff_cold (6.7 dB at tt), under the
-10 dB that the 200 pF row asks, while 500 pF keeps 56 degrees of phase margin. The crossings of
-the specification's ranges that the locked corners do not pair are in doc/crossings.md
-(`make crossings`); every row holds there.
+The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
+the extracted core). At 50 pF the gain margin falls to 5.4 dB at ff_cold (7.4 dB at tt), under
+the 10 dB that the 200 pF row asks, while 500 pF keeps 55.5 degrees of phase margin. The
+crossings of the specification's ranges that the locked corners do not pair are in
+doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
+power-down rows among them.
 
 ## Power-down
 
@@ -102,8 +117,10 @@ the delay when the buffer starts from a discharged load, as at a first power-up 
 high, which would otherwise overshoot.
 
 pd is a CMOS level on vdd and must be driven. To save the 10 uA of the reference in power-down,
-the user switches the reference source off as well. Holding pd high while the supply ramps avoids
-the power-up overshoot of the hold bench (see Results).
+the user switches the reference source off as well. With pd low the output overshoots by 179 to
+282 mV while the supply ramps. Holding pd high through the ramp and releasing it 10 us later keeps
+the overshoot to 14.5 mV at worst. Both figures are from the hold and powerup benches of
+`signoff run signoff/frost_drive.toml` on the extracted core, over the five corners.
 
 ## Ports
 
@@ -128,7 +145,7 @@ the power-up overshoot of the hold bench (see Results).
 | frost_drive_follower | M13 pMOS follower, M14 source | 10 uA |
 | frost_drive_comp | CC1 and CC2 (cap_cmim), RC (rppd) | none |
 | frost_drive_control | pd inverter, release delay (run), n1 pre-charge | 2.5 uA in the delay, none at rest |
-| frost_drive | the top: the six blocks and their wiring, as drawn | |
+| frost_drive | the top: the seven blocks and their wiring, as drawn | |
 | frost_drive_twin | the schematic twin of the top, with the estimated wire loads | |
 
 Each device line in cells/ carries the reason for its size. The first-cut arithmetic and what
@@ -175,10 +192,10 @@ Wiring capacitance of the extracted core against the estimates that the schemati
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| n1 | 30 fF | 119.5 fF |
+| n1 | 30 fF | 125.3 fF |
 | n2 | 15 fF | 14.2 fF |
-| out | 60 fF | 49.7 fF |
-| fol | 20 fF | 30.6 fF |
+| out | 60 fF | 55.1 fF |
+| fol | 20 fF | 35.0 fF |
 
 n1 carries the long Metal4 track to the capacitors and the TopMetal1 bridge, which is large
 against the estimate but small beside CC1's 5 pF. The n2 figure is held to 15 fF by a row.
@@ -215,6 +232,7 @@ samples against the 3 sigma figure that signoff judged.
 | doc/plots/offset.png | offsets of the 50 mismatch samples at tt, with the mean and mean +/- 3 sigma | schematic twin |
 | doc/plots/noise.png | input-referred noise from 10 Hz to 100 MHz at tt | schematic twin |
 | doc/plots/psrr.png | supply rejection from 100 Hz to 10 MHz at tt | extracted |
+| doc/plots/wake.png | wake-up after 100 us of power-down at the five corners: pd, the output against its held value and n1 against its rest | extracted |
 | doc/layout.png | the drawn core | GDS |
 | doc/plots/spread.png | settling of each edge over 30 mismatch samples at tt, model and transistors (`make spread`) | model, and extracted |
 
@@ -230,20 +248,22 @@ configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the six blocks listed without layout so that LVS finds their subcircuits; the core's loop at tt and two extremes; the rule figures; the layout fault |
-| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the two circuit faults |
+| signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the seven blocks listed without layout so that LVS finds their subcircuits; the core's loop at tt and two extremes; the rule figures; the layout fault |
+| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the three circuit faults |
 
-Both configurations end SIGNOFF PASS, and signoff/pending is empty: every row of the
-specification is built and met. CI prints that list after every run.
+Both configurations end SIGNOFF PASS. Every row of the specification is built and met, and so
+are the power-down rows. signoff/pending lists what is not built yet, the 500 pF range
+(load_range) and its fault, and CI prints that list after every run.
 
-Three planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
+Four planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
 signoff applies to a copy of the project:
 
 | Fault | Caught by |
 |---|---|
-| M7 at twice its width in the output cell (m7_double_width) | the n2 capacitance row, 123 to 131 fF against 100 fF |
+| M7 at twice its width in the output cell (m7_double_width) | the n2 capacitance row, 121 to 129 fF against 100 fF |
 | CC1 at half its area in the comp cell (cc1_half_area) | model_ugf: the model takes CC1 from the comp cell and the transistors from the drawn core |
 | the input pair drawn in the well of M11, on vdd (pair_well_on_vdd) | LVS, which finds tail shorted to vdd |
+| M10's source switch left at one minimum finger (m10_switch_minimum_width) | m10_switch_drop, 1.8 to 2.5 V at 2 mA against 50 mV |
 
 ## Running
 
@@ -254,7 +274,7 @@ signoff applies to a copy of the project:
 | `make test` | the tests (pytest), then both sign-off configurations |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
-| `make crossings` | the shortest bench of each block at five crossings of the ranges, written to doc/crossings.md (not in CI) |
+| `make crossings` | the shortest bench of each block, and the pd and wake benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 | `make budgets` | the offset budget from the kit's mismatch constants and the noise of each device, on the schematic twin at tt, written to doc/budgets.md (not in CI) |
 | `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive (not in CI) |
 | `make spread` | settling of each edge from the model and the transistors' step bench over the corners and mismatch at tt, written to doc/spread.md and doc/plots/spread.png (not in CI) |
