@@ -115,7 +115,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The step bench reports each edge at every corner (falling edge 292 to 442 ns).
        The model's settling slews each edge on its own and adds, ahead of the falling edge, the
        rise of n1 that M10 needs (166 to 246 mV) and the follower's drop, 57 to 84 ns in all. It
-       prints each edge beside the transistors' at every corner: the rising edge within 9%, the
+       prints each edge beside the transistors' at every corner: the rising edge within 8%, the
        falling edge 77 to 116 ns short, because it does not follow the undershoot of F1.
        ``make spread`` records both over the corners and 30 mismatch samples (doc/spread.md).
    * - F1
