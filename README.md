@@ -253,7 +253,9 @@ configurations:
 
 Both configurations end SIGNOFF PASS. Every row of the specification is built and met, and so
 are the power-down rows. signoff/pending lists what is not built yet, the 500 pF range
-(load_range) and its fault, and CI prints that list after every run.
+(load_range) and its fault, and CI prints that list after every run. The models run notes
+that the operating bench's point came from ngspice's transient fallback. doc/failures.md gives
+the cause and what was checked.
 
 Four planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
 signoff applies to a copy of the project:
@@ -284,7 +286,7 @@ The measurement code in frostdrive/ reads the tables that the benches write with
 wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
 the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the
 plots need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
-PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 68 s in a fresh clone on an 8-core
+PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 4 min 22 s in a fresh clone with an empty HOME on an 8-core
 machine, most of it the two sign-off runs.
 
 ## Files

@@ -169,3 +169,18 @@ diode replica of M5 at a tenth of its current density, shifted by a diode, drive
 whose source is n1, so that n1 is held no lower than about 0.2 V under its rest. At n1's rest the
 pull-up passes tens of nA, so a wake-up from the charged load is not disturbed. The overshoot fell
 to 0.17 mV at tt and 6.7 mV at ff_hot (schematic).
+
+## Operating point of three buffers found only by the transient fallback
+
+Since the power-down devices went in, ngspice no longer finds the operating bench's point (three
+twins holding 1.0, 1.25 and 1.5 V) by gmin or source stepping at tt, ss_hot, ss_cold and ff_cold,
+and takes it from its transient fallback. `signoff run` notes this and warns that a node may
+float. At tt, removing either the g8 clamp or the source switches of M7 and M10 from a copy of
+the run deck lets gmin stepping converge again. The stepping starts with run at 0 V, where the output
+stage is off and out is held only by the load capacitor, which is open at DC, and it fails to
+follow the inverters of the control cell as run rises. Finer gmin steps, source steps, more
+iterations and a nodeset on run did not help at tt.
+
+No node floats in the point that the fallback finds. One buffer alone converges by gmin stepping
+at tt, with run at vdd, every node of the control cell defined, and n1 within 1 uV of the
+three-buffer point. The bench is left as it is, and the note stays in the sign-off log.
