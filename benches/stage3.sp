@@ -7,7 +7,9 @@ XBIAS vdd 0 vbn vbp pd pdb frost_drive_bias
 * pd held low through 1 kOhm; the control cell drives the switches as in the buffer
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
-XCONTROL vdd 0 vbp pd pdb run n1 frost_drive_control
+* the supply-ready copy of the pair sees a mid-range input
+VINP inp 0 1.25
+XCONTROL vdd 0 vbp vbn pd pdb run runb n1 inp frost_drive_control
 
 * n1 at its quiescent level from a diode-connected copy of stage 2
 XREF vdd 0 vbp n1 n1 frost_drive_gain

@@ -7,7 +7,9 @@ XBIAS vdd 0 vbn vbp pd pdb frost_drive_bias
 * pd low through 1 kOhm, so run is high as in the buffer
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
-XCONTROL vdd 0 vbp pd pdb run n1 frost_drive_control
+* the supply-ready copy of the pair sees a mid-range input
+VINP inp 0 1.25
+XCONTROL vdd 0 vbp vbn pd pdb run runb n1 inp frost_drive_control
 
 * 2 mA into out, twice the slewing current into 200 pF; M10's gate at vdd so
 * that its switch alone sets the drop

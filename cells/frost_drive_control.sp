@@ -1,36 +1,58 @@
-* frost-drive power-down control
-.subckt frost_drive_control vdd vss vbp pd pdb run n1
-* pdb, for the vbp clamp alone
+* frost-drive power-down, supply-ready and release control
+.subckt frost_drive_control vdd vss vbp vbn pd pdb run runb n1 inp
+* pdb, for the vbp clamp and the bound
 XMI1 pdb pd vdd vdd sg13_hv_pmos w=2u l=0.45u
 XMI2 pdb pd vss vss sg13_hv_nmos w=1u l=0.45u
 
-* release delay
-* a quarter pMOS unit, 2.5 uA, only once the bias is back
+* supply ready: a quarter-scale tail and a dense copy of a pair device on inp
+* a tenth of M11's current at M11's density, so it leaves triode as M11 does
+XMV1 vrt vbp vdd vdd sg13_hv_pmos w=2.5u l=1u
+* twelve times the pair's density, so it needs about 0.2 V more than the pair
+XMV2 det inp vrt vrt sg13_hv_pmos w=1u l=0.7u
+* 1 uA sink, ready once the copy passes more
+XMV3 det vbn vss vss sg13_hv_nmos w=1u l=2u
+* another 1 uA while not ready, so the supply must fall further to drop ready again
+XMV4 vhy vbn vss vss sg13_hv_nmos w=1u l=2u
+XMV5 det nrdy vhy vss sg13_hv_nmos w=1u l=0.45u
+* not ready while pd is high, when the bias is off and det would float
+XMV6 det pd vss vss sg13_hv_nmos w=1u l=0.45u
+XMV7 nrdy det vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMV8 nrdy det vss vss sg13_hv_nmos w=1u l=0.45u
+
+* release delay, from the bias and only once the supply is ready
+* a quarter pMOS unit, 2.5 uA
 XMD1 dly vbp vdd vdd sg13_hv_pmos w=2.5u l=1u
-* empties the delay in a few ns when pd rises, so the output stage stops first
+* empty the delay in a few ns when pd rises or the supply drops, so the output stage stops first
 XMD2 dly pd vss vss sg13_hv_nmos w=1u l=0.45u
-* 100 um2 of gate, about 0.45 pF: run rises near 180 ns after pd falls, once fol and n1 are back
+XMD4 dly nrdy vss vss sg13_hv_nmos w=1u l=0.45u
+* 100 um2 of gate, about 0.45 pF: run rises near 180 ns after the bias and the supply are up
 XMD3 vss dly vss vss sg13_hv_nmos w=10u l=10u
 
-* run, high when the output stage may drive
+* run, high when the output stage and the pair's tail may drive
 XMI3 runb dly vdd vdd sg13_hv_pmos w=1u l=0.45u
 XMI4 runb dly vss vss sg13_hv_nmos w=1u l=0.45u
 * drives the 0.3 pF of M10's and M7's switches in a few ns
 XMI5 run runb vdd vdd sg13_hv_pmos w=8u l=0.45u
 XMI6 run runb vss vss sg13_hv_nmos w=4u l=0.45u
 
-* n1 pre-charge, active while the bias is up and run is low
-* Without it a first power-up leaves n1 at ground, and the output overshoots by
-* over 100 mV when run rises; the pull-up starts 80 mV below n1's rest, so it
-* stays out of the way of a wake-up from the charged load.
-XMR0 ren run vdd vdd sg13_hv_pmos w=1u l=0.45u
-* an eighth of a pMOS unit, 1.25 uA
-XMR1 vg vbp ren vdd sg13_hv_pmos w=2.5u l=2u
-* level shift, four times XMP, so XMP passes tens of nA at n1's rest and 20 uA 0.2 V below
-XMR2 vg vg rep vss sg13_hv_nmos w=4u l=1u
-* half of M5 at a twentieth of its current, a tenth of its density, 80 mV under n1's rest
-XMR3 rep rep vss vss sg13_hv_nmos w=35u l=1u ng=5
-XMR4 vg run vss vss sg13_hv_nmos w=1u l=0.45u
-* pull-up onto n1, about 2 fF on n1, off once run is high
-XMP vdd vg n1 vss sg13_hv_nmos w=1u l=1u
+* bound on n1 while the bias is up and run is low
+* half a pMOS unit, 5 uA, a fifth of M6 at M6's length and source
+XMB3 bsa vbp vdd vdd sg13_hv_pmos w=5u l=1u
+* the reference only while pd and run are both low; on the drain side, so that
+* their drop leaves XMB3's current as it is
+XMB1 bsb run bsa vdd sg13_hv_pmos w=1u l=0.45u
+XMB2 vgu pd bsb vdd sg13_hv_pmos w=1u l=0.45u
+* level shift for the follower, its copy below
+XMB4 vgu vgu ref vss sg13_hv_nmos w=4u l=1u
+* M5 at 1.27 times its density, so ref sits 10 to 15 mV above n1's rest
+XMB5 ref ref vss vss sg13_hv_nmos w=11u l=1u ng=2
+* pull-up onto n1, a copy of XMB4; sources 5 uA at ref and far more below it
+XMB6 vdd vgu n1 vss sg13_hv_nmos w=4u l=1u
+* pull-down from n1, a copy of XMB5 made a diode by two switches; its gate is about 60 fF on n1
+XMB7 bd n1 vss vss sg13_hv_nmos w=11u l=1u ng=2
+XMB8 n1 runb be vss sg13_hv_nmos w=1u l=0.45u
+XMB9 be pdb bd vss sg13_hv_nmos w=1u l=0.45u
+* the follower off once run rises or pd is high
+XMB10 vgu run vss vss sg13_hv_nmos w=1u l=0.45u
+XMB11 vgu pd vss vss sg13_hv_nmos w=1u l=0.45u
 .ends frost_drive_control

@@ -14,9 +14,12 @@ from frostdrive.measure import (  # noqa: E402
     MeasureError,
     measure_kick,
     measure_loop,
+    measure_powerup_slow,
     measure_step,
     measure_supply,
     measure_wake,
+    measure_wake_long,
+    measure_wake_moved,
     read_table,
 )
 
@@ -35,6 +38,18 @@ def supply(folder, options):
 
 def wake(folder, options):
     return measure_wake(read_table(folder / "wake.txt"))
+
+
+def wake_long(folder, options):
+    return measure_wake_long(read_table(folder / "wake_long.txt"))
+
+
+def wake_moved(folder, options):
+    return measure_wake_moved(read_table(folder / "wake_moved.txt"))
+
+
+def powerup_slow(folder, options):
+    return measure_powerup_slow(read_table(folder / "powerup_slow.txt"))
 
 
 def kick(folder, options):
@@ -62,6 +77,15 @@ def parser():
 
     bench = benches.add_parser("wake", help="wake-up after power-down from wake.txt")
     bench.set_defaults(measure=wake)
+
+    bench = benches.add_parser("wake_long", help="wake-up after a long power-down from wake_long.txt")
+    bench.set_defaults(measure=wake_long)
+
+    bench = benches.add_parser("wake_moved", help="wake-up into a moved load from wake_moved.txt")
+    bench.set_defaults(measure=wake_moved)
+
+    bench = benches.add_parser("powerup_slow", help="slow supply ramp up and down from powerup_slow.txt")
+    bench.set_defaults(measure=powerup_slow)
 
     bench = benches.add_parser("kick", help="recovery from charge kicks from kick.txt")
     bench.add_argument("--draw", type=float, required=True, metavar="SECONDS",

@@ -21,7 +21,7 @@ EXTRACTED_NODES = {"n1": "n1", "n2": "n2", "fol": "fol", "out": "out", "xcomp_jo
 
 # Block ports that the AC runs drive, each block held at the buffer's operating point
 BLOCKS = {
-    "input": ("frost_drive_input", ["vdd", "0", "vbp", "inp", "inn", "n1"]),
+    "input": ("frost_drive_input", ["vdd", "0", "vbp", "0", "inp", "inn", "n1"]),
     "gain": ("frost_drive_gain", ["vdd", "0", "vbp", "n1", "n2"]),
     "output": ("frost_drive_output", ["vdd", "0", "vbn", "n1", "n2", "out", "vdd", "g8"]),
     "follower": ("frost_drive_follower", ["vdd", "0", "vbp", "n2", "fol"]),
@@ -98,7 +98,7 @@ def operating_deck(header, netlist, vin, cload):
         "RIN src inp 1k",
         "* pd low and run high, as in operation",
         "Xbias vdd 0 vbn vbp 0 vdd frost_drive_bias",
-        "Xinput vdd 0 vbp inp out n1 frost_drive_input",
+        "Xinput vdd 0 vbp 0 inp out n1 frost_drive_input",
         "Xgain vdd 0 vbp n1 n2 frost_drive_gain",
         "Xoutput vdd 0 vbn n1 n2 out vdd g8 frost_drive_output",
         "Xfollower vdd 0 vbp n2 fol frost_drive_follower",

@@ -1,0 +1,146 @@
+"""Figures of a defined start: long sleep, a load moved while asleep, and a slow supply ramp."""
+
+import numpy as np
+
+from .recover import RUN_START_LEVEL, held_value, half_crossing, recovery
+from .step import settling, window
+from .supply import average
+from .table import MeasureError
+
+WAKE_BAND = 1e-3
+MOVED_BAND = 5e-3
+FINAL_WINDOW = 1e-6
+MOVED_RECORD = 3e-6
+
+# The tail switch hangs on runb, one inverter ahead of run, so the pair can drive n1 a few ns
+# before run starts to rise; the bound's level is read this long before.
+RELEASE_LEAD = 10e-9
+
+
+def excursion(values, start, held):
+    """Farthest that values go outside the span from start to held, zero if never."""
+    low, high = min(start, held), max(start, held)
+    return max(float(np.max(values)) - high, low - float(np.min(values)), 0.0)
+
+
+def edges(time, pd):
+    """pd's rising edge and the falling edge after it."""
+    entry = half_crossing(time, pd, rising=True)
+    if entry is None:
+        raise MeasureError("pd never rises, so the power-down never starts")
+    origin = half_crossing(time, pd, rising=False, after=entry)
+    if origin is None:
+        raise MeasureError(f"pd never falls after it rises at {entry:g} s, so the buffer never wakes")
+    return entry, origin
+
+
+def n1_at_release(time, n1, run, after, rest):
+    """n1 less its rest as run starts to rise after a given time, in volts."""
+    release = half_crossing(time, run, rising=True, after=after, level=RUN_START_LEVEL)
+    if release is None:
+        raise MeasureError(f"run never rises after {after:g} s")
+    return float(np.interp(release - RELEASE_LEAD, time, n1)) - rest
+
+
+def final_value(time, values):
+    return average(*window(time, values, time[-1] - FINAL_WINDOW, time[-1]))
+
+
+def measure_wake_long(table):
+    table.require_scale("time")
+    time = table.scale
+    pd, out, n1, run = (table.real(name) for name in ("v(pd)", "v(out)", "v(xdut.n1)", "v(xdut.run)"))
+
+    entry, origin = edges(time, pd)
+    held = held_value(time, out, entry)
+    rest = held_value(time, n1, entry)
+    start = float(np.interp(origin, time, out))
+    wake, _ = recovery(time, out, origin, time[-1], held, WAKE_BAND)
+    after = window(time, out, origin, time[-1])[1]
+    return {
+        "wake_long_excursion_mv": excursion(after, start, held) * 1e3,
+        "wake_long_time_ns": wake * 1e9,
+        "sleep_drift_mv": (start - held) * 1e3,
+        "n1_sleep_drift_mv": (float(np.interp(origin, time, n1)) - rest) * 1e3,
+        "n1_release_mv": n1_at_release(time, n1, run, origin, rest) * 1e3,
+    }
+
+
+def measure_wake_moved(table):
+    table.require_scale("time")
+    time = table.scale
+    pd = table.real("v(pd1)")
+    entry, origin = edges(time, pd)
+    if time[-1] < origin + MOVED_RECORD:
+        raise MeasureError(
+            f"the record ends {(time[-1] - origin) * 1e6:g} us after pd falls, "
+            f"less than the {MOVED_RECORD * 1e6:g} us that the settling needs"
+        )
+
+    def buffer(out, n1=None, run=None):
+        final = final_value(time, out)
+        after_time, after = window(time, out, origin, time[-1])
+        result = {
+            "under": max(final - float(np.min(after)), 0.0),
+            "over": max(float(np.max(after)) - final, 0.0),
+            "settle": settling(after_time - origin, after, MOVED_BAND, final=final),
+        }
+        if n1 is not None:
+            rest = held_value(time, n1, entry)
+            result["n1"] = n1_at_release(time, n1, run, origin, rest)
+        return result
+
+    fall = buffer(table.real("v(out1)"), table.real("v(xfall.n1)"), table.real("v(xfall.run)"))
+    rise = buffer(table.real("v(out2)"), table.real("v(xrise.n1)"), table.real("v(xrise.run)"))
+    plain = buffer(table.real("v(out3)"))
+    return {
+        "wake_moved_fall_mv": (fall["under"] - plain["under"]) * 1e3,
+        "wake_moved_rise_mv": rise["over"] * 1e3,
+        "wake_moved_time_ns": max(fall["settle"], rise["settle"]) * 1e9,
+        "moved_fall_undershoot_mv": fall["under"] * 1e3,
+        "plain_fall_undershoot_mv": plain["under"] * 1e3,
+        "n1_release_low_mv": min(fall["n1"], rise["n1"]) * 1e3,
+        "n1_release_high_mv": max(fall["n1"], rise["n1"]) * 1e3,
+    }
+
+
+def measure_powerup_slow(table):
+    table.require_scale("time")
+    time = table.scale
+    vdd = table.real("v(vdd)")
+
+    # Plateau of the supply between the ramps
+    top = float(np.max(vdd))
+    on_top = np.nonzero(vdd >= top - 1e-3)[0]
+    plateau_end = float(time[on_top[-1]])
+    if plateau_end <= time[on_top[0]] + FINAL_WINDOW:
+        raise MeasureError("the supply has no plateau between its ramps")
+
+    results = []
+    for k, instance in (("1", "xlow"), ("2", "xmid"), ("3", "xhigh")):
+        out, n1, run = (table.real(name) for name in (f"v(out{k})", f"v({instance}.n1)", f"v({instance}.run)"))
+        up = half_crossing(time, run, rising=True)
+        if up is None:
+            raise MeasureError(f"{instance}: run never rises on the rising supply")
+        down = half_crossing(time, run, rising=False, after=up)
+        if down is None or down < plateau_end:
+            raise MeasureError(f"{instance}: run does not fall on the falling supply")
+        settled = held_value(time, out, plateau_end)
+        rest = held_value(time, n1, plateau_end)
+        before = window(time, out, time[0], plateau_end)[1]
+        results.append({
+            "over": max(float(np.max(before)) - settled, 0.0),
+            "up": float(np.interp(up, time, vdd)),
+            "down": float(np.interp(down, time, vdd)),
+            "n1": n1_at_release(time, n1, run, time[0], rest),
+        })
+
+    return {
+        "powerup_slow_overshoot_mv": max(r["over"] for r in results) * 1e3,
+        "ready_threshold_v": max(r["up"] for r in results),
+        "ready_lowest_v": min(r["up"] for r in results),
+        "ready_fall_v": max(r["down"] for r in results),
+        "ready_hysteresis_v": min(r["up"] - r["down"] for r in results),
+        "n1_release_low_mv": min(r["n1"] for r in results) * 1e3,
+        "n1_release_high_mv": max(r["n1"] for r in results) * 1e3,
+    }
