@@ -30,7 +30,7 @@ CL3 out3 0 200p
 
 .options method=gear reltol=1e-4
 .control
-save v(out1) v(out2) v(out3)
+save v(out1) v(out2) v(out3) v(xlow.n1) v(xmid.n1) v(xhigh.n1) v(xlow.run) v(xmid.run) v(xhigh.run)
 tran 10n 40u
 
 * error at the end, after the outputs have settled
@@ -52,5 +52,10 @@ let over2 = max(out2_peak - 1.25, 0)
 let over3 = max(out3_peak - 1.5, 0)
 let powerup_overshoot_mv = 1e3*max(max(over1, over2), over3)
 print powerup_overshoot_mv
+
+* n1 and run of each buffer, for n1's distance above its rest as run rises
+set wr_singlescale
+set wr_vecnames
+wrdata release.txt v(xlow.n1) v(xlow.run) v(xmid.n1) v(xmid.run) v(xhigh.n1) v(xhigh.run)
 .endc
 .end

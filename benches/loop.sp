@@ -14,15 +14,19 @@ VPD pdsrc 0 0
 VIN src 0 {vin}
 RIN src inp 1k
 
-* loop broken at inn: DC closes through LB, AC enters through CB
 RPD pdsrc pd 1k
 XDUT vdd 0 ibias inp inn out pd frost_drive
 CL out 0 {cload}
-LB out inn 1G
-CB inn stim 1
-VSTIM stim 0 dc 0 ac 1
 
+* loop closed at DC, AC injected in series at inn; the pair's gate loads out by
+* well under 1% of the 200 pF, so this reads the broken loop's return ratio
+VSTIM inn out dc 0 ac 1
+
+* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
+* the operating point, so it comes from 10 us of transient from rest, as at power-up.
+* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
+optran 0 0 0 1n 10u 0
 save v(out) v(inn)
 ac dec 40 10m 10G
 

@@ -28,7 +28,7 @@ CL3 out3 0 200p
 
 .options method=gear reltol=1e-4
 .control
-save v(out1) v(out2) v(out3)
+save v(out1) v(out2) v(out3) v(xlow.n1) v(xlow.run) v(xmid.n1) v(xmid.run) v(xhigh.n1) v(xhigh.run)
 tran 10n 30u
 
 * overshoot above the input, from the supply ramp to the end
@@ -52,5 +52,10 @@ meas tran out2_end avg v(out2) from=28u to=30u
 meas tran out3_end avg v(out3) from=28u to=30u
 let powerup_pd_error_mv = 1e3*max(max(abs(out1_end - 1.0), abs(out2_end - 1.25)), abs(out3_end - 1.5))
 print powerup_pd_error_mv
+
+* n1 and run of each buffer, for n1's distance above its rest as run rises
+set wr_singlescale
+set wr_vecnames
+wrdata release.txt v(xlow.n1) v(xlow.run) v(xmid.n1) v(xmid.run) v(xhigh.n1) v(xhigh.run)
 .endc
 .end

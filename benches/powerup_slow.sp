@@ -28,7 +28,9 @@ RPD3 pdsrc pd3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
-.options method=gear reltol=1e-4
+* The detector flips in a few ps as the ramp passes its threshold; the default
+* truncation-error factor lets the step outrun the flip at the cold corners.
+.options method=gear reltol=1e-4 trtol=1
 .control
 save v(vdd) v(out1) v(xlow.n1) v(xlow.run) v(out2) v(xmid.n1) v(xmid.run) v(out3) v(xhigh.n1) v(xhigh.run)
 tran 20n 300u 0 0.5u

@@ -27,11 +27,12 @@ RPD3 pdsrc pd3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
-* Gmin and source stepping lose the three buffers' control cells, and the
-* transient fallback needs to start from run high, as the buffers are.
-.nodeset v(xlow.run)={vdd} v(xmid.run)={vdd} v(xhigh.run)={vdd}
 .options method=gear reltol=1e-4
+* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
+* the operating point, so it comes from 10 us of transient from rest, as at power-up.
+* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
+optran 0 0 0 1n 10u 0
 save v(pd1) v(out1) v(xlow.n1) v(xlow.run) v(pd2) v(out2) v(xmid.n1) v(xmid.run) v(pd3) v(out3) v(xhigh.n1) v(xhigh.run)
 tran 50n 110u
 set wr_singlescale

@@ -30,11 +30,12 @@ RPD3 pdon pd3 1k
 XPLAIN vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
-* Gmin and source stepping lose the three buffers' control cells, and the
-* transient fallback needs to start from run high, as the buffers are.
-.nodeset v(xfall.run)={vdd} v(xrise.run)={vdd} v(xplain.run)={vdd}
 .options method=gear reltol=1e-4
+* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
+* the operating point, so it comes from 10 us of transient from rest, as at power-up.
+* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
+optran 0 0 0 1n 10u 0
 save v(pd1) v(out1) v(xfall.n1) v(xfall.run) v(out2) v(xrise.n1) v(xrise.run) v(out3)
 tran 10n 110u 0 1u
 set wr_singlescale

@@ -28,9 +28,16 @@ XMD4 dly nrdy vss vss sg13_hv_nmos w=1u l=0.45u
 * 100 um2 of gate, about 0.45 pF: run rises near 180 ns after the bias and the supply are up
 XMD3 vss dly vss vss sg13_hv_nmos w=10u l=10u
 
+* two inverters square the slow delay ramp, so that runb opens the tail and the
+* bound's pull-down within a few ns of run rising, not over 20 ns before it
+XMS1 dlyb dly vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMS2 dlyb dly vss vss sg13_hv_nmos w=1u l=0.45u
+XMS3 dlys dlyb vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMS4 dlys dlyb vss vss sg13_hv_nmos w=1u l=0.45u
+
 * run, high when the output stage and the pair's tail may drive
-XMI3 runb dly vdd vdd sg13_hv_pmos w=1u l=0.45u
-XMI4 runb dly vss vss sg13_hv_nmos w=1u l=0.45u
+XMI3 runb dlys vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMI4 runb dlys vss vss sg13_hv_nmos w=1u l=0.45u
 * drives the 0.3 pF of M10's and M7's switches in a few ns
 XMI5 run runb vdd vdd sg13_hv_pmos w=8u l=0.45u
 XMI6 run runb vss vss sg13_hv_nmos w=4u l=0.45u

@@ -17,6 +17,7 @@ from frostdrive.measure import (  # noqa: E402
     measure_powerup_slow,
     measure_step,
     measure_supply,
+    measure_release,
     measure_wake,
     measure_wake_long,
     measure_wake_moved,
@@ -50,6 +51,10 @@ def wake_moved(folder, options):
 
 def powerup_slow(folder, options):
     return measure_powerup_slow(read_table(folder / "powerup_slow.txt"))
+
+
+def release(folder, options):
+    return measure_release(read_table(folder / "release.txt"))
 
 
 def kick(folder, options):
@@ -86,6 +91,9 @@ def parser():
 
     bench = benches.add_parser("powerup_slow", help="slow supply ramp up and down from powerup_slow.txt")
     bench.set_defaults(measure=powerup_slow)
+
+    bench = benches.add_parser("release", help="n1 as run rises in three buffers, from release.txt")
+    bench.set_defaults(measure=release)
 
     bench = benches.add_parser("kick", help="recovery from charge kicks from kick.txt")
     bench.add_argument("--draw", type=float, required=True, metavar="SECONDS",

@@ -106,6 +106,10 @@ class Core:
     def riser(self, net, x, y1, y2, vias2=(), vias3=()):
         """Metal3 column from y1 to y2, with Via2 down to Metal2 and Via3 up to Metal4."""
         low, high = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+        if high - low < 0.48:
+            # A bus level with its track still needs 0.144 um2 of Metal3 (M3.d)
+            middle = (low + high) / 2
+            low, high = middle - 0.24, middle + 0.24
         self.box("metal3", x - WIRE / 2, low, x + WIRE / 2, high)
         for y in vias2:
             self.via23(x, y)
@@ -203,7 +207,8 @@ class Block:
 
     Every drain net gets a Metal2 bus across the Activ and every gate net one beyond the gate
     bars, so that a riser anywhere along the block can reach them. A drain net of None puts
-    the drains on the rail too.
+    the drains on the rail too. A level below zero puts a bus between the Activ and the rail,
+    which lets a 1 um finger carry both its source and its drain on buses.
     """
 
     def __init__(self, core, kind, size, x, y, pattern, nets, flip=False, gap=1.0, rail=-0.8,
@@ -274,7 +279,10 @@ class Block:
             self.core.via12(x, y)
 
         # One Metal1 pad down the column, since pads apart leave notches in the strip (M1.b)
-        self.core.box("metal1", x - 0.105, min(ends) - 0.145, x + 0.105, max(ends) + 0.145)
+        low, high = min(ends) - 0.145, max(ends) + 0.145
+        if level < 0:
+            low, high = min(low, self.gy(0)), max(high, self.gy(0))
+        self.core.box("metal1", x - 0.105, low, x + 0.105, high)
 
     def riser(self, net, x, track_y, *others):
         """Metal3 from every bus of net in this block (and others) to the track at track_y."""
@@ -388,7 +396,13 @@ def build():
     join(core, "g8", blocks["m89"], blocks["mc3"])
     pair_x = blocks["mirror"].x1 - 1.0
     m11_x = pair_x - 4.0 - 5.82  # M11's Activ is 5.82 um wide; its well clears the pair's by 1.8 um
-    blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True)
+    blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True,
+                          source="ts", levels={"ts": 3.75})
+
+    # Tail switch XMT beside M11, its Activ 1.96 um wide, its drain bus level with M11's sources
+    blocks["mt"] = Block(core, "pmosHV", (10, 0.45, 2), m11_x - 1.0 - 1.96, row_p, "A", {"A": ("ts", "runb")},
+                         flip=True, levels={"ts": 3.75})
+    join(core, "ts", blocks["mt"], blocks["m11"])
     well_right = (blocks["m89"].x1 - 1.0, blocks["m11"].x2 + 1.0)
     rail(core, -1.0, well_right[1], row_p + 0.8, row_p + 2.4, "ntap1",
          taps=[(well_left[0] + 0.4, well_left[1] - 0.4), (well_right[0] + 0.4, well_right[1] - 0.4)])
@@ -440,29 +454,46 @@ def build():
     core.riser("n2", b["m6"].x1 + 4.0, low, high, [low, high])
     rail_riser(core, "vss", -0.55, -1.6, track["vss"])
 
-    # Power-down control over the vdd rail. Its pMOS stand on the rail, its nMOS hang from a vss
-    # rail of their own, and a band of tracks lies between. XMC2 stands over MB3, on its vbp.
+    # Control over the vdd rail: power-down and release on the left, then the bound on n1 and
+    # the supply-ready detector. Its pMOS stand on the rail, its nMOS hang from a vss rail of
+    # their own, and a band of tracks lies between. XMC2 stands over MB3, on its vbp.
     control_p_y = row_p + 3.2
+
+    # pMOS of a group standing on the vdd rail, in a well down to the row's
+    def place_p(group, x, left=None):
+        for name, size, nets, options in group:
+            b[name] = Block(core, "pmosHV", size, x, control_p_y, "A", nets, **options)
+            x = b[name].x2 + 1.0
+        first, last = b[group[0][0]], b[group[-1][0]]
+        top = control_p_y + max(b[name].units[0].finger for name, *_ in group) + 0.62
+        core.box("nwell", first.x1 - 0.62 if left is None else left, row_p + 2.8, last.x2 + 0.62, top)
+        return last.x2
+
+    # nMOS of a group hanging from the control's vss rail
+    def place_n(group, x):
+        for name, size, pattern, nets, options in group:
+            b[name] = Block(core, "nmosHV", size, x, control_n_y, pattern, nets, flip=True, **options)
+            x = b[name].x2 + 1.6
+        return b[group[-1][0]].x2
+
     control_p = [
         ("mc2", (2, 0.45, 1), {"A": ("vbp", "pdb")}, {}),
         ("mi1", (2, 0.45, 1), {"A": ("pdb", "pd")}, {}),
         ("md1", (2.5, 1, 1), {"A": ("dly", "vbp")}, {}),
-        ("mi3", (1, 0.45, 1), {"A": ("runb", "dly")}, {}),
+        ("ms1", (1, 0.45, 1), {"A": ("dlyb", "dly")}, {}),
+        ("ms3", (1, 0.45, 1), {"A": ("dlys", "dlyb")}, {}),
+        ("mi3", (1, 0.45, 1), {"A": ("runb", "dlys")}, {}),
         ("mi5", (8, 0.45, 1), {"A": ("run", "runb")}, {}),
-        ("mr0", (1, 0.45, 1), {"A": ("ren", "run")}, {}),
-        ("mr1", (2.5, 2, 1), {"A": ("vg", "vbp")}, {"source": "ren", "levels": {"ren": 0.5, "vg": 1.9}}),
     ]
-    x = b["mb3"].x1
-    for name, size, nets, options in control_p:
-        b[name] = Block(core, "pmosHV", size, x, control_p_y, "A", nets, **options)
-        x = b[name].x2 + 1.0
-    well_top = control_p_y + max(b[name].units[0].finger for name, *_ in control_p) + 0.62
-    core.box("nwell", -1.2, row_p + 2.8, b["mr1"].x2 + 0.62, well_top)
-    join(core, "ren", b["mr0"], b["mr1"])
+    place_p(control_p, b["mb3"].x1, left=-1.2)
 
+    # Band, one Metal4 track a level over XMI5, the tallest control pMOS. At 0.6 um a level the
+    # nine levels keep the control under the top of CC1, which sets the core's height. The
+    # delay's three nets stay on the left, so each shares a level with a net further right.
     band_base = control_p_y + max(b[name].top for name, *_ in control_p)
-    band_nets = ("vbp", "pd", "pdb", "dly", "runb", "run", "vg")
-    band = {net: band_base + 0.8 * (index + 1) for index, net in enumerate(band_nets)}
+    band_level = {"vbp": 0, "pd": 1, "pdb": 2, "dly": 3, "vgu": 3, "dlyb": 4, "det": 4, "dlys": 5,
+                  "nrdy": 5, "runb": 6, "run": 7, "vbn": 8}
+    band = {net: band_base + 0.6 * (index + 1) for net, index in band_level.items()}
 
     # nMOS right of the risers that pass the gap in the pMOS row by XMS7. The 1 um devices
     # hang with their gate buses level with the top track.
@@ -470,26 +501,77 @@ def build():
     vss_x, pd_x = run_x - 1.2, run_x - 2.4
     control_n_y = max(band.values()) + 1.0 + 0.95
     control_n = [
-        ("mi2", (1, 0.45, 1), {"A": ("pdb", "pd")}, {}),
-        ("md2", (1, 0.45, 1), {"A": ("dly", "pd")}, {}),
-        ("mi4", (1, 0.45, 1), {"A": ("runb", "dly")}, {}),
-        ("mi6", (4, 0.45, 1), {"A": ("run", "runb")}, {}),
-        ("mr4", (1, 0.45, 1), {"A": ("vg", "run")}, {}),
-        ("mr2", (4, 1, 1), {"A": ("vg", "vg")}, {"source": "rep", "levels": {"rep": 1.0, "vg": 3.0}}),
-        ("mr3", (35, 1, 5), {"A": ("rep", "rep")}, {"levels": {"rep": 1.0}}),
-        ("md3", (10, 10, 1), {"A": (None, "dly")}, {}),
+        ("mi2", (1, 0.45, 1), "A", {"A": ("pdb", "pd")}, {}),
+        ("md2", (1, 0.45, 1), "A", {"A": ("dly", "pd")}, {}),
+        ("ms2", (1, 0.45, 1), "A", {"A": ("dlyb", "dly")}, {}),
+        ("ms4", (1, 0.45, 1), "A", {"A": ("dlys", "dlyb")}, {}),
+        ("mi4", (1, 0.45, 1), "A", {"A": ("runb", "dlys")}, {}),
+        ("mi6", (4, 0.45, 1), "A", {"A": ("run", "runb")}, {}),
+        ("md3", (10, 10, 1), "A", {"A": (None, "dly")}, {}),
+        ("md4", (1, 0.45, 1), "A", {"A": ("dly", "nrdy")}, {}),
     ]
-    x = b["ms7"].x2 + 1.0
-    for name, size, nets, options in control_n:
-        b[name] = Block(core, "nmosHV", size, x, control_n_y, "A", nets, flip=True, **options)
-        x = b[name].x2 + 1.6
-    rail(core, vss_x - 0.6, b["md3"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
-    join(core, "rep", b["mr2"], b["mr3"])
-    rep = b["mr3"].buses["rep"]
-    core.riser("rep", b["mr3"].x1 + 0.15, rep[0], rep[1], rep)
+
+    # Bound, the control's XMBn keyed boundn apart from the bias's mb1 to mb3: XMB3 to XMB2 in
+    # series from vdd, then the follower and its replica. XMB4 and XMB6 stand side by side, and
+    # so do XMB5 and XMB7 in one block. Where a 1 um finger holds both ends of a series device,
+    # one of them lies on a bus between the Activ and the rail.
+    bound_p = [
+        ("bound3", (5, 1, 1), {"A": ("bsa", "vbp")}, {"levels": {"bsa": 0.5}}),
+        ("bound1", (1, 0.45, 1), {"A": ("bsb", "run")}, {"source": "bsa", "levels": {"bsa": 0.5, "bsb": -0.4}}),
+        ("bound2", (1, 0.45, 1), {"A": ("vgu", "pd")}, {"source": "bsb", "levels": {"bsb": -0.4, "vgu": 0.5}}),
+    ]
+    bound_n = [
+        ("bound6", (4, 1, 1), "A", {"A": ("vdd", "vgu")}, {"source": "n1", "levels": {"n1": 1.5, "vdd": 3.0}}),
+        ("bound4", (4, 1, 1), "A", {"A": ("vgu", "vgu")}, {"source": "ref", "levels": {"ref": 1.5, "vgu": 3.0}}),
+        ("replica", (11, 1, 2), "AB", {"A": ("ref", "ref"), "B": ("bd", "n1")}, {"levels": {"ref": 1.5, "bd": 0.5}}),
+        ("bound9", (1, 0.45, 1), "A", {"A": ("be", "pdb")}, {"source": "bd", "levels": {"bd": 0.5, "be": -0.4}}),
+        ("bound8", (1, 0.45, 1), "A", {"A": ("n1", "runb")}, {"source": "be", "levels": {"be": -0.4, "n1": 0.5}}),
+        ("bound10", (1, 0.45, 1), "A", {"A": ("vgu", "run")}, {}),
+        ("bound11", (1, 0.45, 1), "A", {"A": ("vgu", "pd")}, {}),
+    ]
+
+    # Supply-ready detector: XMV7, XMV1 and the copy XMV2 right of the bound, its nMOS over M11
+    lift = 2.1  # XMV2 over the vdd wells, its own well 1.8 um clear of them (NW.b1)
+    ready_p = [
+        ("mv7", (1, 0.45, 1), {"A": ("nrdy", "det")}, {}),
+        ("mv1", (2.5, 1, 1), {"A": ("vrt", "vbp")}, {"levels": {"vrt": lift - 0.4}}),
+    ]
+    copy = ("mv2", (1, 0.7, 1), {"A": ("det", "inp")}, {"source": "vrt", "levels": {"vrt": -0.4, "det": 0.5}})
+    ready_n = [
+        ("mv3", (1, 2, 1), "A", {"A": ("det", "vbn")}, {}),
+        ("mv4", (1, 2, 1), "A", {"A": ("vhy", "vbn")}, {"levels": {"vhy": -0.4}}),
+        ("mv5", (1, 0.45, 1), "A", {"A": ("det", "nrdy")}, {"source": "vhy", "levels": {"vhy": -0.4, "det": 0.5}}),
+        ("mv6", (1, 0.45, 1), "A", {"A": ("det", "pd")}, {}),
+        ("mv8", (1, 0.45, 1), "A", {"A": ("nrdy", "det")}, {}),
+    ]
+
+    # Groups left to right
+    x = place_n(control_n, b["ms7"].x2 + 1.0)
+    x = place_p(bound_p, x + 1.6)
+    x = place_n(bound_n, x + 1.6)
+    place_p(ready_p, x + 1.6)
+
+    # XMV2 in a well of its own on vrt, tied beside it, its source bus level with XMV1's drain
+    name, size, nets, options = copy
+    tie_x = b["mv1"].x2 + 0.62 + 1.8 + 0.6
+    copy_x, copy_y = tie_x + 1.6, control_p_y + lift
+    b[name] = Block(core, "pmosHV", size, copy_x, copy_y, "A", nets, **options)
+    core.pcell("ntap1", {"w": "1u", "l": "1u"}, tie_x, copy_y)
+    core.box("metal1", tie_x + 0.5, copy_y + 0.35, copy_x + 0.23, copy_y + 0.65)
+    core.box("nwell", tie_x - 0.6, copy_y - 0.62, b[name].x2 + 0.62, copy_y + b[name].units[0].finger + 0.62)
+    place_n(ready_n, b[name].x2 + 1.6)
+    rail(core, vss_x - 0.6, b["mv8"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
+
+    # Series joins
+    for net, left, right in [("bsa", "bound3", "bound1"), ("bsb", "bound1", "bound2"), ("ref", "bound4", "replica"),
+                             ("bd", "replica", "bound9"), ("be", "bound9", "bound8"), ("vhy", "mv4", "mv5"),
+                             ("vrt", "mv1", "mv2")]:
+        join(core, net, b[left], b[right])
 
     # Control risers, drain at the left of each device and gate at the right
-    for name, _, nets, _ in control_p + control_n:
+    singles = [(name, nets) for name, _, nets, _ in control_p + bound_p + ready_p + [copy]]
+    singles += [(name, nets) for name, _, _, nets, _ in control_n + bound_n + ready_n]
+    for name, nets in singles:
         drain, gate = nets["A"]
         if drain in band:
             b[name].riser(drain, b[name].x1 + 0.15, band[drain])
@@ -498,29 +580,43 @@ def build():
     low, high = b["mb3"].buses["vbp"][0], b["mc2"].buses["vbp"][0]
     core.riser("vbp", b["mc2"].x1 + 0.15, low, high, [low, high])
 
-    # pd, vss and XMS7's run through the gap in the pMOS row
+    # pd, vss and XMS7's run through the gap in the pMOS row, and vbn up from XMK's riser
     core.riser("pd", pd_x, track["pd"], band["pd"], [], [track["pd"], band["pd"]])
     rail_riser(core, "vss", vss_x, control_n_y + 1.6, track["vss"])
     b["ms7"].riser("run", run_x, band["run"])
+    vbn_x = b["mk"].x1 + 0.5
+    core.riser("vbn", vbn_x, track["vbn"], band["vbn"], [], [band["vbn"]])
 
     # run down through XMC3 to the channel, on to XMS10
     low, high = track["run"], band["run"]
     core.riser("run", b["mc3"].over(0), low, high, b["mc3"].buses["run"], [low, high])
 
-    # Pre-charge XMP over the end of M10, its source dropped onto M10's n1 gate bus
-    n1_y = b["m10"].buses["n1"][0]
-    mp = Mos(core, "nmosHV", 1, 1, 1, b["m10"].x2 - 3.0, n1_y + 2.05)
-    mp.gate_strap()
-    mp.box("tgo", -0.3, -0.62, mp.width + 0.3, mp.finger + 0.62)
-    mp.strips_to_rail(mp.sources, n1_y - mp.y)
-    core.via12(mp.gx(mp.sources[0]), n1_y)
-    mp.gate_to_bus(mp.finger + 0.95)
-    gate_x, gate_y = mp.gx(mp.gate_centres[0]), mp.gy(mp.finger + 0.95)
-    core.riser("vg", gate_x, gate_y, band["vg"], [gate_y], [band["vg"]])
-    drain_x, drain_y, vdd_y = mp.gx(mp.drains[0]), mp.gy(mp.finger / 2), row_p + 1.6
-    core.via12(drain_x, drain_y)
+    # runb down to XMT in the pMOS row
+    b["mt"].riser("runb", b["mt"].x2 - 0.15, band["runb"])
+
+    # XMB5's diode, and XMB6's drain down to the vdd rail
+    ref = b["replica"].buses["ref"]
+    core.riser("ref", b["replica"].x1 + 0.15, ref[0], ref[1], ref)
+    drain_x, drain_y, vdd_y = b["bound6"].over(0), b["bound6"].buses["vdd"][0], row_p + 1.6
     core.via12(drain_x, vdd_y)
     core.riser("vdd", drain_x, drain_y, vdd_y, [drain_y, vdd_y])
+
+    # n1: one Metal2 line along the foot of the bound, level with XMB7's gate bus, and one
+    # riser from there to the channel, all well clear of n2, which ends at M13
+    foot = b["replica"].buses["n1"][0]
+    ends = []
+    for name in ("bound6", "bound8"):
+        x, y = b[name].x1 + 0.15, b[name].buses["n1"][0]
+        core.riser("n1", x, y, foot, [y, foot])
+        ends.append(x)
+    core.box("metal2", ends[0], foot - WIRE / 2, ends[1], foot + WIRE / 2)
+    core.riser("n1", b["replica"].over(0), track["n1"], foot, [foot], [track["n1"]])
+
+    # inp from XMV2's gate up to the level of the pair's inp bus, and across to it under the band
+    inp_x, inp_y = b["mv2"].x2 - 0.15, b["mv2"].buses["inp"][0]
+    pair_inp = upper.buses["inp"][0]
+    core.riser("inp", inp_x, inp_y, pair_inp, [inp_y, pair_inp])
+    core.box("metal2", inp_x - 0.15, pair_inp - WIRE / 2, upper.x1, pair_inp + WIRE / 2)
 
     span = spans(core, track)
     band_span = spans(core, band)
@@ -566,12 +662,13 @@ def build():
     for net, (left, right) in band_span.items():
         core.box("metal4", left - 0.3, band[net] - WIRE / 2, right + 0.3, band[net] + WIRE / 2)
 
-    # Nets that share a level keep 1 um apart
-    for net, (left, right) in span.items():
-        for other, (left_other, right_other) in span.items():
-            apart = right_other + 1.0 < left or right + 1.0 < left_other
-            if net < other and level[net] == level[other] and not apart:
-                raise SystemExit(f"frost_drive.py: the tracks of {net} and {other} meet")
+    # Nets that share a level keep 1 um apart, in the channel and in the band
+    for spanned, levels in ((span, level), (band_span, band_level)):
+        for net, (left, right) in spanned.items():
+            for other, (left_other, right_other) in spanned.items():
+                apart = right_other + 1.0 < left or right + 1.0 < left_other
+                if net < other and levels[net] == levels[other] and not apart:
+                    raise SystemExit(f"frost_drive.py: the tracks of {net} and {other} meet")
 
     # Ports and probed nets
     core.label("metal1", "vss", 0.5, -1.6)

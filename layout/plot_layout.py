@@ -35,7 +35,7 @@ def git(*arguments):
 
 
 def checkout(outputs=()):
-    """Short hash of HEAD, marked when tracked files other than outputs differ from it."""
+    """Short hash of HEAD; refuses a tree whose tracked files, other than outputs, differ from it."""
     root = Path(git("rev-parse", "--show-toplevel")).resolve()
     head = git("rev-parse", "--short", "HEAD")
 
@@ -45,12 +45,20 @@ def checkout(outputs=()):
         path = Path(output).resolve()
         if path.is_relative_to(root):
             skipped.append(path.relative_to(root).as_posix())
+
+    # We list names with git diff: git() strips its output, which takes the leading blank
+    # of a git status line with it and shifts that line's path by one letter.
+    listed = git("diff", "--name-only", "--no-renames", "-z", "HEAD").split("\0")
     changed = []
-    for line in git("status", "--porcelain", "--untracked-files=no").splitlines():
-        path = line[3:].split(" -> ")[-1]
+    for path in filter(None, listed):
         if not any(path == each or path.startswith(each + "/") for each in skipped):
             changed.append(path)
-    return f"{head} with local changes" if changed else head
+
+    # An output that names HEAD must be rebuildable from HEAD, so we stop on any other change.
+    if changed:
+        raise LayoutError(f"tracked files differ from commit {head}: {', '.join(changed)}; "
+                          "commit or restore them first")
+    return head
 
 
 def picture(gds, width):

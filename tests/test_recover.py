@@ -66,11 +66,12 @@ BUFFERS = [(150e-9, 10e-3, 150e-9, 2e-3), (60e-9, 40e-3, 170e-9, -5e-3), (100e-9
 def test_wake_exponential(tmp_path, sign, order):
     buffers = [(tau, sign * amplitude, delay, error) for tau, amplitude, delay, error in BUFFERS][::order]
     figures = measure_wake(read_table(write_wake(tmp_path, wake_record(buffers))))
-    assert list(figures) == ["wake_time_ns", "wake_excursion_mv", "n1_release_error_mv", "release_ns",
-                             "entry_excursion_mv"]
+    assert list(figures) == ["wake_time_ns", "wake_excursion_mv", "release_ns", "entry_excursion_mv",
+                             "n1_release_low_mv", "n1_release_high_mv"]
     assert figures["wake_time_ns"] == pytest.approx(150 * math.log(10), rel=1e-3)
     assert figures["wake_excursion_mv"] == pytest.approx(40, rel=1e-6)
-    assert figures["n1_release_error_mv"] == pytest.approx(5, rel=1e-6)
+    assert figures["n1_release_low_mv"] == pytest.approx(-5, rel=1e-6)
+    assert figures["n1_release_high_mv"] == pytest.approx(2, rel=1e-6)
     assert figures["release_ns"] == pytest.approx(195, rel=1e-6)
     # A quarter of the largest drift, which is linear over the 8 us of power-down
     assert figures["entry_excursion_mv"] == pytest.approx(10, rel=1e-2)
@@ -199,8 +200,8 @@ def test_post_wake_and_kick(tmp_path):
     run = post(tmp_path, "wake")
     assert run.returncode == 0, run.stderr
     figures = figures_of(run.stdout)
-    assert list(figures) == ["wake_time_ns", "wake_excursion_mv", "n1_release_error_mv", "release_ns",
-                             "entry_excursion_mv"]
+    assert list(figures) == ["wake_time_ns", "wake_excursion_mv", "release_ns", "entry_excursion_mv",
+                             "n1_release_low_mv", "n1_release_high_mv"]
     assert figures["wake_time_ns"] == pytest.approx(150 * math.log(10), rel=1e-3)
 
     write_kick(tmp_path, *kick_record((-12e-3, 30e-9), (11e-3, 45e-9)))
@@ -229,4 +230,5 @@ def test_wake_n1_read_before_the_switches_kick(tmp_path):
         kicked = time >= ORIGIN + delay + 0.3 * RUN_EDGE
         vectors[f"v({instance}.n1)"] = np.where(kicked, 0.67 - 0.06, vectors[f"v({instance}.n1)"])
     figures = measure_wake(read_table(write_wake(tmp_path, vectors)))
-    assert figures["n1_release_error_mv"] == pytest.approx(5, rel=1e-6)
+    assert figures["n1_release_low_mv"] == pytest.approx(-5, rel=1e-6)
+    assert figures["n1_release_high_mv"] == pytest.approx(2, rel=1e-6)

@@ -2,7 +2,7 @@
 
 from .loop import measure_loop, phase_crossover, unity_gain
 from .recover import measure_kick, measure_wake
-from .start import measure_powerup_slow, measure_wake_long, measure_wake_moved
+from .start import measure_powerup_slow, measure_release, measure_wake_long, measure_wake_moved
 from .step import find_edges, measure_step, settling, time_below
 from .supply import measure_supply
 from .table import MeasureError, Table, WaveformError, read_table
@@ -15,6 +15,7 @@ __all__ = [
     "measure_kick",
     "measure_loop",
     "measure_powerup_slow",
+    "measure_release",
     "measure_step",
     "measure_supply",
     "measure_wake",

@@ -16,6 +16,10 @@ EDGE_LEVEL = 0.5
 # charge into n1 (a glitch of tens of mV that the loop takes back within 20 ns).
 RUN_START_LEVEL = 0.1
 
+# The tail switch hangs on runb, one inverter ahead of run, so the pair can drive n1 a few ns
+# before run starts to rise; the bound's level is read this long before.
+RELEASE_LEAD = 10e-9
+
 # A logic node that never reaches 0.5 V has only solver noise to cross half its
 # largest value, so we take it as never switching.
 LOGIC_HIGH_MIN = 0.5
@@ -32,6 +36,14 @@ def half_crossing(time, values, rising, after=None, level=EDGE_LEVEL):
         later = time > after
         time, values = time[later], values[later]
     return first_crossing(time, values, level * top, rising)
+
+
+def n1_at_release(time, n1, run, after, rest):
+    """n1 less its rest as run starts to rise after a given time, in volts."""
+    release = half_crossing(time, run, rising=True, after=after, level=RUN_START_LEVEL)
+    if release is None:
+        raise MeasureError(f"run never rises after {after:g} s")
+    return float(np.interp(release - RELEASE_LEAD, time, n1)) - rest
 
 
 def held_value(time, values, at):
@@ -62,7 +74,6 @@ def wake_buffer(time, pd, out, n1, run):
     release = half_crossing(time, run, rising=True, after=origin)
     if release is None:
         raise MeasureError(f"run never rises after the wake at {origin:g} s")
-    release_start = half_crossing(time, run, rising=True, after=origin, level=RUN_START_LEVEL)
 
     # Levels before the power-down
     held = held_value(time, out, entry)
@@ -73,7 +84,7 @@ def wake_buffer(time, pd, out, n1, run):
     return {
         "wake_time_ns": wake * 1e9,
         "wake_excursion_mv": float(np.max(np.abs(deviation))) * 1e3,
-        "n1_release_error_mv": abs(float(np.interp(release_start, time, n1)) - rest) * 1e3,
+        "n1_release_mv": n1_at_release(time, n1, run, origin, rest) * 1e3,
         "release_ns": (release - origin) * 1e9,
         "entry_excursion_mv": float(np.max(np.abs(entry_deviation))) * 1e3,
     }
@@ -93,8 +104,13 @@ def measure_wake(table):
         except MeasureError as error:
             raise MeasureError(f"{instance}: {error}") from None
 
-    # Worst of the three
-    return {name: float(max(result[name] for result in results)) for name in results[0]}
+    # Worst of the three, and both ends of n1's distance from its rest
+    worst = {name: float(max(result[name] for result in results)) for name in results[0]}
+    releases = [result["n1_release_mv"] for result in results]
+    del worst["n1_release_mv"]
+    worst["n1_release_low_mv"] = float(min(releases))
+    worst["n1_release_high_mv"] = float(max(releases))
+    return worst
 
 
 def measure_kick(table, draw, back):

@@ -2,19 +2,20 @@
 
 import numpy as np
 
-from .recover import RUN_START_LEVEL, held_value, half_crossing, recovery
-from .step import settling, window
+from .recover import held_value, half_crossing, n1_at_release, recovery
+from .step import first_crossing, settling, window
 from .supply import average
 from .table import MeasureError
 
 WAKE_BAND = 1e-3
 MOVED_BAND = 5e-3
 FINAL_WINDOW = 1e-6
-MOVED_RECORD = 3e-6
+RECORD_AFTER_WAKE = 3e-6
 
-# The tail switch hangs on runb, one inverter ahead of run, so the pair can drive n1 a few ns
-# before run starts to rise; the bound's level is read this long before.
-RELEASE_LEAD = 10e-9
+# run follows the supply while high, so its edges are read against half the supply at the same
+# moment, and only once the supply is high enough for logic to mean anything.
+LOGIC_SUPPLY_MIN = 1.0
+
 
 
 def excursion(values, start, held):
@@ -34,12 +35,30 @@ def edges(time, pd):
     return entry, origin
 
 
-def n1_at_release(time, n1, run, after, rest):
-    """n1 less its rest as run starts to rise after a given time, in volts."""
-    release = half_crossing(time, run, rising=True, after=after, level=RUN_START_LEVEL)
-    if release is None:
-        raise MeasureError(f"run never rises after {after:g} s")
-    return float(np.interp(release - RELEASE_LEAD, time, n1)) - rest
+def check_record(time, origin):
+    if time[-1] < origin + RECORD_AFTER_WAKE:
+        raise MeasureError(
+            f"the record ends {(time[-1] - origin) * 1e6:g} us after pd falls, "
+            f"less than the {RECORD_AFTER_WAKE * 1e6:g} us that the settling needs"
+        )
+
+
+def supply_edge(time, run, vdd, rising, after):
+    """First time after a given one that run crosses half the supply in the given direction."""
+    usable = (vdd >= LOGIC_SUPPLY_MIN) & (time >= after)
+    if not np.any(usable):
+        return None
+    first = int(np.nonzero(usable)[0][0])
+    margin = run[first:] - 0.5 * vdd[first:]
+    if rising and margin[0] > 0:
+        raise MeasureError(f"run is already high when the supply passes {LOGIC_SUPPLY_MIN:g} V")
+    if not rising:
+        high = np.nonzero(margin > 0)[0]
+        if high.size == 0:
+            return None
+        first += int(high[0])
+        margin = margin[high[0]:]
+    return first_crossing(time[first:], margin, 0.0, rising)
 
 
 def final_value(time, values):
@@ -52,6 +71,7 @@ def measure_wake_long(table):
     pd, out, n1, run = (table.real(name) for name in ("v(pd)", "v(out)", "v(xdut.n1)", "v(xdut.run)"))
 
     entry, origin = edges(time, pd)
+    check_record(time, origin)
     held = held_value(time, out, entry)
     rest = held_value(time, n1, entry)
     start = float(np.interp(origin, time, out))
@@ -71,11 +91,7 @@ def measure_wake_moved(table):
     time = table.scale
     pd = table.real("v(pd1)")
     entry, origin = edges(time, pd)
-    if time[-1] < origin + MOVED_RECORD:
-        raise MeasureError(
-            f"the record ends {(time[-1] - origin) * 1e6:g} us after pd falls, "
-            f"less than the {MOVED_RECORD * 1e6:g} us that the settling needs"
-        )
+    check_record(time, origin)
 
     def buffer(out, n1=None, run=None):
         final = final_value(time, out)
@@ -119,10 +135,13 @@ def measure_powerup_slow(table):
     results = []
     for k, instance in (("1", "xlow"), ("2", "xmid"), ("3", "xhigh")):
         out, n1, run = (table.real(name) for name in (f"v(out{k})", f"v({instance}.n1)", f"v({instance}.run)"))
-        up = half_crossing(time, run, rising=True)
-        if up is None:
-            raise MeasureError(f"{instance}: run never rises on the rising supply")
-        down = half_crossing(time, run, rising=False, after=up)
+        try:
+            up = supply_edge(time, run, vdd, rising=True, after=time[0])
+            if up is None:
+                raise MeasureError("run never rises on the rising supply")
+            down = supply_edge(time, run, vdd, rising=False, after=up)
+        except MeasureError as error:
+            raise MeasureError(f"{instance}: {error}") from None
         if down is None or down < plateau_end:
             raise MeasureError(f"{instance}: run does not fall on the falling supply")
         settled = held_value(time, out, plateau_end)
@@ -143,4 +162,21 @@ def measure_powerup_slow(table):
         "ready_hysteresis_v": min(r["up"] - r["down"] for r in results),
         "n1_release_low_mv": min(r["n1"] for r in results) * 1e3,
         "n1_release_high_mv": max(r["n1"] for r in results) * 1e3,
+    }
+
+
+def measure_release(table):
+    """n1 against its rest at the end of the record, as run rises in each of three buffers."""
+    table.require_scale("time")
+    time = table.scale
+    distances = []
+    for instance in ("xlow", "xmid", "xhigh"):
+        n1, run = (table.real(f"v({instance}.{net})") for net in ("n1", "run"))
+        try:
+            distances.append(n1_at_release(time, n1, run, time[0], final_value(time, n1)))
+        except MeasureError as error:
+            raise MeasureError(f"{instance}: {error}") from None
+    return {
+        "n1_release_low_mv": min(distances) * 1e3,
+        "n1_release_high_mv": max(distances) * 1e3,
     }
