@@ -17,7 +17,9 @@ RPD pdsrc pd 1k
 XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 200p
 
-.options method=gear reltol=1e-4
+* Logic edges of the control cell flip in a few ps; the default truncation-error
+* factor lets the step outrun them at the cold corners.
+.options method=gear reltol=1e-4 trtol=1
 * The supply-ready detector's hysteresis leaves gmin and source stepping no path to
 * the operating point, so it comes from 10 us of transient from rest, as at power-up.
 * Steps over 1 ns in its first moments overflow the models at some corners.

@@ -28,8 +28,8 @@ RPD3 pdsrc pd3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
-* The detector flips in a few ps as the ramp passes its threshold; the default
-* truncation-error factor lets the step outrun the flip at the cold corners.
+* Logic edges of the control cell flip in a few ps; the default truncation-error
+* factor lets the step outrun them at the cold corners.
 .options method=gear reltol=1e-4 trtol=1
 .control
 save v(vdd) v(out1) v(xlow.n1) v(xlow.run) v(out2) v(xmid.n1) v(xmid.run) v(out3) v(xhigh.n1) v(xhigh.run)

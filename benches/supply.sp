@@ -14,7 +14,9 @@ RPD pdsrc pd 1k
 XDUT vdd 0 ibias inp out out pd frost_drive
 CL out 0 200p
 
-.options method=gear reltol=1e-4
+* Logic edges of the control cell flip in a few ps; the default truncation-error
+* factor lets the step outrun them at the cold corners.
+.options method=gear reltol=1e-4 trtol=1
 .control
 save i(vdd) v(out)
 tran 10n 30u

@@ -27,7 +27,9 @@ RPD3 pdsrc pd3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
 CL3 out3 0 200p
 
-.options method=gear reltol=1e-4
+* Logic edges of the control cell flip in a few ps; the default truncation-error
+* factor lets the step outrun them at the cold corners.
+.options method=gear reltol=1e-4 trtol=1
 * The supply-ready detector's hysteresis leaves gmin and source stepping no path to
 * the operating point, so it comes from 10 us of transient from rest, as at power-up.
 * Steps over 1 ns in its first moments overflow the models at some corners.

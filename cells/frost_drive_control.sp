@@ -43,20 +43,21 @@ XMI5 run runb vdd vdd sg13_hv_pmos w=8u l=0.45u
 XMI6 run runb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * bound on n1 while the bias is up and run is low
-* half a pMOS unit, 5 uA, a fifth of M6 at M6's length and source
-XMB3 bsa vbp vdd vdd sg13_hv_pmos w=5u l=1u
+* one pMOS unit, 10 uA, two fifths of M6 at M6's length and source; 10 uA, not 5,
+* so that n1 settles at the bound within the delay after a long sleep
+XMB3 bsa vbp vdd vdd sg13_hv_pmos w=10u l=1u
 * the reference only while pd and run are both low; on the drain side, so that
 * their drop leaves XMB3's current as it is
 XMB1 bsb run bsa vdd sg13_hv_pmos w=1u l=0.45u
 XMB2 vgu pd bsb vdd sg13_hv_pmos w=1u l=0.45u
 * level shift for the follower, its copy below
-XMB4 vgu vgu ref vss sg13_hv_nmos w=4u l=1u
-* M5 at 1.27 times its density, so ref sits 10 to 15 mV above n1's rest
-XMB5 ref ref vss vss sg13_hv_nmos w=11u l=1u ng=2
-* pull-up onto n1, a copy of XMB4; sources 5 uA at ref and far more below it
-XMB6 vdd vgu n1 vss sg13_hv_nmos w=4u l=1u
-* pull-down from n1, a copy of XMB5 made a diode by two switches; its gate is about 60 fF on n1
-XMB7 bd n1 vss vss sg13_hv_nmos w=11u l=1u ng=2
+XMB4 vgu vgu ref vss sg13_hv_nmos w=8u l=1u
+* M5 at 1.12 times its density, so ref sits about 10 mV above n1's rest
+XMB5 ref ref vss vss sg13_hv_nmos w=25u l=1u ng=2
+* pull-up onto n1, a copy of XMB4; sources 10 uA at ref and far more below it
+XMB6 vdd vgu n1 vss sg13_hv_nmos w=8u l=1u
+* pull-down from n1, a copy of XMB5 made a diode by two switches; its gate is about 0.12 pF on n1
+XMB7 bd n1 vss vss sg13_hv_nmos w=25u l=1u ng=2
 XMB8 n1 runb be vss sg13_hv_nmos w=1u l=0.45u
 XMB9 be pdb bd vss sg13_hv_nmos w=1u l=0.45u
 * the follower off once run rises or pd is high

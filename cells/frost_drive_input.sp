@@ -1,10 +1,10 @@
 * frost-drive input stage
 .subckt frost_drive_input vdd vss vbp runb inp inn n1
 * tail, two pMOS units for 20 uA
-XM11 tail vbp ts vdd sg13_hv_pmos w=20u l=1u ng=4
-* cuts the tail until run, so that the bound on n1 carries only leakage
-* about 10 mV at 20 uA
-XMT ts runb vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2
+XM11 td vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=4
+* cuts the tail until run, so that the bound on n1 carries only leakage; on the drain
+* side, where its 10 mV at 20 uA costs M11 headroom and not current
+XMT tail runb td vdd sg13_hv_pmos w=10u l=0.45u ng=2
 * pair, wells on the common source to remove body effect at ss_cold
 * W/L near 90 gives gm/ID near 16, so gm1 is about 160 uA/V at 10 uA
 * W L = 42 um2 keeps the pair's share of the offset near 1 mV sigma

@@ -5,6 +5,8 @@ The plan was reviewed before any circuit work by reading and hand calculation (R
 first cut was reviewed from its netlists and waveforms (F1 to F3), and the layout plan was
 reviewed before the core was drawn (L1 to L6). The plan of the two later modes, power-down and
 the 500 pF range, was reviewed by reading and hand calculation before their circuits (M1 to M5).
+The power-down as built was reviewed from its netlists and review runs on the extracted core (W1
+to W5), and the plan of its defined start by reading and hand calculation (D1 to D5).
 Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures are from ``signoff run`` of both configurations on the extracted core, or
 on the schematic or from the model where the entry says so. Every finding on what is built has a
@@ -199,16 +201,17 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        + CC2) / CC1 when M9 and M10 return. fol falls through CC2 while M14 is off.
      - Serious
      - n1 must be within 40 mV of its rest when M9 and M10 return. The bias comes back first, and
-       run, a delay of transistors fed from the bias, releases the g8 clamp and the source
-       switches of M7 and M10 about 180 ns later. An n1 pre-charge, live only in the delay,
-       covers a first power-up with pd high.
+       run, a delay of transistors fed from the bias, releases the g8 clamp, the source switches
+       of M7 and M10 and the pair's tail about 180 ns later. The bound of W1 holds n1 in the
+       delay.
      - Covered. The wake bench wakes buffers holding 1.0, 1.25 and 1.5 V after 100 us of
-       power-down and probes n1 and run. n1 is 0.12 to 2.1 mV from its rest when run rises,
-       wake_time is 230 to 316 ns (row of at most 2 us) and wake_excursion 12.6 to 21.9 mV (row
-       of at most 50 mV) over the corners, and at the crossings 289 ns and 22.0 mV at worst. The
-       powerup bench ramps the supply with pd high and gives powerup_pd_overshoot, 14.5 mV at
-       worst at ff_hot (row of at most 20 mV). The two releases that failed on the way, and the
-       overshoot that the pre-charge removed, are in doc/failures.md.
+       power-down and probes n1 and run. n1 is 10.6 to 15.4 mV above its rest when run rises,
+       wake_time is 437 to 499 ns (row of at most 2 us) and wake_excursion 30.6 to 38.8 mV (row
+       of at most 50 mV) over the corners. Before the bound, the inner Miller loop brought n1 to
+       within 2.1 mV of its rest and the excursion was 21.9 mV at worst; the bound's margin above
+       the rest, which W1 and W2 need, costs the difference. The powerup bench ramps the supply
+       with pd high and gives powerup_pd_overshoot, 0.14 to 0.28 mV (row of at most 20 mV). The
+       releases that failed on the way are in doc/failures.md.
    * - M3
      - A switched source beside M6 for the 500 pF range moves n1's rest by about 45 mV and
        shares charge with vbp, an excursion near 57 mV at tt against 20 mV.
@@ -235,3 +238,98 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        pd_ibias_ua is 10.0 uA at every corner. The README and the datasheet say that this
        current goes to vss in power-down and that the user switches the reference off to save
        it.
+   * - W1
+     - After 10 ms of power-down n1 has leaked 90 to 425 mV below its rest. The pre-charge lifts it
+       only to 0.45 V in the delay, n2 and fol sit at vdd when run rises, M7 pulls g8 down and
+       the output jumps by up to 410 mV (ff_hot).
+     - Serious
+     - A bound on n1 while the bias is up and run is low, set about 10 mV above the rest by a
+       replica of M5 at M5's own density fed from vbp, with a follower that pulls n1 up and a
+       copy of the replica that pulls it down. It replaces the pre-charge, is off in power-down
+       and once run rises, and carries 10 uA only in the delay.
+     - Covered. The wake_long bench wakes one buffer holding 1.25 V after 20 ms of power-down.
+       wake_long_excursion is 28.0 to 37.9 mV (row of at most 50 mV) and wake_long_time 441 to
+       569 ns (row of at most 2 us) over the corners. n1 has leaked 89 to 540 mV by then and
+       stands 9.1 to 14.5 mV above its rest when run rises. The output's own drift over the
+       sleep, the leakage of the output devices, is printed beside them (up to 61 mV at ff_hot)
+       and is not part of the excursion, which counts how far the output moves beyond the span
+       from where the sleep left it to its held value.
+   * - W2
+     - With the input moved by 0.5 V while asleep, the pair drives n1 with its whole tail through
+       the delay. The output goes 80 to 214 mV below 1.0 V on a fall and 105 to 359 mV above 1.5 V
+       on a rise.
+     - Serious
+     - The bound of W1, and a switch that cuts the pair's tail until run, so that the bound
+       carries only n1's leakage.
+     - Covered. The wake_moved bench moves the input of one buffer from 1.5 to 1.0 V and of a
+       second from 1.0 to 1.5 V during 100 us of power-down, beside a third that takes a plain
+       1.5 to 1.0 V step. wake_moved_fall is 2.1 to 5.2 mV (row of at most 20 mV),
+       wake_moved_rise at most 0.03 mV (row of at most 20 mV) and wake_moved_time 603 to 726 ns
+       (row of at most 2 us). n1 stands 10.6 to 15.4 mV above its rest when run rises.
+   * - W3
+     - With pd tied low, run follows the bias, which is up long before the pair and the follower
+       have headroom, and the output overshoots by 179 to 282 mV on a 1 us supply ramp. No row
+       held it.
+     - Serious
+     - A supply-ready detector of transistors holds run low, and the bound active, until the pair
+       has its headroom. It has hysteresis and is off while pd is high.
+     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.16 to 0.28 mV, and
+       powerup_slow_overshoot, on a 100 us ramp, 0.03 to 0.05 mV (rows of at most 20 mV). run
+       rises at 2.45 to 2.68 V of supply for the 1.5 V buffer (ready_threshold, row of at most
+       2.95 V) and 1.95 to 2.18 V for the 1.0 V buffer, and falls again 0.19 to 0.22 V lower on
+       the falling ramp.
+   * - W4
+     - The datasheet and every plot named a commit "with local changes", so the named run could
+       not be rebuilt.
+     - Minor
+     - The generators of the datasheet and the plots refuse a tree whose tracked files, other
+       than their own outputs, differ from the commit that they name.
+     - Covered. tests/test_checkout.py holds the refusal on a scratch repository (an edited,
+       staged or deleted file raises, an output alone does not), and the datasheet and plots
+       name a commit with no local changes.
+   * - W5
+     - The operating bench's point came from ngspice's transient fallback at four corners.
+     - Minor
+     - With the detector in, gmin and source stepping fail on every bench that starts at a live
+       supply. Those benches now take their point from 10 us of transient from rest, and the
+       loop bench injects its signal in series at inn so that its loop is closed at DC.
+     - Covered. The note in doc/failures.md gives the cause, what was tried and the check of the
+       new loop bench against the old one (0.04% in unity frequency at tt, schematic).
+   * - D1
+     - A small output section that closes the loop first cannot be weak enough for a long sleep
+       and stable at once.
+     - Serious
+     - No small section. The output stage returns at full strength when run rises, with n1
+       already at the bound.
+     - Covered. The wake_long rows above, and the loop rows, which see the same output stage as
+       before: phase margin 78.6 degrees and gain margin 17.7 dB at worst.
+   * - D2
+     - Any current limit on the output stage winds n1 up on a moved load, and the window for a
+       bound is one-sided: a level below the rest gives over 100 mV after a long sleep.
+     - Serious
+     - The bound sits above the rest, never below, and the tail is cut until run.
+     - Covered. n1's distance above its rest when run rises is printed by every wake and power-up
+       bench: 2.0 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
+       powerup_slow benches at every corner. The tuning that brought it there is in
+       doc/failures.md.
+   * - D3
+     - A slowly turning-on switch gives no defined limit and passes the loop through states of
+       low phase margin.
+     - Serious
+     - No slow switch. Every switch of the output stage turns fully on with run, whose edge two
+       more inverters square.
+     - Covered. The wake rows at five corners, and kick_recovery, 130 to 209 ns (row of at most
+       300 ns), which needs the switches at full strength.
+   * - D4
+     - The release was timed from the bias, not the supply, so a slow ramp released the output
+       stage at the bias's own threshold.
+     - Serious
+     - The supply-ready detector of W3.
+     - Covered. powerup_overshoot and powerup_slow_overshoot, and ready_threshold, as in W3.
+   * - D5
+     - A wake-up into a load above the input is at best a falling step, which undershoots 64 to
+       94 mV, so a fixed target for the moved fall sat below the physics.
+     - Serious
+     - The row is the undershoot less that of a plain step of a second buffer in the same deck.
+     - Covered. wake_moved_fall as in W2: the moved fall undershoots 65.0 to 98.9 mV against 62.9
+       to 93.6 mV for the plain step.

@@ -57,8 +57,8 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
         "The five locked corners pair slow transistors with 3.0 V and worst-case passives, and "
         "fast transistors with 3.6 V and best-case passives. The specification's ranges allow "
         "other pairings, and the ones below could move the loop or the headroom where no locked "
-        "corner looks. The shortest bench of each block, and the benches of power-down and "
-        "wake-up, run once at each of them, outside CI, in one run:",
+        "corner looks. The shortest bench of each block, and the benches of power-down, "
+        "wake-up and power-up, run once at each of them, outside CI, in one run:",
         "",
         f"    {command}",
         "",

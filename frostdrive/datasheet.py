@@ -70,6 +70,39 @@ POWER_DOWN = (
     ("switch/{corner}/run.log", "switch_drop_mv", "Drop across M10's source switch at 2 mA", "mV"),
 )
 
+# Figures of the defined start: file, figure, what it is, unit
+START = (
+    ("wake_long/{corner}/post.log", "sleep_drift_mv", "Output drift over 20 ms of power-down, 1.25 V held",
+     "mV"),
+    ("wake_long/{corner}/post.log", "n1_sleep_drift_mv", "n1 drift over the same 20 ms", "mV"),
+    ("wake_long/{corner}/post.log", "n1_release_mv", "n1 above its rest as run rises, after the 20 ms",
+     "mV"),
+    ("wake_moved/{corner}/post.log", "moved_fall_undershoot_mv",
+     "Undershoot below 1.0 V, input moved from 1.5 V while asleep", "mV"),
+    ("wake_moved/{corner}/post.log", "plain_fall_undershoot_mv",
+     "Undershoot of a plain 1.5 to 1.0 V step in the same deck", "mV"),
+    ("wake_moved/{corner}/post.log", "n1_release_low_mv",
+     "n1 above its rest as run rises, moved load, lower of two", "mV"),
+    ("wake_moved/{corner}/post.log", "n1_release_high_mv",
+     "n1 above its rest as run rises, moved load, higher of two", "mV"),
+    ("hold/{corner}/post.log", "n1_release_low_mv",
+     "n1 above its rest as run rises, 1 us supply ramp with pd low, lowest of three", "mV"),
+    ("hold/{corner}/post.log", "n1_release_high_mv", "The same, highest of three", "mV"),
+    ("powerup/{corner}/post.log", "n1_release_low_mv",
+     "n1 above its rest as run rises, supply ramped with pd high, lowest of three", "mV"),
+    ("powerup/{corner}/post.log", "n1_release_high_mv", "The same, highest of three", "mV"),
+    ("powerup_slow/{corner}/post.log", "ready_threshold_v", "Supply at which run rises, 100 us ramp, highest of three",
+     "V"),
+    ("powerup_slow/{corner}/post.log", "ready_lowest_v", "The same, lowest of three", "V"),
+    ("powerup_slow/{corner}/post.log", "ready_fall_v", "Supply at which run falls on the falling ramp, highest of three",
+     "V"),
+    ("powerup_slow/{corner}/post.log", "ready_hysteresis_v", "Hysteresis of the supply-ready detector, least of three",
+     "V"),
+    ("powerup_slow/{corner}/post.log", "n1_release_low_mv",
+     "n1 above its rest as run rises, 100 us ramp, lowest of three", "mV"),
+    ("powerup_slow/{corner}/post.log", "n1_release_high_mv", "The same, highest of three", "mV"),
+)
+
 # Model figure and the transistors' figure that the model bench prints beside it
 MODEL_FIGURES = (
     ("model_ugf_mhz", "ugf_mhz", "Unity frequency", "MHz", 3),
@@ -410,12 +443,20 @@ def characteristics_section(run, folder):
 
 
 def power_down_section(run, folder):
-    benches = list(dict.fromkeys(file.partition("/")[0] for file, *_ in POWER_DOWN))
+    return figures_section(run, folder, POWER_DOWN)
+
+
+def start_section(run, folder):
+    return figures_section(run, folder, START)
+
+
+def figures_section(run, folder, figures):
+    benches = list(dict.fromkeys(file.partition("/")[0] for file, *_ in figures))
     lines = [f"From the {', '.join(benches[:-1])} and {benches[-1]} benches of `{run.command}`, "
              "over the five corners:", "",
              "| Figure | Least | Typical (tt) | Greatest | Bench | Netlist |",
              "|---|---|---|---|---|---|"]
-    for file, name, about, unit in POWER_DOWN:
+    for file, name, about, unit in figures:
         bench = file.partition("/")[0]
         found = {}
         for corner in CORNERS:
@@ -645,6 +686,7 @@ def build(options):
         "design": design_lines,
         "characteristics": characteristics_section(main_run, options.runs / "spec"),
         "power_down": power_down_section(main_run, options.runs / "spec"),
+        "start": start_section(main_run, options.runs / "spec"),
         "budgets": budgets_section(found),
         "model": model_section(models),
         "model_notes": model_notes(models, model_limit),

@@ -29,7 +29,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 TYPICAL = "tt"
-BENCHES = ("loop", "step", "offset", "noise", "psrr", "wake")
+BENCHES = ("loop", "step", "offset", "noise", "psrr", "wake", "wake_long", "wake_moved")
 NETLISTS = {"configured": "extracted layout (capacitance only)",
             "schematic": "schematic twin (estimated wire loads)"}
 
@@ -40,6 +40,8 @@ RECORDS = {
     "noise.txt": ("frequency", 10.0, 1e8),
     "psrr.txt": ("frequency", 100.0, 1e7),
     "wake.txt": ("time", 0.0, 110e-6),
+    "wake_long.txt": ("time", 0.0, 20.01e-3),
+    "wake_moved.txt": ("time", 0.0, 110e-6),
 }
 
 # pd and the 1.25 V buffer of the wake bench, and the window around pd falling. The held
@@ -47,6 +49,15 @@ RECORDS = {
 WAKE_COLUMNS = ("v(pd2)", "v(out2)", "v(xmid.n1)")
 WAKE_BEFORE = 0.2e-6
 WAKE_AFTER = 1e-6
+
+# The start plot: the one buffer of the 20 ms bench, and the two buffers of the moved bench
+# that slept through the move, each with the input that it was moved to
+LONG_COLUMNS = ("v(pd)", "v(out)", "v(xdut.n1)", "v(xdut.n2)")
+MOVED_PD = "v(pd1)"
+MOVED_BUFFERS = {"fall": ("v(out1)", "xfall", 1.0), "rise": ("v(out2)", "xrise", 1.5)}
+START_AFTER = 1.5e-6
+MOVED_STYLES = {"fall": {"linewidth": 1.1},
+                "rise": {"linewidth": 0.9, "linestyle": "--", "alpha": 0.55}}
 
 # The loop gain is below -39 dB past 100 MHz, where only parasitics and feedthrough remain.
 LOOP_PLOT_STOP_HZ = 1e8
@@ -56,6 +67,7 @@ SAMPLES = re.compile(r"(?P<corner>\w+), 3sigma of (?P<count>\d+) samples")
 
 SIZE = (6.4, 4.0)
 WAKE_SIZE = (6.4, 5.6)
+START_SIZE = (9.6, 6.4)
 DPI = 100
 FOOTNOTE_SIZE = 7
 
@@ -100,30 +112,70 @@ def read_step(path):
     return windows
 
 
-def read_wake(path):
-    """pd, the output less its held value and n1 less its rest, against time from pd falling."""
-    table = read_record(path)
-    time = table.scale
-    pd, output, n1 = (table.real(name) for name in WAKE_COLUMNS)
-    edges, _ = find_edges(time, pd)
+def sleep_edges(path, time, pd, after):
+    """Times at which pd rises and falls, with the record checked around both."""
+    try:
+        edges, _ = find_edges(time, pd)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: pd: {error}") from None
     if [rising for _, rising in edges] != [True, False]:
         raise MeasureError(f"{path}: pd has {len(edges)} edges, a rise and then a fall "
                            "are expected")
 
     (rises, _), (falls, _) = edges
-    start, end = falls - WAKE_BEFORE, falls + WAKE_AFTER
-    if rises - HOLD_WINDOW < time[0] or start < rises or end > time[-1]:
+    if rises - HOLD_WINDOW < time[0] or falls - WAKE_BEFORE < rises or falls + after > time[-1]:
         raise MeasureError(f"{path}: pd rises at {rises:g} s and falls at {falls:g} s; the record "
                            f"needs {HOLD_WINDOW * 1e6:g} us before the rise, "
                            f"{WAKE_BEFORE * 1e6:g} us before the fall and "
-                           f"{WAKE_AFTER * 1e6:g} us after it")
+                           f"{after * 1e6:g} us after it")
+    return rises, falls
+
+
+def from_fall(time, falls, after, *traces):
+    """Time from pd falling and each trace, from WAKE_BEFORE ahead of the fall to a span past it."""
+    start, end = falls - WAKE_BEFORE, falls + after
+    windows = [window(time, trace, start, end) for trace in traces]
+    return (windows[0][0] - falls, *(values for _, values in windows))
+
+
+def read_wake(path):
+    """pd, the output less its held value and n1 less its rest, against time from pd falling."""
+    table = read_record(path)
+    time = table.scale
+    pd, output, n1 = (table.real(name) for name in WAKE_COLUMNS)
+    rises, falls = sleep_edges(path, time, pd, WAKE_AFTER)
     held = held_value(time, output, rises)
     rest = held_value(time, n1, rises)
+    return from_fall(time, falls, WAKE_AFTER, pd, output - held, n1 - rest)
 
-    window_time, window_pd = window(time, pd, start, end)
-    _, window_output = window(time, output - held, start, end)
-    _, window_n1 = window(time, n1 - rest, start, end)
-    return window_time - falls, window_pd, window_output, window_n1
+
+def read_wake_long(path):
+    """The output less its held value, n1 less its rest and n2, against time from pd falling."""
+    table = read_record(path)
+    time = table.scale
+    pd, output, n1, n2 = (table.real(name) for name in LONG_COLUMNS)
+    rises, falls = sleep_edges(path, time, pd, START_AFTER)
+    held = held_value(time, output, rises)
+    rest = held_value(time, n1, rises)
+    return from_fall(time, falls, START_AFTER, output - held, n1 - rest, n2)
+
+
+def read_wake_moved(path):
+    """Output less its new input, n1 less its rest and n2 of each moved buffer, fall and rise."""
+    table = read_record(path)
+    time = table.scale
+    pd = table.real(MOVED_PD)
+    columns = {side: [table.real(name) for name in (output, f"v({instance}.n1)",
+                                                    f"v({instance}.n2)")]
+               for side, (output, instance, _) in MOVED_BUFFERS.items()}
+    rises, falls = sleep_edges(path, time, pd, START_AFTER)
+
+    buffers = {}
+    for side, (output, n1, n2) in columns.items():
+        moved_to = MOVED_BUFFERS[side][2]
+        rest = held_value(time, n1, rises)
+        buffers[side] = from_fall(time, falls, START_AFTER, output - moved_to, n1 - rest, n2)
+    return buffers
 
 
 def read_noise(path):
@@ -267,6 +319,8 @@ def gather(runs, config, gds):
     data["loop"] = read_corners(spec, "loop", read_loop)
     data["step"] = read_corners(spec, "step", read_step)
     data["wake"] = read_corners(spec, "wake", read_wake)
+    data["wake_long"] = read_corners(spec, "wake_long", read_wake_long)
+    data["wake_moved"] = read_corners(spec, "wake_moved", read_wake_moved)
 
     # Offset, checked against the statistic that signoff judged
     records = [record for record in read_values(spec / "values.csv") if record["row"] == "offset"]
@@ -382,6 +436,52 @@ def plot_wake(wakes, labels, path, footnote, comment):
     save(figure, path, footnote, comment)
 
 
+def plot_start(long_wakes, moved_wakes, labels, path, footnote, comment):
+    figure, axes = plt.subplots(3, 2, sharex="col", figsize=START_SIZE, dpi=DPI,
+                                gridspec_kw={"height_ratios": (2, 2, 1.5)})
+    (long_output, moved_output), (long_n1, moved_n1), (long_n2, moved_n2) = axes
+
+    # 20 ms of power-down
+    for corner, (time, output_error, n1_error, n2) in long_wakes.items():
+        long_output.plot(time * 1e9, output_error * 1e3, color=COLOURS[corner], linewidth=1.1,
+                         label=labels[corner])
+        long_n1.plot(time * 1e9, n1_error * 1e3, color=COLOURS[corner], linewidth=1.1)
+        long_n2.plot(time * 1e9, n2, color=COLOURS[corner], linewidth=1.1)
+
+    # Input moved while asleep
+    for corner, buffers in moved_wakes.items():
+        for side, (time, output_error, n1_error, n2) in buffers.items():
+            style = {"color": COLOURS[corner], **MOVED_STYLES[side]}
+            moved_output.plot(time * 1e9, output_error * 1e3, **style)
+            moved_n1.plot(time * 1e9, n1_error * 1e3, **style)
+            moved_n2.plot(time * 1e9, n2, **style)
+    for side, style in MOVED_STYLES.items():
+        _, instance, moved_to = MOVED_BUFFERS[side]
+        moved_output.plot([], [], color="0.3", **style,
+                          label=f"{instance}, input moved to {moved_to:.1f} V")
+
+    long_output.set_ylabel("out, from held (mV)")
+    moved_output.set_ylabel("out, from the new input (mV)")
+    for each in (long_n1, moved_n1):
+        each.set_ylabel("n1, from rest (mV)")
+    for each in (long_n2, moved_n2):
+        each.set_ylabel("n2 (V)")
+        each.set_xlabel("Time from pd falling (ns)")
+        each.set_xlim(-WAKE_BEFORE * 1e9, START_AFTER * 1e9)
+    for each in axes.flat:
+        each.axvline(0, color="0.5", linewidth=0.6)
+        each.grid(True, color="0.88", linewidth=0.6)
+    for each in axes[:2].flat:
+        each.axhline(0, color="0.5", linewidth=0.6)
+
+    long_output.legend(fontsize=7, loc="upper right", frameon=False)
+    moved_output.legend(fontsize=7, loc="upper right", frameon=False)
+    long_output.set_title("After 20 ms of power-down, 1.25 V held", fontsize=10)
+    moved_output.set_title("Input moved during 100 us of power-down", fontsize=10)
+    figure.suptitle("Wake-up at the five corners, 200 pF load", fontsize=11)
+    save(figure, path, footnote, comment)
+
+
 def plot_offset(corner, offsets, path, footnote, comment):
     mean, sigma = spread(offsets)
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -446,8 +546,12 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    def footnote(bench):
-        return f"{command} at commit {commit}, {data['sources'][bench]}"
+    def footnote(*benches):
+        sources = {data["sources"][bench] for bench in benches}
+        if len(sources) == 1:
+            return f"{command} at commit {commit}, {sources.pop()}"
+        each = "; ".join(f"{bench} on the {data['sources'][bench]}" for bench in benches)
+        return f"{command} at commit {commit}, {each}"
 
     comment = f"Generated by {GENERATOR} from {options.runs} ({command}, commit {commit})"
     labels = data["labels"]
@@ -459,6 +563,8 @@ def main(argv=None):
     plot_noise(*data["noise"], out / "noise.png", footnote("noise"), comment)
     plot_psrr(*data["psrr"], out / "psrr.png", footnote("psrr"), comment)
     plot_wake(data["wake"], labels, out / "wake.png", footnote("wake"), comment)
+    plot_start(data["wake_long"], data["wake_moved"], labels, out / "start.png",
+               footnote("wake_long", "wake_moved"), comment)
 
     # The run's inputs hold the GDS with its hash, so this is the layout that was extracted.
     try:
@@ -469,7 +575,7 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    print(f"plots: wrote loop_gain, step, offset, noise, psrr and wake in {out}, "
+    print(f"plots: wrote loop_gain, step, offset, noise, psrr, wake and start in {out}, "
           f"and {options.layout}")
     return 0
 

@@ -396,13 +396,13 @@ def build():
     join(core, "g8", blocks["m89"], blocks["mc3"])
     pair_x = blocks["mirror"].x1 - 1.0
     m11_x = pair_x - 4.0 - 5.82  # M11's Activ is 5.82 um wide; its well clears the pair's by 1.8 um
-    blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("tail", "vbp")}, flip=True,
-                          source="ts", levels={"ts": 3.75})
+    blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("td", "vbp")}, flip=True,
+                          levels={"td": 3.75})
 
-    # Tail switch XMT beside M11, its Activ 1.96 um wide, its drain bus level with M11's sources
-    blocks["mt"] = Block(core, "pmosHV", (10, 0.45, 2), m11_x - 1.0 - 1.96, row_p, "A", {"A": ("ts", "runb")},
-                         flip=True, levels={"ts": 3.75})
-    join(core, "ts", blocks["mt"], blocks["m11"])
+    # Tail switch XMT beside M11, its Activ 1.96 um wide, its source bus level with M11's drains
+    blocks["mt"] = Block(core, "pmosHV", (10, 0.45, 2), m11_x - 1.0 - 1.96, row_p, "A", {"A": ("tail", "runb")},
+                         flip=True, source="td", levels={"td": 3.75})
+    join(core, "td", blocks["mt"], blocks["m11"])
     well_right = (blocks["m89"].x1 - 1.0, blocks["m11"].x2 + 1.0)
     rail(core, -1.0, well_right[1], row_p + 0.8, row_p + 2.4, "ntap1",
          taps=[(well_left[0] + 0.4, well_left[1] - 0.4), (well_right[0] + 0.4, well_right[1] - 0.4)])
@@ -435,7 +435,7 @@ def build():
         ("m13", "fol", b["m13"].x1 - 1.2),
         ("m13", "vss", b["m13"].x2 + 1.2),
         ("m89", "g8", b["m89"].over(3)),
-        ("m11", "vbp", b["m11"].x1 + 1.0), ("m11", "tail", b["m11"].x2 - 1.0),
+        ("m11", "vbp", b["m11"].x1 + 1.0), ("mt", "tail", b["mt"].x1 + 0.15),
     ]:
         b[name].riser(net, x, track[net])
     for index in (5, 13, 21, 29):
@@ -516,14 +516,14 @@ def build():
     # so do XMB5 and XMB7 in one block. Where a 1 um finger holds both ends of a series device,
     # one of them lies on a bus between the Activ and the rail.
     bound_p = [
-        ("bound3", (5, 1, 1), {"A": ("bsa", "vbp")}, {"levels": {"bsa": 0.5}}),
+        ("bound3", (10, 1, 1), {"A": ("bsa", "vbp")}, {"levels": {"bsa": 0.5}}),
         ("bound1", (1, 0.45, 1), {"A": ("bsb", "run")}, {"source": "bsa", "levels": {"bsa": 0.5, "bsb": -0.4}}),
         ("bound2", (1, 0.45, 1), {"A": ("vgu", "pd")}, {"source": "bsb", "levels": {"bsb": -0.4, "vgu": 0.5}}),
     ]
     bound_n = [
-        ("bound6", (4, 1, 1), "A", {"A": ("vdd", "vgu")}, {"source": "n1", "levels": {"n1": 1.5, "vdd": 3.0}}),
-        ("bound4", (4, 1, 1), "A", {"A": ("vgu", "vgu")}, {"source": "ref", "levels": {"ref": 1.5, "vgu": 3.0}}),
-        ("replica", (11, 1, 2), "AB", {"A": ("ref", "ref"), "B": ("bd", "n1")}, {"levels": {"ref": 1.5, "bd": 0.5}}),
+        ("bound6", (8, 1, 1), "A", {"A": ("vdd", "vgu")}, {"source": "n1", "levels": {"n1": 1.5, "vdd": 3.0}}),
+        ("bound4", (8, 1, 1), "A", {"A": ("vgu", "vgu")}, {"source": "ref", "levels": {"ref": 1.5, "vgu": 3.0}}),
+        ("replica", (25, 1, 2), "AB", {"A": ("ref", "ref"), "B": ("bd", "n1")}, {"levels": {"ref": 1.5, "bd": 0.5}}),
         ("bound9", (1, 0.45, 1), "A", {"A": ("be", "pdb")}, {"source": "bd", "levels": {"bd": 0.5, "be": -0.4}}),
         ("bound8", (1, 0.45, 1), "A", {"A": ("n1", "runb")}, {"source": "be", "levels": {"be": -0.4, "n1": 0.5}}),
         ("bound10", (1, 0.45, 1), "A", {"A": ("vgu", "run")}, {}),

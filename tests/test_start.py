@@ -189,6 +189,7 @@ def moved_record(fall=FALL, rise=RISE, plain=PLAIN, errors=(14e-3, 16e-3)):
             ("2", "xrise", (1.0, 1.5), rise, errors[1])):
         vectors[f"v(out{k})"] = wake_response(time, MOVED_ORIGIN, start, final, *shape)
         vectors[f"v({instance}.n1)"] = n1_wave(time, MOVED_ENTRY, MOVED_ORIGIN, release, 12e-3, error)
+        vectors[f"v({instance}.n2)"] = np.full(time.shape, 0.68)
         vectors[f"v({instance}.run)"] = run_wave(time, MOVED_ENTRY, release)
     vectors["v(out3)"] = wake_response(time, MOVED_ORIGIN, 1.5, 1.0, *plain)
     return vectors

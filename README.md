@@ -17,9 +17,11 @@ corner, gives the loop gain, its poles and zeros, the settling of each edge and 
 noise budgets, and is held to the extracted transistors at every corner. The datasheet,
 doc/datasheet.md, gathers the figures. A power-down pin, pd, turns every current source off and
 leaves the output at high impedance while the load keeps its charge, and the buffer wakes up into
-that charge within a few hundred nanoseconds. The pin's control is a few transistors in a cell of
-their own, with no clock and no synthesised logic, so there is no logic bench, digital flow or
-logic fault.
+that charge within a few hundred nanoseconds. The start is defined from every state: a power-up
+with pd low or high, a wake-up after any length of sleep, and a wake-up into a load that moved
+while the buffer slept. The pin's control, a supply-ready detector and a bound on n1 are a few
+transistors in a cell of their own, with no clock and no synthesised logic, so there is no logic
+bench, digital flow or logic fault.
 
 ## Block diagram
 
@@ -27,8 +29,11 @@ logic fault.
                       ibias (10 uA in)                 pd
                           |                             |
                        [bias] -- vbn, vbp -->        [control] -- pdb --> vbp clamp
-                       every current source             |  run, about 180 ns after pd falls:
-                                                        +-> g8 clamp, M7 and M10 source switches
+                       every current source             |  supply-ready detector on inp; bound on n1
+                                                        |  run, about 180 ns after pd falls and
+                                                        |  the supply is ready:
+                                                        +-> g8 clamp, M7 and M10 source switches,
+                                                            tail switch, bound off
                                                      CC1 5 pF       RC 2.14 kOhm
                           +-------------------------||-------------/\/\/------+
                           |                                                   |
@@ -58,32 +63,52 @@ same run (`signoff run signoff/frost_drive.toml`):
 
 | Row of the specification | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.05 MHz, ss_hot | extracted | met |
-| Phase margin, 200 pF | at least 55 deg | 77.9 deg, ff_hot | extracted | met |
-| DC open-loop gain | at least 85 dB | 120.1 dB, ff_hot | extracted | met |
-| Settling to 1%, rising 0.5 V step | at most 800 ns | 260 ns, ss_hot | extracted | met |
-| Settling to 1%, falling 0.5 V step | at most 800 ns | 442 ns, ss_hot | extracted | met |
-| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.3 mV | schematic | met |
-| Supply current at 3.3 V, 27 C | at most 500 uA | 222 uA, ff | extracted | met |
-| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | extracted | met |
-| Output error after power-up (hold) | at most 5 mV | 0.21 mV, ss_hot | extracted | met |
-| Model unity frequency against the transistors | at most 15% | 0.41%, ss_hot | model against extracted | met |
-| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz, tt | schematic | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 109 dB, tt | extracted | met |
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 3.61 MHz, ss_hot | extracted | met |
+| Phase margin, 200 pF | at least 55 deg | 78.6 deg, ff_hot | extracted | met |
+| DC open-loop gain | at least 85 dB | 120.2 dB, ff_hot | extracted | met |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 289 ns, ss_hot | extracted | met |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 483 ns, ss_hot | extracted | met |
+| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.0 mV | schematic | met |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 221 uA, ff | extracted | met |
+| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.20 mV | extracted | met |
+| Output error after power-up (hold) | at most 5 mV | 0.28 mV, ss_hot | extracted | met |
+| Model unity frequency against the transistors | at most 15% | 0.44%, ff_hot | model against extracted | met |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.3 nV/rtHz, tt | schematic | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 102 dB, tt | extracted | met |
 
 The power-down rows are the project's own rows for the first later mode of the specification,
 from the same run. Every bench drives pd through 1 kOhm with 10 ns edges into the 200 pF load.
 
 | Power-down row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0034 uA, ff_hot | extracted | met |
+| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0036 uA, ff_hot | extracted | met |
 | Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.60 mV, ss_hot | extracted | met |
-| Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.3 mV, ss_hot | extracted | met |
-| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 316 ns, ff_hot | extracted | met |
-| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 21.9 mV, ff_cold | extracted | met |
-| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 14.5 mV, ff_hot | extracted | met |
-| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 196 ns, ss_hot | extracted | met |
+| Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.9 mV, ss_hot | extracted | met |
+| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 499 ns, ss_hot | extracted | met |
+| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 38.8 mV, ss_hot | extracted | met |
+| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.28 mV, ss_hot | extracted | met |
+| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 209 ns, ss_hot | extracted | met |
 | Drop across M10's source switch at 2 mA (m10_switch_drop, a design row) | at most 50 mV | 36.9 mV, ss_hot | schematic | met |
+
+The rows of the defined start are the project's own too, from the same run.
+
+| Defined-start row | Limit | Worst, corner | Netlist | Status |
+|---|---|---|---|---|
+| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 37.9 mV, ff_hot | extracted | met |
+| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 569 ns, ff_hot | extracted | met |
+| Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 5.2 mV, ff_hot | extracted | met |
+| Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.03 mV, ff_hot | extracted | met |
+| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 726 ns, ss_hot | extracted | met |
+| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.28 mV, ss_hot | extracted | met |
+| Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.05 mV, ff_hot | extracted | met |
+| Supply at which run rises on the 100 us ramp (ready_threshold) | at most 2.95 V | 2.68 V, ss_cold | extracted | met |
+
+The 20 ms excursion counts how far the output moves beyond the span from where the sleep left it
+to its held value. The drift over the sleep itself is the leakage of the output devices, up to
+61 mV at ff_hot, and the wake_long bench prints it. When run rises, n1 stands 2.0 to 15.4 mV
+above its rest in every wake and power-up bench at every corner. The bound's margin above the
+rest, which the long sleep and the moved load need, raised the 100 us wake-up's excursion from
+21.9 to 38.8 mV.
 
 The falling edge undershoots by 64 to 94 mV, a property of this topology that stays as it is.
 When the output slews down, M10 needs n1 about 0.18 V above rest to sink the slewing current,
@@ -109,18 +134,40 @@ n1 is never clamped. It keeps its level on its own capacitance, about 6 pF with 
 its charge too and nothing is dumped into the load when pd rises.
 
 When pd falls the bias comes back first. The control cell's delay (a quarter pMOS unit charging
-a 0.45 pF gate) raises run about 180 ns later, and only then are g8 and the two source switches
-released. In that delay the follower recovers, and the inner Miller loop (M5, the follower and
-CC2) pulls n1 back to its rest against the charge that CC2 moved while the follower was off, so
-the loop resumes almost where it stopped. A small pre-charge device holds n1 above ground during
-the delay when the buffer starts from a discharged load, as at a first power-up with pd held
-high, which would otherwise overshoot.
+a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are up, and
+only then are g8, the two source switches and the pair's tail released. In that delay the
+follower recovers and a bound holds n1 about 10 mV above its rest, so the loop resumes almost
+where it stopped.
 
 pd is a CMOS level on vdd and must be driven. To save the 10 uA of the reference in power-down,
-the user switches the reference source off as well. With pd low the output overshoots by 179 to
-282 mV while the supply ramps. Holding pd high through the ramp and releasing it 10 us later keeps
-the overshoot to 14.5 mV at worst. Both figures are from the hold and powerup benches of
-`signoff run signoff/frost_drive.toml` on the extracted core, over the five corners.
+the user switches the reference source off as well.
+
+## Defined start
+
+The buffer starts the same way from every state it can be left in, and at any supply ramp rate.
+
+- A supply-ready detector holds run low until the supply gives the input pair and the follower
+  their headroom. It is a copy of a pair device at twelve times the pair's current density on inp
+  against a 1 uA sink, so it releases when the pair has about 0.2 V of margin, and a second sink
+  while not ready gives it hysteresis. It draws nothing while pd is high.
+- A bound holds n1 about 10 mV above its rest from the return of the bias until run rises: a
+  follower and a diode onto n1, set by a replica of M5 at M5's own current density fed from vbp
+  as M6 is. It pulls n1 up after a long sleep has let it leak toward vss, and down when the
+  input stage has pushed it up.
+- The pair's tail is cut until run, so a load that moved while the buffer slept cannot wind n1
+  up through the delay.
+
+At power-up with pd low, run rises shortly after the supply passes the detector's release point,
+2.45 to 2.68 V for a 1.5 V input and 1.95 to 2.18 V for a 1.0 V input, and falls again 0.19 to
+0.22 V lower (powerup_slow, extracted, five corners). The output then comes to its input without
+overshoot. After a sleep of any length the output
+leaves the level where the sleep left it by a few tens of millivolts at most and settles within a
+microsecond; the drift of the load while asleep is the leakage of the output devices. Into a
+moved load the output steps to its input as a plain step does. pd may toggle at any rate: when
+pd rises the delay is emptied in a few nanoseconds and the output stage stops at once, and each
+fall of pd starts over. A supply that sags below the detector's fall point with pd low stops the
+output stage the same way, and the start repeats when the supply returns. The datasheet gives
+the figures and a plot of the 20 ms and moved-load wake-ups.
 
 ## Ports
 
@@ -139,12 +186,12 @@ the overshoot to 14.5 mV at worst. Both figures are from the hold and powerup be
 | Cell | Devices | Current at tt |
 |---|---|---|
 | frost_drive_bias | nMOS reference diode, nMOS to pMOS branch, vbn and vbp clamps | 10 uA + 10 uA |
-| frost_drive_input | M11 tail, M1/M2 pMOS pair with wells on the common source, M3/M4 mirror | 20 uA |
+| frost_drive_input | M11 tail and its switch, M1/M2 pMOS pair with wells on the common source, M3/M4 mirror | 20 uA |
 | frost_drive_gain | M5 nMOS common source, M6 pMOS source | 25 uA |
 | frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1, g8 clamp, source switches of M7 and M10 | 25 + 100 uA |
 | frost_drive_follower | M13 pMOS follower, M14 source | 10 uA |
 | frost_drive_comp | CC1 and CC2 (cap_cmim), RC (rppd) | none |
-| frost_drive_control | pd inverter, release delay (run), n1 pre-charge | 2.5 uA in the delay, none at rest |
+| frost_drive_control | pd inverter, supply-ready detector with hysteresis, release delay (run), bound on n1 | about 1 uA in the detector, 12.5 uA more in the delay |
 | frost_drive | the top: the seven blocks and their wiring, as drawn | |
 | frost_drive_twin | the schematic twin of the top, with the estimated wire loads | |
 
@@ -183,8 +230,13 @@ in a well of its own on fol, so that n2 is two Metal2 buses joined by one riser.
 keep their bottom plates on the driven side (join for CC1, fol for CC2), and one TopMetal1 bridge
 takes n1 to both top plates. The control group's pMOS stand on the vdd rail with the vbp clamp
 over MB3, its nMOS hang from a vss rail of their own, and a band of Metal4 tracks between them
-carries pd, pdb, run and the delay node. The g8 clamp stands beside M8:M9, and the pre-charge
-device XMP sits over the end of M10 with its source dropped onto M10's n1 gate bus. pd, run, g8,
+carries pd, pdb, run, runb, the delay chain and the bound's and detector's nets, on nine levels.
+From left to right the group holds the pd inverter and the delay, the bound (its pMOS reference
+source and switches, then the follower beside its level shift, and the replica of M5 beside its
+copy in one two-unit block), and the detector, whose copy of a pair device sits in an n-well of
+its own on its source. The tail switch stands beside M11 in the main pMOS row. The g8 clamp
+stands beside M8:M9. The defined-start devices fit in the space above the vdd rail that the
+control group left free, so the core keeps its size. pd, run, g8,
 n1, n2 and fol are labelled in the top cell for the benches' probes.
 
 Wiring capacitance of the extracted core against the estimates that the schematic twin carries
@@ -192,7 +244,7 @@ Wiring capacitance of the extracted core against the estimates that the schemati
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| n1 | 30 fF | 125.3 fF |
+| n1 | 30 fF | 138.1 fF |
 | n2 | 15 fF | 14.2 fF |
 | out | 60 fF | 55.1 fF |
 | fol | 20 fF | 35.0 fF |
@@ -233,6 +285,7 @@ samples against the 3 sigma figure that signoff judged.
 | doc/plots/noise.png | input-referred noise from 10 Hz to 100 MHz at tt | schematic twin |
 | doc/plots/psrr.png | supply rejection from 100 Hz to 10 MHz at tt | extracted |
 | doc/plots/wake.png | wake-up after 100 us of power-down at the five corners: pd, the output against its held value and n1 against its rest | extracted |
+| doc/plots/start.png | wake-up after 20 ms of power-down and into a moved load, at the five corners: the output, n1 and n2 | extracted |
 | doc/layout.png | the drawn core | GDS |
 | doc/plots/spread.png | settling of each edge over 30 mismatch samples at tt, model and transistors (`make spread`) | model, and extracted |
 
@@ -249,15 +302,13 @@ configurations:
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the seven blocks listed without layout so that LVS finds their subcircuits; the core's loop at tt and two extremes; the rule figures; the layout fault |
-| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the three circuit faults |
+| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the four circuit faults |
 
 Both configurations end SIGNOFF PASS. Every row of the specification is built and met, and so
-are the power-down rows. signoff/pending lists what is not built yet, the 500 pF range
-(load_range) and its fault, and CI prints that list after every run. The models run notes
-that the operating bench's point came from ngspice's transient fallback. doc/failures.md gives
-the cause and what was checked.
+are the power-down and defined-start rows. signoff/pending lists what is not built yet, the 500 pF range
+(load_range) and its fault, and CI prints that list after every run.
 
-Four planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
+Five planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
 signoff applies to a copy of the project:
 
 | Fault | Caught by |
@@ -266,6 +317,7 @@ signoff applies to a copy of the project:
 | CC1 at half its area in the comp cell (cc1_half_area) | model_ugf: the model takes CC1 from the comp cell and the transistors from the drawn core |
 | the input pair drawn in the well of M11, on vdd (pair_well_on_vdd) | LVS, which finds tail shorted to vdd |
 | M10's source switch left at one minimum finger (m10_switch_minimum_width) | m10_switch_drop, 1.8 to 2.5 V at 2 mA against 50 mV |
+| the bound's reference source at a tenth of its width, in the schematic and the layout, so that the bound sits below n1's rest (bound_replica_tenth_density) | wake_excursion on the extracted core, 298 mV at tt and 355 mV at ff_hot against 50 mV |
 
 ## Running
 
@@ -276,7 +328,7 @@ signoff applies to a copy of the project:
 | `make test` | the tests (pytest), then both sign-off configurations |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
-| `make crossings` | the shortest bench of each block, and the pd and wake benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
+| `make crossings` | the shortest bench of each block, and the power-down, wake-up and power-up benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 | `make budgets` | the offset budget from the kit's mismatch constants and the noise of each device, on the schematic twin at tt, written to doc/budgets.md (not in CI) |
 | `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive (not in CI) |
 | `make spread` | settling of each edge from the model and the transistors' step bench over the corners and mismatch at tt, written to doc/spread.md and doc/plots/spread.png (not in CI) |

@@ -172,15 +172,83 @@ to 0.17 mV at tt and 6.7 mV at ff_hot (schematic).
 
 ## Operating point of three buffers found only by the transient fallback
 
-Since the power-down devices went in, ngspice no longer finds the operating bench's point (three
+Since the power-down devices went in, ngspice no longer found the operating bench's point (three
 twins holding 1.0, 1.25 and 1.5 V) by gmin or source stepping at tt, ss_hot, ss_cold and ff_cold,
-and takes it from its transient fallback. `signoff run` notes this and warns that a node may
-float. At tt, removing either the g8 clamp or the source switches of M7 and M10 from a copy of
-the run deck lets gmin stepping converge again. The stepping starts with run at 0 V, where the output
+and took it from its transient fallback. The stepping starts with run at 0 V, where the output
 stage is off and out is held only by the load capacitor, which is open at DC, and it fails to
-follow the inverters of the control cell as run rises. Finer gmin steps, source steps, more
-iterations and a nodeset on run did not help at tt.
+follow the inverters of the control cell as run rises. The supply-ready detector made this worse,
+as the next entry describes, and the fix there replaced the fallback with a defined transient.
 
-No node floats in the point that the fallback finds. One buffer alone converges by gmin stepping
-at tt, with run at vdd, every node of the control cell defined, and n1 within 1 uV of the
-three-buffer point. The bench is left as it is, and the note stays in the sign-off log.
+## Operating points lost once the supply-ready detector went in
+
+With the detector in the control cell, gmin and source stepping failed on almost every bench that
+starts at a live supply, and the transient fallback, which ngspice starts from the wreck of the
+stepping, failed with "timestep too small" in 16 of the 50 offset samples at tt and at several
+corners of the loop, noise and operating benches (schematic). The loop bench was worse, because
+its fallback point is wrong. The 1 GH inductor that closed the loop at DC cannot settle in the
+fallback's 10 us, so out sat at vdd and the post script read a loop gain of 90 degrees at 10 mHz.
+
+The cause is the detector's hysteresis. Source stepping raises the supply through the release
+point, where the not-ready branch ends in a fold and out jumps from a leakage-held level to the
+input, and gmin stepping meets the same fold. With XMV5 tied off in a copy of the deck, gmin
+stepping converged at ff_cold. Finer steps, more steps, a nodeset on run or on the detector's
+output, rshunt and a 1 GOhm bleed from out to the input did not help.
+
+Fix: every bench that starts at a live supply takes its operating point from ngspice's optran,
+10 us of transient from rest with no stepping first, which is the power-up that a real supply
+gives. Steps of 100 ns overflowed the models in the first moments at some corners, so optran
+steps at most 1 ns. The loop bench closes the loop at DC and injects its AC signal in series at
+inn, so that optran finds the real point. On a copy without the detector, where source stepping
+still converges, the two loop benches agree to 0.04% in unity frequency (5.1464 and 5.1448 MHz),
+0.02 degrees in phase margin and 0.01 dB in DC gain at tt (schematic). The operating bench now
+reads the same point at every corner with no fallback.
+
+## Transient steps lost on the detector's flip
+
+With the operating points fixed, powerup_slow stopped at ss_cold and ff_cold with "timestep too
+small" as the rising supply passed the release point, and wake_moved stopped at ff_cold as pd
+rose (schematic, then the extracted core). The detector's latch and the inverters after it flip in
+a few ps, and ngspice's default truncation-error factor let the step outrun the flip. Fix: the
+benches that move pd or the supply run with trtol=1. method=trap and a 20 fF capacitor on the
+detector's output also cured it; the option was taken because it changes no device.
+
+## Tail switch on M11's source
+
+The tail switch first sat between vdd and M11's source. Its 10 mV at 20 uA came off M11's gate
+drive, whose overdrive is about 0.2 V, so the tail lost about 7% of its current: gm1 fell from
+165 to 152 uA/V at tt (`make budgets`, schematic twin) and the unity frequency from 4.05 to
+3.61 MHz at ss_hot (`signoff run`, extracted). Every row still held. Fix: the switch sits on M11's
+drain side, between M11 and the pair's common source, where its drop costs M11 only headroom.
+
+## Bound below n1's rest with its switches on the source side
+
+The first bound had the run and pd switches between XMB3 and vdd. Their drop at 5 uA cut XMB3's
+current, the replica ran below its planned density, and the bound sat below n1's rest at the cold
+corners. The wake excursion reached 60 mV at ss_cold (wake, schematic). Fix: the switches sit on the drain side of XMB3,
+between it and the level shift, so that their drop leaves the current as it is.
+
+## Tail released before run
+
+The tail switch and the bound's pull-down hang on runb. With one inverter after the delay node,
+whose ramp is slow (2.5 uA into 0.45 pF), runb fell over about 20 ns, so the tail drove n1 with
+the bound's pull-down already open before run rose. n1 stood 57 mV above its rest at release in
+the moved-load wake-up at ff_hot (wake_moved, schematic). Fix: two more inverters square the ramp
+before runb, and n1 stood 23 mV above its rest there.
+
+## Bound too soft at 5 uA
+
+With 5 uA in the bound, n1's distance above its rest at release spread from -3.3 mV (powerup,
+ss_hot) to 24 mV (wake, ff_hot) on the extracted core, since the follower and the diode give only
+about 0.1 mA/V against the charge that the follower's recovery moves through CC2, and after a 20 ms
+sleep at ff_hot n1 starts 0.54 V low. The plan asks for 5 to 15 mV and never below the rest or
+above 20 mV. With 10 uA and the replica at 1.12 times M5's density in place of 1.27, n1 stands
+2.0 to 15.4 mV above its rest at release in every wake and power-up bench at every corner, and the
+wake excursion fell from 41.5 to 38.7 mV at worst (extracted, `signoff sim` of the wake, wake_long,
+wake_moved, hold and powerup benches).
+
+## Ready edges read at half of run's peak
+
+powerup_slow first read run's edges where run crossed half its largest value. run follows the
+supply while high, so any threshold below half the plateau would read as half the plateau. The
+tests' made-up records showed it (a release at 1.5 V read as 1.65 V). Fix: the edges are read
+where run crosses half of the supply at the same moment.

@@ -76,7 +76,30 @@ the switch, pd and wake benches (`signoff sim`, schematic, every corner).
 | XMC3, g8 clamp | 4/0.45 um pMOS | holds g8 at vdd against the keeper while the bias returns, about 5 fF on g8 |
 | XMC1, vbn clamp | 2/0.45 um | sinks the 10 uA reference with vbn a few mV above vss |
 | XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises near 180 ns after pd falls. The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
-| XMR3 and XMR2, pre-charge reference | half of M5 at a tenth of its density, and a 4/1 um diode | the pull-up XMP starts about 80 mV under n1's rest and passes tens of nA there |
 
 The release delay comes from the bias current and a gate capacitance, so it moves little over the
 corners: the wake bench reads 167 ns from pd falling to run at tt (schematic).
+
+## Defined-start devices
+
+The bound, the supply-ready detector and the tail switch were sized by hand and then tuned with
+the wake, wake_long, wake_moved, hold, powerup and powerup_slow benches (`signoff sim`, schematic
+first, then the extracted core, every corner).
+
+| Device | Size | Reason |
+|---|---|---|
+| XMB3, bound reference source | 10/1 um pMOS on vbp | one pMOS unit, 10 uA. At 5 uA the follower lifted n1 too slowly after a 20 ms sleep at ff_hot, where n1 has leaked to 20 mV, and the level at release varied from -3 to +24 mV between benches |
+| XMB5, bound replica | 25/1 um, two fingers | 10 uA at 1.12 times M5's current density, so ref sits about 10 mV above n1's rest (M5 carries 25 uA in 70 um) |
+| XMB4 and XMB6, level shift and follower | 8/1 um each | a matched pair, so the follower's source sits at ref when it carries the replica's current |
+| XMB7, bound pull-down | 25/1 um, two fingers | a copy of XMB5, made a diode while run is low, so n1 settles at ref from above as well as from below. Its gate adds about 0.12 pF to n1 in use, against CC1's 5 pF |
+| XMB1, XMB2, XMB8 to XMB11, bound switches | 1/0.45 um | the reference's switches sit on the drain side of XMB3, so their drop leaves its current as it is. XMB8 and XMB9 open XMB7's diode once run rises or pd is high, and XMB10 and XMB11 pull the follower's gate to vss |
+| XMT, tail switch | 10/0.45 um pMOS, two fingers | cuts the tail until run, so the bound carries only n1's leakage instead of 20 uA. It sits on M11's drain side, where its 10 mV at 20 uA costs M11 headroom and not current |
+| XMV1, detector source | 2.5/1 um pMOS on vbp | a tenth of M11's current at M11's density, so it leaves triode at the supply where M11 does |
+| XMV2, detector copy of a pair device | 1/0.7 um pMOS, well on its source | twelve times the pair's current density on inp, so it needs about 0.2 V more headroom than the pair, and ready means the pair has its margin |
+| XMV3 and XMV4, detector sinks | 1/2 um on vbn | 1 uA each. XMV4 adds its current only while not ready (XMV5), so the supply must fall about 0.15 to 0.2 V below the release point to drop ready again |
+| XMS1 to XMS4, two inverters | 1/0.45 um | square the slow ramp of the delay node, so that runb opens the tail and the bound's pull-down within a few ns of run rising. With one inverter the tail drove n1 for 20 ns before run rose, and n1 was 57 mV above its rest at release (wake_moved, ff_hot, schematic) |
+
+The detector holds run low until the supply reaches 2.44 to 2.68 V on a 100 us ramp and lets it
+fall again 0.14 to 0.20 V lower (powerup_slow, schematic); the extracted figures are in the
+datasheet.
+
