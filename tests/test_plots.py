@@ -91,16 +91,14 @@ def test_wake_case():
     assert n1[-1] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_wake_pd_never_falls(tmp_path):
-    path = copy_case("wake.txt", tmp_path)
+def hold_pd_high(path, first_row, column):
+    """Rewrite a case table so that pd stays high from a given data row on."""
     lines = path.read_text().splitlines(keepends=True)
-    for n in range(7, len(lines)):
+    for n in range(first_row, len(lines)):
         fields = lines[n].split()
-        fields[5] = "3.3000000000e+00"
+        fields[column] = "3.3000000000e+00"
         lines[n] = " " + "  ".join(fields) + " \n"
     path.write_text("".join(lines))
-    with pytest.raises(MeasureError, match="1 edges"):
-        read_wake(path)
 
 
 def test_wake_corners(tmp_path):
@@ -153,16 +151,15 @@ def test_wake_moved_case():
     assert n2[-1] == pytest.approx(0.676)
 
 
-def test_wake_long_pd_never_falls(tmp_path):
-    path = copy_case("wake_long.txt", tmp_path)
-    lines = path.read_text().splitlines(keepends=True)
-    for n in range(4, len(lines)):
-        fields = lines[n].split()
-        fields[1] = "3.3000000000e+00"
-        lines[n] = " " + "  ".join(fields) + " \n"
-    path.write_text("".join(lines))
-    with pytest.raises(MeasureError, match="wake_long.txt: pd has 1 edges"):
-        read_wake_long(path)
+@pytest.mark.parametrize("case, first_row, column, reader", [
+    ("wake.txt", 7, 5, read_wake),
+    ("wake_long.txt", 4, 1, read_wake_long),
+])
+def test_pd_never_falls(tmp_path, case, first_row, column, reader):
+    path = copy_case(case, tmp_path)
+    hold_pd_high(path, first_row, column)
+    with pytest.raises(MeasureError, match=f"{case}: pd has 1 edges"):
+        reader(path)
 
 
 def test_wake_moved_without_n2(tmp_path):

@@ -63,14 +63,20 @@ def recovery(time, values, start, end, held, band):
     return settling(window_time, window_values, band, final=held), window_values - held
 
 
-def wake_buffer(time, pd, out, n1, run):
-    # Edges
+def edges(time, pd):
+    """pd's rising edge and the falling edge after it."""
     entry = half_crossing(time, pd, rising=True)
     if entry is None:
         raise MeasureError("pd never rises, so the power-down never starts")
     origin = half_crossing(time, pd, rising=False, after=entry)
     if origin is None:
         raise MeasureError(f"pd never falls after it rises at {entry:g} s, so the buffer never wakes")
+    return entry, origin
+
+
+def wake_buffer(time, pd, out, n1, run):
+    # Edges
+    entry, origin = edges(time, pd)
     release = half_crossing(time, run, rising=True, after=origin)
     if release is None:
         raise MeasureError(f"run never rises after the wake at {origin:g} s")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .recover import held_value, half_crossing, n1_at_release, recovery
+from .recover import edges, held_value, half_crossing, n1_at_release, recovery
 from .step import first_crossing, settling, window
 from .supply import average
 from .table import MeasureError
@@ -22,17 +22,6 @@ def excursion(values, start, held):
     """Farthest that values go outside the span from start to held, zero if never."""
     low, high = min(start, held), max(start, held)
     return max(float(np.max(values)) - high, low - float(np.min(values)), 0.0)
-
-
-def edges(time, pd):
-    """pd's rising edge and the falling edge after it."""
-    entry = half_crossing(time, pd, rising=True)
-    if entry is None:
-        raise MeasureError("pd never rises, so the power-down never starts")
-    origin = half_crossing(time, pd, rising=False, after=entry)
-    if origin is None:
-        raise MeasureError(f"pd never falls after it rises at {entry:g} s, so the buffer never wakes")
-    return entry, origin
 
 
 def check_record(time, origin):

@@ -134,8 +134,9 @@ n1 is never clamped. It keeps its level on its own capacitance, about 6 pF with 
 its charge too and nothing is dumped into the load when pd rises.
 
 When pd falls the bias comes back first. The control cell's delay (a quarter pMOS unit charging
-a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are up, and
-only then are g8, the two source switches and the pair's tail released. In that delay the
+a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are up,
+260 to 310 ns after pd falls on the extracted core, and only then are g8, the two source switches
+and the pair's tail released. In that delay the
 follower recovers and a bound holds n1 about 10 mV above its rest, so the loop resumes almost
 where it stopped.
 
@@ -160,9 +161,9 @@ The buffer starts the same way from every state it can be left in, and at any su
 At power-up with pd low, run rises shortly after the supply passes the detector's release point,
 2.45 to 2.68 V for a 1.5 V input and 1.95 to 2.18 V for a 1.0 V input, and falls again 0.19 to
 0.22 V lower (powerup_slow, extracted, five corners). The output then comes to its input without
-overshoot. After a sleep of any length the output
-leaves the level where the sleep left it by a few tens of millivolts at most and settles within a
-microsecond; the drift of the load while asleep is the leakage of the output devices. Into a
+overshoot. After a sleep of any length the output leaves the level where the sleep left it by a
+few tens of millivolts at most and settles within a microsecond. The drift of the load while
+asleep is the leakage of the output devices. Into a
 moved load the output steps to its input as a plain step does. pd may toggle at any rate: when
 pd rises the delay is emptied in a few nanoseconds and the output stage stops at once, and each
 fall of pd starts over. A supply that sags below the detector's fall point with pd low stops the
