@@ -118,11 +118,11 @@ spare, and the power-up overshoot comes from the same mode. Both are described i
 doc/failures.md and named in the datasheet.
 
 The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
-the extracted core). At 50 pF the gain margin falls to 5.4 dB at ff_cold (7.4 dB at tt), under
-the 10 dB that the 200 pF row asks, while 500 pF keeps 55.5 degrees of phase margin. The
+the extracted core). At 50 pF the gain margin falls to 4.6 dB at ff_cold (6.6 dB at tt), under
+the 10 dB that the 200 pF row asks, while 500 pF keeps 55.3 degrees of phase margin. The
 crossings of the specification's ranges that the locked corners do not pair are in
 doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
-power-down rows among them.
+power-down and defined-start rows among them.
 
 ## Power-down
 

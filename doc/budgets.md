@@ -8,7 +8,7 @@ Both budgets come from one run on the schematic twin (frost_drive_twin, the bloc
 
 The offset bench gives the fixed-seed mismatch samples, budget_op the nominal operating point and the copies of the budgeted devices, and budget_noise the noise summary. The run folders are under build/budgets, and the offset row's verdict of the same run reads:
 
-    row offset, met on the schematic: 5.004742 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -4.8549 to 5.0047
+    row offset, met on the schematic: 4.959476 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -4.9071 to 4.9595
 
 ## Input offset
 
@@ -23,35 +23,35 @@ The kit draws four parameters of every hv MOS device with agauss(nominal, spread
 | Width | 3 nm | 3 nm | none |
 | Length | 3 nm | 3 nm | none |
 
-At each gate, the threshold term is the threshold sigma itself, and the mobility, width and length terms are a relative current error times ID/gm. Width and length act through the drain current's own sensitivity, which budget_op takes from copies of the device at its bias, 100 nm wider and 10 nm longer. For the pair the length sensitivity is 1.67 times 1/L and for the mirror 0.48 times 1/L, because the threshold moves with L as well. Each gate error is then referred to the input:
+At each gate, the threshold term is the threshold sigma itself, and the mobility, width and length terms are a relative current error times ID/gm. Width and length act through the drain current's own sensitivity, which budget_op takes from copies of the device at its bias, 100 nm wider and 10 nm longer. For the pair the length sensitivity is 1.65 times 1/L and for the mirror 0.50 times 1/L, because the threshold moves with L as well. Each gate error is then referred to the input:
 
 | Device | Referral to the input | Reason |
 |---|---|---|
 | M1, M2 | gm / gm1, with gm1 the mean of the pair | the pair's own gates |
 | M3, M4 | gm4 / gm1 | M3 moves d1, and M4 turns that into a current at n1, as it does its own error |
-| M5 | 1 / A1, with A1 = gm1 / (gds2 + gds4) = 134 | n1 moves by M5's gate error to hold n2, and the first stage divides that by its gain |
+| M5 | 1 / A1, with A1 = gm1 / (gds2 + gds4) = 132 | n1 moves by M5's gate error to hold n2, and the first stage divides that by its gain |
 | M6 | (gm6 / gm5) / A1 | M6's error is a current at n2, which M5 takes up |
 
 The tail (M11) and the bias mirror move both halves of the pair alike. An error of the output stage (M7 to M10) moves n2, which pulls on n1 only through the output conductance at n2. These devices are left out.
 
 | Device | W / L (um) | gm (uA/V) | ID/gm (mV) | Threshold (uV) | Mobility (uV) | Width (uV) | Length (uV) | Referral | At the input (mV) | Share of variance (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | 60 / 0.7 | 152.3 | 62.9 | 694 | 38.8 | 3.11 | 451 | 0.9991 | 0.828 | 26.28 |
-| M2 | 60 / 0.7 | 152.6 | 63.0 | 694 | 38.9 | 3.11 | 452 | 1.001 | 0.830 | 26.38 |
-| M3 | 48 / 1.7 | 153.8 | 62.3 | 775 | 34.5 | 3.9 | 52.2 | 1.011 | 0.786 | 23.67 |
-| M4 | 48 / 1.7 | 154.2 | 62.3 | 775 | 34.5 | 3.9 | 52.2 | 1.011 | 0.786 | 23.67 |
-| M5 | 70 / 1 | 431.6 | 62.1 | 837 | 37.1 | 2.54 | 71.4 | 0.007462 | 0.006 | < 0.01 |
-| M6 | 25 / 1 | 187.1 | 143.3 | 900 | 115 | 16.9 | 539 | 0.003235 | 0.003 | < 0.01 |
+| M1 | 60 / 0.7 | 164.5 | 64.8 | 694 | 40 | 3.2 | 460 | 0.9993 | 0.833 | 26.49 |
+| M2 | 60 / 0.7 | 164.7 | 64.9 | 694 | 40 | 3.2 | 460 | 1.001 | 0.834 | 26.57 |
+| M3 | 48 / 1.7 | 165.6 | 64.4 | 775 | 35.6 | 4.03 | 56.5 | 1.008 | 0.784 | 23.47 |
+| M4 | 48 / 1.7 | 165.9 | 64.4 | 775 | 35.6 | 4.03 | 56.5 | 1.008 | 0.784 | 23.47 |
+| M5 | 70 / 1 | 431.6 | 62.1 | 837 | 37.1 | 2.54 | 71.4 | 0.007579 | 0.006 | < 0.01 |
+| M6 | 25 / 1 | 187.1 | 143.3 | 900 | 115 | 16.9 | 539 | 0.003286 | 0.003 | < 0.01 |
 
 | Figure | Budget (model) | 50 samples (schematic) |
 |---|---|---|
-| Mean | 0.198 mV, nominal operating point | 0.075 mV |
-| Sigma | 1.616 mV | 1.643 mV |
-| Mean + 3 sigma | 5.046 mV | 5.005 mV |
+| Mean | 0.150 mV, nominal operating point | 0.026 mV |
+| Sigma | 1.619 mV | 1.644 mV |
+| Mean + 3 sigma | 5.006 mV | 4.959 mV |
 
-The budget's sigma is 1.7% below that of the samples, and its mean + 3 sigma 0.8% above. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
+The budget's sigma is 1.6% below that of the samples, and its mean + 3 sigma 0.9% above. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
 
-The mean is the systematic offset. At the nominal operating point n1 rests 26.4 mV above d1, which the first stage's gain of 134 turns into 0.197 mV at the input, and the operating point reads 0.198 mV. The samples' mean differs from it by 0.123 mV, against a standard error of 0.23 mV for the mean of 50 samples.
+The mean is the systematic offset. At the nominal operating point n1 rests 19.7 mV above d1, which the first stage's gain of 132 turns into 0.149 mV at the input, and the operating point reads 0.150 mV. The samples' mean differs from it by 0.124 mV, against a standard error of 0.23 mV for the mean of 50 samples.
 
 ## Noise at 100 kHz
 
@@ -59,63 +59,63 @@ The split comes from the schematic (budget_noise). It is the noise bench's circu
 
 | Device | Input-referred (nV/rtHz) | Share of power (%) |
 |---|---|---|
-| M4 | 11.837 | 25.87 |
-| M3 | 11.760 | 25.53 |
-| M1 | 11.105 | 22.77 |
-| M2 | 11.098 | 22.74 |
-| RIN | 4.071 | 3.06 |
-| M5 | 0.244 | 0.01 |
-| MB1 | 0.194 | < 0.01 |
-| MB2 | 0.191 | < 0.01 |
-| MB3 | 0.164 | < 0.01 |
-| M6 | 0.144 | < 0.01 |
-| RC | 0.123 | < 0.01 |
-| M11 | 0.043 | < 0.01 |
-| M13 | 0.040 | < 0.01 |
-| M14 | 0.038 | < 0.01 |
-| M7 | 0.033 | < 0.01 |
-| M8 | 0.016 | < 0.01 |
-| MT | 0.013 | < 0.01 |
+| M4 | 11.574 | 25.90 |
+| M3 | 11.494 | 25.54 |
+| M1 | 10.829 | 22.67 |
+| M2 | 10.825 | 22.65 |
+| RIN | 4.071 | 3.20 |
+| M5 | 0.228 | 0.01 |
+| MB1 | 0.178 | < 0.01 |
+| MB2 | 0.175 | < 0.01 |
+| MB3 | 0.150 | < 0.01 |
+| M6 | 0.135 | < 0.01 |
+| RC | 0.114 | < 0.01 |
+| M11 | 0.049 | < 0.01 |
+| M13 | 0.037 | < 0.01 |
+| M14 | 0.035 | < 0.01 |
+| M7 | 0.031 | < 0.01 |
+| M8 | 0.015 | < 0.01 |
 | M10 | 0.009 | < 0.01 |
 | M9 | 0.008 | < 0.01 |
 | MK | 0.004 | < 0.01 |
 | MS7 | 0.002 | < 0.01 |
 | MB7 | 0.002 | < 0.01 |
-| MB8 | 0.00066 | < 0.01 |
-| CC1 | 0.00062 | < 0.01 |
-| MB6 | 0.00019 | < 0.01 |
+| MB8 | 0.00062 | < 0.01 |
+| CC1 | 0.00058 | < 0.01 |
+| MB6 | 0.00018 | < 0.01 |
 | MS10 | 0.00014 | < 0.01 |
 | MV3 | 7.6e-05 | < 0.01 |
 | MV1 | 7.2e-05 | < 0.01 |
-| MB10 | 6.1e-05 | < 0.01 |
-| MI4 | 4.6e-05 | < 0.01 |
-| CC2 | 3.7e-05 | < 0.01 |
-| MC2 | 1.9e-05 | < 0.01 |
-| MC1 | 1.7e-05 | < 0.01 |
+| MB10 | 5.7e-05 | < 0.01 |
+| CC2 | 3.5e-05 | < 0.01 |
+| MT | 2.5e-05 | < 0.01 |
+| MC2 | 1.8e-05 | < 0.01 |
 | MV2 | 1.7e-05 | < 0.01 |
+| MC1 | 1.6e-05 | < 0.01 |
 | MV4 | 1.1e-05 | < 0.01 |
-| MD1 | 9.4e-06 | < 0.01 |
-| MI5 | 1.4e-06 | < 0.01 |
-| MC3 | 1e-06 | < 0.01 |
-| RPD | 2.1e-07 | < 0.01 |
-| MI1 | 1.6e-07 | < 0.01 |
-| MB9 | 4.6e-08 | < 0.01 |
+| MD1 | 8.6e-06 | < 0.01 |
+| MI4 | 8.4e-06 | < 0.01 |
+| MI5 | 1.3e-06 | < 0.01 |
+| MC3 | 9.6e-07 | < 0.01 |
+| RPD | 2e-07 | < 0.01 |
+| MI1 | 1.5e-07 | < 0.01 |
+| MB9 | 4.3e-08 | < 0.01 |
 | MV5 | 2.5e-08 | < 0.01 |
 | MV6 | 2.4e-08 | < 0.01 |
-| MB5 | 8.9e-09 | < 0.01 |
-| MD3 | 7.1e-09 | < 0.01 |
-| MD4 | 2.5e-09 | < 0.01 |
-| MD2 | 2.5e-09 | < 0.01 |
-| MI3 | 2.3e-09 | < 0.01 |
-| MB11 | 2.2e-09 | < 0.01 |
-| MB4 | 2.1e-09 | < 0.01 |
+| MB5 | 8.2e-09 | < 0.01 |
+| MD3 | 6.5e-09 | < 0.01 |
+| MD4 | 2.3e-09 | < 0.01 |
+| MD2 | 2.3e-09 | < 0.01 |
+| MB11 | 2e-09 | < 0.01 |
+| MB4 | 1.9e-09 | < 0.01 |
 | MV8 | 7.1e-10 | < 0.01 |
+| MI3 | 4.1e-10 | < 0.01 |
 | MV7 | 3.8e-10 | < 0.01 |
-| MS3 | 2.6e-10 | < 0.01 |
-| MI6 | 1.3e-10 | < 0.01 |
-| MS2 | 6e-11 | < 0.01 |
-| MS1 | 3.9e-11 | < 0.01 |
-| MI2 | 1.3e-11 | < 0.01 |
-| MS4 | 2.9e-14 | < 0.01 |
+| MI6 | 9.8e-11 | < 0.01 |
+| MS2 | 5.5e-11 | < 0.01 |
+| MS1 | 3.5e-11 | < 0.01 |
+| MS3 | 2.3e-11 | < 0.01 |
+| MI2 | 1.2e-11 | < 0.01 |
+| MS4 | 2.5e-15 | < 0.01 |
 
-The devices add up to 23.274 nV/rtHz against ngspice's total of 23.274 nV/rtHz (0.00% apart; the generator fails beyond 1%). The input stage gives 96.9% of the power, 51.4% from the mirror M3/M4. RIN, the 1 kOhm source resistor, gives 4.07 nV/rtHz, and RC 0.123 nV/rtHz.
+The devices add up to 22.744 nV/rtHz against ngspice's total of 22.744 nV/rtHz (0.00% apart; the generator fails beyond 1%). The input stage gives 96.8% of the power, 51.4% from the mirror M3/M4. RIN, the 1 kOhm source resistor, gives 4.07 nV/rtHz, and RC 0.114 nV/rtHz.

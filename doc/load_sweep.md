@@ -21,11 +21,11 @@ At 200 pF the worst corner of this run for each figure that sets the choice is:
 
 | Figure at 200 pF | Worst corner | Value |
 |---|---|---|
-| Loop-gain unity frequency | ss_hot | 4.049 MHz |
-| Settling to 1%, rising 0.5 V step | ss_hot | 259.8 ns |
-| Settling to 1%, falling 0.5 V step | ss_hot | 442.5 ns |
-| Phase margin | ff_hot | 77.94 deg |
-| Gain margin | ff_cold | 17.54 dB |
+| Loop-gain unity frequency | ss_hot | 4.05 MHz |
+| Settling to 1%, rising 0.5 V step | ss_hot | 260.3 ns |
+| Settling to 1%, falling 0.5 V step | ss_hot | 444.2 ns |
+| Phase margin | ff_hot | 77.83 deg |
+| Gain margin | ff_cold | 17.15 dB |
 
 The limits beside each table are those of the 200 pF rows. The specification names no limit at other loads, so a value outside is recorded here and gates nothing.
 
@@ -35,41 +35,41 @@ Loop-gain unity frequency (MHz), row ugf: at least 2.5 MHz at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 5.592 | 4.047 | 5.166 | 7.753 |
-| 100 pF | 5.671 | 4.084 | 5.203 | 7.922 |
-| 200 pF | 5.628 | 4.049 | 5.087 | 7.854 |
-| 300 pF | 5.377 | 3.899 | 4.814 | 7.392 |
-| 500 pF | 4.75 | 3.505 | 4.229 | 6.377 |
+| 50 pF | 5.592 | 4.046 | 5.167 | 7.755 |
+| 100 pF | 5.673 | 4.084 | 5.204 | 7.928 |
+| 200 pF | 5.631 | 4.05 | 5.088 | 7.862 |
+| 300 pF | 5.378 | 3.9 | 4.815 | 7.396 |
+| 500 pF | 4.75 | 3.504 | 4.227 | 6.375 |
 
 Phase margin (deg), row phase_margin: at least 55 deg at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 101 | 99.98 | 95.79 | 101.5 |
-| 100 pF | 95.42 | 95.01 | 89.71 | 94.95 |
-| 200 pF | 83.98 | 84.94 | 77.94 | 81.46 |
-| 300 pF | 74.07 | 75.98 | 68.32 | 70.47 |
-| 500 pF | 60.45 | 62.93 | 55.47 | 56.58 |
+| 50 pF | 101 | 99.96 | 95.76 | 101.4 |
+| 100 pF | 95.39 | 94.98 | 89.66 | 94.89 |
+| 200 pF | 83.89 | 84.88 | 77.83 | 81.32 |
+| 300 pF | 73.94 | 75.89 | 68.17 | 70.28 |
+| 500 pF | 60.31 | 62.82 | 55.31 | 56.37 |
 
 Gain margin (dB), row gain_margin: at least 10 dB at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 7.366 (outside) | 9.135 (outside) | 8.443 (outside) | 5.386 (outside) |
-| 100 pF | 14.22 | 15.91 | 14.7 | 12.29 |
-| 200 pF | 19.78 | 21.58 | 19.53 | 17.54 |
-| 300 pF | 22.84 | 24.75 | 22.07 | 20.35 |
-| 500 pF | 26.65 | 28.75 | 25.08 | 23.75 |
+| 50 pF | 6.57 (outside) | 8.354 (outside) | 7.637 (outside) | 4.584 (outside) |
+| 100 pF | 13.71 | 15.38 | 14.24 | 11.78 |
+| 200 pF | 19.36 | 21.16 | 19.2 | 17.15 |
+| 300 pF | 22.45 | 24.36 | 21.77 | 19.98 |
+| 500 pF | 26.29 | 28.37 | 24.83 | 23.39 |
 
 Frequency where the phase reaches -180 deg (MHz).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 52.58 | 44.88 | 46.02 | 59.69 |
-| 100 pF | 44.02 | 38.02 | 37.44 | 49.04 |
-| 200 pF | 37.92 | 33.24 | 30.93 | 41.15 |
-| 300 pF | 35.22 | 31.19 | 27.83 | 37.49 |
-| 500 pF | 32.53 | 29.22 | 24.46 | 33.63 |
+| 50 pF | 51.63 | 44.06 | 45.28 | 58.65 |
+| 100 pF | 43.2 | 37.3 | 36.86 | 48.16 |
+| 200 pF | 37.19 | 32.59 | 30.48 | 40.39 |
+| 300 pF | 34.51 | 30.56 | 27.43 | 36.76 |
+| 500 pF | 31.86 | 28.61 | 24.12 | 32.93 |
 
 DC open-loop gain (dB), row dc_gain: at least 85 dB at 200 pF.
 
@@ -87,90 +87,90 @@ Settling to 1%, rising 0.5 V step (ns), row settle_rise: at most 800 ns at 200 p
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 216.1 | 270.5 | 207.9 | 173.8 |
-| 100 pF | 212.2 | 266.7 | 202.9 | 169.5 |
-| 200 pF | 207.7 | 259.8 | 196.7 | 166.4 |
-| 300 pF | 203.8 | 254 | 191.7 | 163.8 |
-| 500 pF | 198 | 244.8 | 184.6 | 160 |
+| 50 pF | 220 | 270.8 | 211.8 | 178.8 |
+| 100 pF | 212.8 | 267.2 | 203.4 | 170 |
+| 200 pF | 208.2 | 260.3 | 197.2 | 166.9 |
+| 300 pF | 204.4 | 254.5 | 192.2 | 164.3 |
+| 500 pF | 198.5 | 245.4 | 185.1 | 160.5 |
 
 Settling to 1%, falling 0.5 V step (ns), row settle_fall: at most 800 ns at 200 pF.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 214.5 | 219.6 | 213.6 | 189.4 |
-| 100 pF | 293.3 | 356.6 | 295.4 | 241.2 |
-| 200 pF | 357.4 | 442.5 | 359.9 | 291.6 |
-| 300 pF | 395.4 | 491.2 | 398.6 | 321.6 |
-| 500 pF | 447.2 | 556.7 | 452.1 | 362.8 |
+| 50 pF | 215.3 | 220.1 | 214.3 | 205.7 |
+| 100 pF | 294.4 | 357.8 | 296.9 | 241.8 |
+| 200 pF | 358.9 | 444.2 | 361.8 | 293 |
+| 300 pF | 397.3 | 493.4 | 401 | 323.4 |
+| 500 pF | 449.7 | 559.6 | 455.2 | 365.2 |
 
 Overshoot, rising step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 0.00286 | 0.002743 | 0.002876 | 0.003008 |
-| 100 pF | 0.001434 | 0.001375 | 0.001442 | 0.001508 |
-| 200 pF | 0.0007178 | 0.0006884 | 0.0007217 | 0.0007548 |
-| 300 pF | 0.0004787 | 0.0004591 | 0.0004813 | 0.0005034 |
-| 500 pF | 0.02261 | 0.04579 | 0.4623 | 0.01947 |
+| 50 pF | 0.002527 | 0.002428 | 0.00255 | 0.02222 |
+| 100 pF | 0.001267 | 0.001218 | 0.00128 | 0.001332 |
+| 200 pF | 0.0006355 | 0.0006111 | 0.0006427 | 0.0006676 |
+| 300 pF | 0.0004246 | 0.0004087 | 0.0004302 | 0.0004457 |
+| 500 pF | 0.02189 | 0.04525 | 0.4626 | 0.01854 |
 
 Undershoot, falling step (mV).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 22.62 | 15.57 | 28.83 | 27.89 |
-| 100 pF | 51.93 | 53.63 | 64.81 | 51.63 |
-| 200 pF | 76.12 | 82.82 | 93.96 | 72.73 |
-| 300 pF | 90.16 | 98.87 | 110.3 | 85.39 |
-| 500 pF | 108.7 | 119.5 | 131.2 | 102.3 |
+| 50 pF | 23.2 | 16.16 | 29.75 | 28.6 |
+| 100 pF | 52.84 | 54.54 | 66.11 | 52.68 |
+| 200 pF | 77.36 | 84.02 | 95.58 | 74.06 |
+| 300 pF | 91.61 | 100.2 | 112 | 86.94 |
+| 500 pF | 110.3 | 121 | 133.1 | 104.1 |
 
 Time n2 spends below 0.1 V (ns).
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 129.4 | 137.4 | 128.5 | 118.7 |
-| 100 pF | 178 | 201.7 | 177.6 | 155.4 |
-| 200 pF | 231.3 | 271.5 | 233.6 | 197.2 |
-| 300 pF | 266.7 | 317.3 | 271.2 | 225.4 |
-| 500 pF | 317.5 | 382.7 | 325.4 | 266 |
+| 50 pF | 130.3 | 137.9 | 129.4 | 119.5 |
+| 100 pF | 179.2 | 202.9 | 178.7 | 156.2 |
+| 200 pF | 232.8 | 273.5 | 235.3 | 198.6 |
+| 300 pF | 268.6 | 319.7 | 273.3 | 227.1 |
+| 500 pF | 320.1 | 385.8 | 328.3 | 268.4 |
 
 slew_rise_v_us.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 3.45 | 2.922 | 3.574 | 4.154 |
-| 100 pF | 3.48 | 2.939 | 3.773 | 4.106 |
-| 200 pF | 3.547 | 3.002 | 3.861 | 4.181 |
-| 300 pF | 3.598 | 3.051 | 3.918 | 4.231 |
-| 500 pF | 3.672 | 3.125 | 3.997 | 4.303 |
+| 50 pF | 3.536 | 2.958 | 3.953 | 4.178 |
+| 100 pF | 3.46 | 2.926 | 3.748 | 4.074 |
+| 200 pF | 3.526 | 2.987 | 3.84 | 4.151 |
+| 300 pF | 3.574 | 3.034 | 3.894 | 4.198 |
+| 500 pF | 3.645 | 3.106 | 3.971 | 4.268 |
 
 slew_fall_v_us.
 
 | Load | tt | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|
-| 50 pF | 3.843 | 3.331 | 4.139 | 4.435 |
-| 100 pF | 3.643 | 3.132 | 3.861 | 4.221 |
-| 200 pF | 3.368 | 2.873 | 3.518 | 3.921 |
-| 300 pF | 3.18 | 2.699 | 3.294 | 3.714 |
-| 500 pF | 2.92 | 2.462 | 2.996 | 3.428 |
+| 50 pF | 3.841 | 3.33 | 4.134 | 4.431 |
+| 100 pF | 3.635 | 3.126 | 3.848 | 4.209 |
+| 200 pF | 3.354 | 2.862 | 3.499 | 3.903 |
+| 300 pF | 3.163 | 2.686 | 3.272 | 3.693 |
+| 500 pF | 2.901 | 2.448 | 2.973 | 3.404 |
 
 ## Input level
 
-The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0556 MHz, the phase margin by at most 0.767 deg and the gain margin by at most 0.2799 dB at any load and corner.
+The loop rows at the ends of the input range run in the same sweep, at inputs of 1.0 V and 1.5 V. Against 1.25 V they move the unity frequency by at most 0.0563 MHz, the phase margin by at most 0.767 deg and the gain margin by at most 0.3055 dB at any load and corner.
 
 ## Outside the 200 pF limits
 
 | Figure | Load | Input | Corner | Value | Limit at 200 pF |
 |---|---|---|---|---|---|
-| Gain margin | 50 pF | 1.25 V | ff_cold | 5.386 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_cold | 5.666 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_cold | 5.163 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ff_hot | 8.443 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ff_hot | 8.607 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ff_hot | 8.282 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | ss_hot | 9.135 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | ss_hot | 9.288 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | ss_hot | 9.002 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.25 V | tt | 7.366 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.0 V | tt | 7.59 dB | at least 10 dB |
-| Gain margin | 50 pF | 1.5 V | tt | 7.149 dB | at least 10 dB |
-| Phase margin | 500 pF | 1.0 V | ff_hot | 54.99 deg | at least 55 deg |
+| Gain margin | 50 pF | 1.25 V | ff_cold | 4.584 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_cold | 4.89 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_cold | 4.284 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ff_hot | 7.637 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ff_hot | 7.815 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ff_hot | 7.47 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | ss_hot | 8.354 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | ss_hot | 8.545 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | ss_hot | 8.178 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.25 V | tt | 6.57 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.0 V | tt | 6.805 dB | at least 10 dB |
+| Gain margin | 50 pF | 1.5 V | tt | 6.345 dB | at least 10 dB |
+| Phase margin | 500 pF | 1.0 V | ff_hot | 54.83 deg | at least 55 deg |
