@@ -41,7 +41,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The model (frostdrive/model/) solves the six-node network by nodal analysis with
        values from block simulations of the leaf cells (schematic) and the extracted wiring. The
        model bench runs the extracted transistors' loop beside it, and model_ugf is met at every
-       corner: the model's unity frequency is 0.18 to 0.41% from the transistors' (``signoff
+       corner: the model's unity frequency is 0.29 to 0.46% from the transistors' (``signoff
        run`` of the models configuration). tests/test_model.py holds the solver to ngspice .ac
        of the same network of ideal elements for five sets of values, one with a doublet under
        the unity frequency, within 1% and 1 degree, catches a doubled capacitance and a swapped
@@ -52,11 +52,12 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - Keeper beside M7, M14 at 10 uA, falling edge budgeted on its own.
      - Partly covered. The step bench probes n1, n2 and the follower on the extracted core and
-       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (76 mV and 231 ns at
-       tt, 94 mV at ff_hot, 98 mV at the crossing of slow hot transistors with best-case
-       passives in doc/crossings.md), and the hold bench prints powerup_overshoot_mv (232 mV at
-       tt, 179 to 282 mV over the corners). With pd held high while the supply ramps, the
-       overshoot is 14.5 mV at worst (powerup_pd_overshoot, see M2).
+       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (77 mV and 233 ns at
+       tt, 96 mV at ff_hot, 99.9 mV at the crossing of slow hot transistors with
+       best-case passives in doc/crossings.md). The power-up overshoot that the same mode caused
+       is gone since the supply-ready detector holds run until the pair has its headroom:
+       powerup_overshoot is 0.12 to 0.23 mV (see W3), and 0.12 to 0.21 mV with pd held high
+       while the supply ramps (powerup_pd_overshoot, see M2).
        The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
        Settling still holds at every corner and crossing. The datasheet names the undershoot and
        the power-up overshoot for the user.
@@ -69,20 +70,20 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The stage3 bench prints cn2_ff (89 to 94 fF on the schematic, row of at most
        100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 353 uA/V at ss_hot), and
        the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
-       extracted core the loop holds 77.9 degrees and 17.5 dB at the worst locked corners, and
-       at the crossing of slow hot transistors with best-case passives 77.6 degrees and
-       19.9 dB, and at fast transistors, 3.0 V and 105 C 77.7 degrees and 19.6 dB, recorded in
+       extracted core the loop holds 77.8 degrees and 17.2 dB at the worst locked corners, and
+       at the crossing of slow hot transistors with best-case passives 77.5 degrees and
+       19.6 dB, and at fast transistors, 3.0 V and 105 C 77.6 degrees and 19.2 dB, recorded in
        doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
        as a corner of CI.
    * - R5
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
      - 80 um2 mirror devices, budget of 6 mV for mean plus 3 sigma.
-     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.3 mV for mean plus
+     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 4.96 mV for mean plus
        3 sigma (schematic). The model's offset budget (``make budgets``, doc/budgets.md) splits
        the sigma device by device from the kit's mismatch constants: the pair gives 53% of the
-       variance and the mirror 47%, and the budget's 1.62 mV sigma is 9% under the samples'
-       1.77 mV, within the 10% standard error of a sigma from 50 samples. No run turns mismatch off in one block, since no cell carries such a switch;
+       variance and the mirror 47%, and the budget's 1.62 mV sigma is 1.6% under the samples'
+       1.64 mV, within the 10% standard error of a sigma from 50 samples. No run turns mismatch off in one block, since no cell carries such a switch;
        the budget stands in for split runs.
    * - R6
      - At ss_cold with -40 C thresholds and the pair's well on vdd, the common-mode ceiling drops
@@ -91,7 +92,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Pair well tied to its common source, M11 overdrive at most 0.25 V.
      - Covered. The operating bench runs the buffer at inputs of 1.0 and 1.5 V at every corner and
        prints vds less vdsat of M11, M1, M2 and M14 (row of at least 0.1 V). The least margin is
-       0.52 V, on M11 at ss_cold, and M11's overdrive is 0.21 to 0.24 V.
+       0.50 V, on M11 at ss_cold, and M11's overdrive is 0.21 to 0.25 V.
    * - R7
      - A delivering source reads a negative current, so the supply row would pass by its sign.
      - Minor
@@ -103,22 +104,22 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Minor
      - Condition (4) and the zeros given apart, gain margin and f180 budgeted.
      - Covered. The loop bench prints gain_margin_db and f180_mhz at every corner (gain margin
-       17.5 to 21.6 dB at 200 pF, 15.9 dB at worst at 160 and 240 pF). The model bench prints
+       17.2 to 21.2 dB at 200 pF, 15.5 dB at worst at 160 and 240 pF). The model bench prints
        the network's poles and zeros at every corner
        beside the transistors' gain margin and f180: at tt the intermediate poles are a pair at
        17.1 MHz and the compensation zeros sit at 14.8 and 22.6 MHz. At every corner the zeros
        lie within 0.77 to 1.42 times the intermediate pair, and the lower zero at 1.97 (ss_cold)
-       to 3.6 (ff_hot) times the unity frequency. The model's gain margin is 0.4 to 1.0 dB above
+       to 3.6 (ff_hot) times the unity frequency. The model's gain margin is 0.7 to 1.4 dB above
        the transistors'.
    * - R9
      - The falling-edge budget left out n1's step and the follower's recovery.
      - Minor
      - Separate budgets for each edge, with the n1 step and the follower in the model's slewing.
-     - Covered. The step bench reports each edge at every corner (falling edge 292 to 442 ns).
+     - Covered. The step bench reports each edge at every corner (falling edge 293 to 444 ns).
        The model's settling slews each edge on its own and adds, ahead of the falling edge, the
        rise of n1 that M10 needs (166 to 246 mV) and the follower's drop, 57 to 84 ns in all. It
-       prints each edge beside the transistors' at every corner: the rising edge within 8%, the
-       falling edge 77 to 116 ns short, because it does not follow the undershoot of F1.
+       prints each edge beside the transistors' at every corner: the rising edge within 9%, the
+       falling edge 78 to 117 ns short, because it does not follow the undershoot of F1.
        ``make spread`` records both over the corners and 30 mismatch samples (doc/spread.md).
    * - F1
      - A 0.5 V falling step undershoots 76 mV at tt and up to 94 mV at ff_hot, and n2
@@ -127,14 +128,14 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - None in the plain topology without cost to a row. The undershoot is printed and named in
        the README and the datasheet.
      - Covered as a printed figure. The step bench prints undershoot_mv and n2_low_ns at every
-       corner on the extracted core (76.1 mV at tt, 94.0 mV at ff_hot).
+       corner on the extracted core (77.4 mV at tt, 95.6 mV at ff_hot).
    * - F2
      - At 50 pF the gain margin falls to 3.7 dB at ff_cold on the schematic, so a missing or small
        decoupling capacitor would ring.
      - Serious
      - Loop rows at 160 and 240 pF at every corner, and a recorded load sweep from 50 to 500 pF.
      - Covered. The rows ugf_load, phase_margin_load and gain_margin_load hold at every corner on
-       the extracted core (15.9 dB at worst). doc/load_sweep.md records 5.4 dB at ff_cold and
+       the extracted core (15.5 dB at worst). doc/load_sweep.md records 4.6 dB at ff_cold and
        50 pF on the extracted core, under the 10 dB of the 200 pF row, as it is. It gates nothing,
        since the specification names 200 pF.
    * - F3
@@ -142,7 +143,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Minor
      - The loop rows run at inputs of 1.0 and 1.5 V too.
      - Covered. The rows ugf_input, phase_margin_input and gain_margin_input hold at every corner
-       on the extracted core (77.5 degrees and 17.4 dB at worst).
+       on the extracted core (77.4 degrees and 17.0 dB at worst).
    * - L1
      - The n2 budget was spent, and the stage3 bench, built from block schematics, could not see
        the drawn wiring of n2.
@@ -189,13 +190,13 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - n1 is never clamped. The bias is clamped off, g8 is clamped to vdd, and M7 and M10 are cut
        by switches in series with their sources, so n1 and CC1 keep their charge.
-     - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 3.3 to 4.3 mV over the
+     - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 3.6 to 4.9 mV over the
        corners (row of at most 10 mV), and pd_droop, 0.35 to 0.60 mV in 100 us (row of at most
        2 mV). The wake bench prints the entry excursion of buffers holding 1.0, 1.25 and 1.5 V,
-       4.4 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
-       n1, which falls by 68 to 86 mV as pd rises. That fall is CC2 carrying the follower's drop,
+       5.0 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
+       n1, which falls by 66 to 85 mV as pd rises. That fall is CC2 carrying the follower's drop,
        not a clamp, and the release delay of M2 takes it back. At the crossings the entry is
-       4.1 mV at worst (doc/crossings.md).
+       4.7 mV at worst (doc/crossings.md).
    * - M2
      - Released from ground, n1 is owed 4.8 pC, and the output moves by about dV(n1) (CC1 + C(n1)
        + CC2) / CC1 when M9 and M10 return. fol falls through CC2 while M14 is off.
@@ -206,11 +207,11 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        delay.
      - Covered. The wake bench wakes buffers holding 1.0, 1.25 and 1.5 V after 100 us of
        power-down and probes n1 and run. n1 is 10.6 to 15.4 mV above its rest when run rises,
-       wake_time is 437 to 499 ns (row of at most 2 us) and wake_excursion 30.6 to 38.8 mV (row
+       wake_time is 433 to 483 ns (row of at most 2 us) and wake_excursion 29.9 to 37.8 mV (row
        of at most 50 mV) over the corners. Before the bound, the inner Miller loop brought n1 to
        within 2.1 mV of its rest and the excursion was 21.9 mV at worst; the bound's margin above
        the rest, which W1 and W2 need, costs the difference. The powerup bench ramps the supply
-       with pd high and gives powerup_pd_overshoot, 0.14 to 0.28 mV (row of at most 20 mV). The
+       with pd high and gives powerup_pd_overshoot, 0.12 to 0.21 mV (row of at most 20 mV). The
        releases that failed on the way are in doc/failures.md.
    * - M3
      - A switched source beside M6 for the 500 pF range moves n1's rest by about 45 mV and
@@ -234,7 +235,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Minor
      - The pd bench feeds the reference from its own source and prints its current beside the
        vdd current.
-     - Covered. pd_supply is 0.00001 to 0.0034 uA over the corners (row of at most 1 uA), and
+     - Covered. pd_supply is 0.00001 to 0.0035 uA over the corners (row of at most 1 uA), and
        pd_ibias_ua is 10.0 uA at every corner. The README and the datasheet say that this
        current goes to vss in power-down and that the user switches the reference off to save
        it.
@@ -248,9 +249,9 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        copy of the replica that pulls it down. It replaces the pre-charge, is off in power-down
        and once run rises, and carries 10 uA only in the delay.
      - Covered. The wake_long bench wakes one buffer holding 1.25 V after 20 ms of power-down.
-       wake_long_excursion is 28.0 to 37.9 mV (row of at most 50 mV) and wake_long_time 441 to
-       569 ns (row of at most 2 us) over the corners. n1 has leaked 89 to 540 mV by then and
-       stands 9.1 to 14.5 mV above its rest when run rises. The output's own drift over the
+       wake_long_excursion is 27.2 to 39.5 mV (row of at most 50 mV) and wake_long_time 437 to
+       562 ns (row of at most 2 us) over the corners. n1 has leaked 90 to 542 mV by then and
+       stands 9.0 to 14.5 mV above its rest when run rises. The output's own drift over the
        sleep, the leakage of the output devices, is printed beside them (up to 61 mV at ff_hot)
        and is not part of the excursion, which counts how far the output moves beyond the span
        from where the sleep left it to its held value.
@@ -264,7 +265,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The wake_moved bench moves the input of one buffer from 1.5 to 1.0 V and of a
        second from 1.0 to 1.5 V during 100 us of power-down, beside a third that takes a plain
        1.5 to 1.0 V step. wake_moved_fall is 2.1 to 5.2 mV (row of at most 20 mV),
-       wake_moved_rise at most 0.03 mV (row of at most 20 mV) and wake_moved_time 603 to 726 ns
+       wake_moved_rise at most 0.03 mV (row of at most 20 mV) and wake_moved_time 587 to 688 ns
        (row of at most 2 us). n1 stands 10.6 to 15.4 mV above its rest when run rises.
    * - W3
      - With pd tied low, run follows the bias, which is up long before the pair and the follower
@@ -273,8 +274,8 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - A supply-ready detector of transistors holds run low, and the bound active, until the pair
        has its headroom. It has hysteresis and is off while pd is high.
-     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.16 to 0.28 mV, and
-       powerup_slow_overshoot, on a 100 us ramp, 0.03 to 0.05 mV (rows of at most 20 mV). run
+     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.12 to 0.23 mV, and
+       powerup_slow_overshoot, on a 100 us ramp, 0.02 to 0.03 mV (rows of at most 20 mV). run
        rises at 2.45 to 2.68 V of supply for the 1.5 V buffer (ready_threshold, row of at most
        2.95 V) and 1.95 to 2.18 V for the 1.0 V buffer, and falls again 0.19 to 0.22 V lower on
        the falling ramp.
@@ -302,14 +303,14 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - No small section. The output stage returns at full strength when run rises, with n1
        already at the bound.
      - Covered. The wake_long rows above, and the loop rows, which see the same output stage as
-       before: phase margin 78.6 degrees and gain margin 17.7 dB at worst.
+       before: phase margin 77.8 degrees and gain margin 17.2 dB at worst.
    * - D2
      - Any current limit on the output stage winds n1 up on a moved load, and the window for a
        bound is one-sided: a level below the rest gives over 100 mV after a long sleep.
      - Serious
      - The bound sits above the rest, never below, and the tail is cut until run.
      - Covered. n1's distance above its rest when run rises is printed by every wake and power-up
-       bench: 2.0 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
+       bench: 2.1 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
        powerup_slow benches at every corner. The tuning that brought it there is in
        doc/failures.md.
    * - D3
@@ -318,7 +319,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - No slow switch. Every switch of the output stage turns fully on with run, whose edge two
        more inverters square.
-     - Covered. The wake rows at five corners, and kick_recovery, 130 to 209 ns (row of at most
+     - Covered. The wake rows at five corners, and kick_recovery, 126 to 197 ns (row of at most
        300 ns), which needs the switches at full strength.
    * - D4
      - The release was timed from the bias, not the supply, so a slow ramp released the output
@@ -331,5 +332,5 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        94 mV, so a fixed target for the moved fall sat below the physics.
      - Serious
      - The row is the undershoot less that of a plain step of a second buffer in the same deck.
-     - Covered. wake_moved_fall as in W2: the moved fall undershoots 65.0 to 98.9 mV against 62.9
-       to 93.6 mV for the plain step.
+     - Covered. wake_moved_fall as in W2: the moved fall undershoots 67.2 to 101.6 mV against 65.1
+       to 96.4 mV for the plain step.

@@ -63,59 +63,59 @@ same run (`signoff run signoff/frost_drive.toml`):
 
 | Row of the specification | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 3.61 MHz, ss_hot | extracted | met |
-| Phase margin, 200 pF | at least 55 deg | 78.6 deg, ff_hot | extracted | met |
-| DC open-loop gain | at least 85 dB | 120.2 dB, ff_hot | extracted | met |
-| Settling to 1%, rising 0.5 V step | at most 800 ns | 289 ns, ss_hot | extracted | met |
-| Settling to 1%, falling 0.5 V step | at most 800 ns | 483 ns, ss_hot | extracted | met |
-| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.0 mV | schematic | met |
-| Supply current at 3.3 V, 27 C | at most 500 uA | 221 uA, ff | extracted | met |
-| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.20 mV | extracted | met |
-| Output error after power-up (hold) | at most 5 mV | 0.28 mV, ss_hot | extracted | met |
-| Model unity frequency against the transistors | at most 15% | 0.44%, ff_hot | model against extracted | met |
-| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 23.3 nV/rtHz, tt | schematic | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 102 dB, tt | extracted | met |
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.05 MHz, ss_hot | extracted | met |
+| Phase margin, 200 pF | at least 55 deg | 77.8 deg, ff_hot | extracted | met |
+| DC open-loop gain | at least 85 dB | 120.1 dB, ff_hot | extracted | met |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 260 ns, ss_hot | extracted | met |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 444 ns, ss_hot | extracted | met |
+| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 4.96 mV | schematic | met |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA, ff | extracted | met |
+| Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | extracted | met |
+| Output error after power-up (hold) | at most 5 mV | 0.21 mV, ss_hot | extracted | met |
+| Model unity frequency against the transistors | at most 15% | 0.46%, ss_hot | model against extracted | met |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz, tt | schematic | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 111 dB, tt | extracted | met |
 
 The power-down rows are the project's own rows for the first later mode of the specification,
 from the same run. Every bench drives pd through 1 kOhm with 10 ns edges into the 200 pF load.
 
 | Power-down row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0036 uA, ff_hot | extracted | met |
+| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0035 uA, ff_hot | extracted | met |
 | Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.60 mV, ss_hot | extracted | met |
 | Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.9 mV, ss_hot | extracted | met |
-| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 499 ns, ss_hot | extracted | met |
-| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 38.8 mV, ss_hot | extracted | met |
-| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.28 mV, ss_hot | extracted | met |
-| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 209 ns, ss_hot | extracted | met |
+| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 483 ns, ss_hot | extracted | met |
+| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 37.8 mV, ss_hot | extracted | met |
+| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.21 mV, ss_hot | extracted | met |
+| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 197 ns, ss_hot | extracted | met |
 | Drop across M10's source switch at 2 mA (m10_switch_drop, a design row) | at most 50 mV | 36.9 mV, ss_hot | schematic | met |
 
 The rows of the defined start are the project's own too, from the same run.
 
 | Defined-start row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 37.9 mV, ff_hot | extracted | met |
-| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 569 ns, ff_hot | extracted | met |
+| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 39.5 mV, ff_hot | extracted | met |
+| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 562 ns, ff_hot | extracted | met |
 | Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 5.2 mV, ff_hot | extracted | met |
 | Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.03 mV, ff_hot | extracted | met |
-| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 726 ns, ss_hot | extracted | met |
-| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.28 mV, ss_hot | extracted | met |
-| Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.05 mV, ff_hot | extracted | met |
+| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 688 ns, ss_hot | extracted | met |
+| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.23 mV, ff_hot | extracted | met |
+| Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.03 mV, ss_cold | extracted | met |
 | Supply at which run rises on the 100 us ramp (ready_threshold) | at most 2.95 V | 2.68 V, ss_cold | extracted | met |
 
 The 20 ms excursion counts how far the output moves beyond the span from where the sleep left it
 to its held value. The drift over the sleep itself is the leakage of the output devices, up to
-61 mV at ff_hot, and the wake_long bench prints it. When run rises, n1 stands 2.0 to 15.4 mV
+61 mV at ff_hot, and the wake_long bench prints it. When run rises, n1 stands 2.1 to 15.4 mV
 above its rest in every wake and power-up bench at every corner. The bound's margin above the
 rest, which the long sleep and the moved load need, raised the 100 us wake-up's excursion from
-21.9 to 38.8 mV.
+21.9 to 37.8 mV.
 
-The falling edge undershoots by 64 to 94 mV, a property of this topology that stays as it is.
+The falling edge undershoots by 65 to 96 mV, a property of this topology that stays as it is.
 When the output slews down, M10 needs n1 about 0.18 V above rest to sink the slewing current,
 that rise drives M5 hard, n2 falls to ground and M9 turns off, and the loop runs as two
-integrators until n1 comes back through CC1. Settling to 1% still holds with at least 358 ns to
-spare, and the power-up overshoot comes from the same mode. Both are described in
-doc/failures.md and named in the datasheet.
+integrators until n1 comes back through CC1. Settling to 1% still holds with at least 356 ns to
+spare. The power-up overshoot that the same mode once caused is gone, since run now waits for the
+supply-ready detector. Both are described in doc/failures.md and named in the datasheet.
 
 The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
 the extracted core). At 50 pF the gain margin falls to 4.6 dB at ff_cold (6.6 dB at tt), under

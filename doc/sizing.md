@@ -75,10 +75,11 @@ the switch, pd and wake benches (`signoff sim`, schematic, every corner).
 | XMS7, M7's source switch | 20/0.45 um | about 20 Ohm against 1/gm7 of 2.7 kOhm, so gm3 loses under 1% |
 | XMC3, g8 clamp | 4/0.45 um pMOS | holds g8 at vdd against the keeper while the bias returns, about 5 fF on g8 |
 | XMC1, vbn clamp | 2/0.45 um | sinks the 10 uA reference with vbn a few mV above vss |
-| XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises near 180 ns after pd falls. The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
+| XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises 262 to 309 ns after pd falls (extracted, every corner). The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
 
 The release delay comes from the bias current and a gate capacitance, so it moves little over the
-corners: the wake bench reads 167 ns from pd falling to run at tt (schematic).
+corners: the wake bench reads 262 to 309 ns from pd falling to run (`signoff run`, extracted),
+which includes the detector's own settling as the bias returns.
 
 ## Defined-start devices
 
