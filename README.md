@@ -339,7 +339,7 @@ The measurement code in frostdrive/ reads the tables that the benches write with
 wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
 the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the
 plots need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
-PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 4 min 22 s in a fresh clone with an empty HOME on an 8-core
+PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 13 min 33 s in a fresh clone with an empty HOME on an 8-core
 machine, most of it the two sign-off runs.
 
 ## Files
