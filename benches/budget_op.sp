@@ -6,11 +6,15 @@ IBIAS vdd ibias 10u
 * pd held low through 1 kOhm, as a converter drives it
 VPD pdsrc 0 0
 
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
+
 VIN src 0 1.25
 RIN src inp 1k
 
 RPD pdsrc pd 1k
-XDUT vdd 0 ibias inp out out pd frost_drive_twin
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp out out pd load_range frost_drive_twin
 CL out 0 200p
 
 * Copies of M1, M3, M5 and M6 outside the loop, as drawn, 10 nm longer and

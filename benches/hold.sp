@@ -6,26 +6,32 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 * pd held low through 1 kOhm, as a converter drives it
 VPD pdsrc 0 0
 
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
+
 * one buffer for each input level, each with its own reference and load
 IBIAS1 vdd ibias1 10u
 VIN1 src1 0 1.0
 RIN1 src1 inp1 1k
 RPD1 pdsrc pd1 1k
-XLOW vdd 0 ibias1 inp1 out1 out1 pd1 frost_drive
+RRANGE1 rangesrc load_range1 1k
+XLOW vdd 0 ibias1 inp1 out1 out1 pd1 load_range1 frost_drive
 CL1 out1 0 200p
 
 IBIAS2 vdd ibias2 10u
 VIN2 src2 0 1.25
 RIN2 src2 inp2 1k
 RPD2 pdsrc pd2 1k
-XMID vdd 0 ibias2 inp2 out2 out2 pd2 frost_drive
+RRANGE2 rangesrc load_range2 1k
+XMID vdd 0 ibias2 inp2 out2 out2 pd2 load_range2 frost_drive
 CL2 out2 0 200p
 
 IBIAS3 vdd ibias3 10u
 VIN3 src3 0 1.5
 RIN3 src3 inp3 1k
 RPD3 pdsrc pd3 1k
-XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
+RRANGE3 rangesrc load_range3 1k
+XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive
 CL3 out3 0 200p
 
 * Logic edges of the control cell flip in a few ps; the default truncation-error

@@ -1,7 +1,7 @@
 frost-drive loop gain, unity gain, 200 pF
 
 * load and input level, overridden by signoff where a row sets them
-.param cload=200p vin=1.25
+.param cload=200p vin=1.25 range_high=0
 
 * supply and reference
 VDD vdd 0 {vdd}
@@ -10,12 +10,16 @@ IBIAS vdd ibias 10u
 * pd held low through 1 kOhm, as a converter drives it
 VPD pdsrc 0 0
 
+* load_range through 1 kOhm, low for the 200 pF range unless a row sets it
+VRANGE rangesrc 0 {range_high*vdd}
+
 * input through the source resistance
 VIN src 0 {vin}
 RIN src inp 1k
 
 RPD pdsrc pd 1k
-XDUT vdd 0 ibias inp inn out pd frost_drive
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp inn out pd load_range frost_drive
 CL out 0 {cload}
 
 * loop closed at DC, AC injected in series at inn; the pair's gate loads out by

@@ -12,9 +12,13 @@ RIN src inp 1k
 
 * pd rises at 10 us and stays high, 10 ns edge through 1 kOhm
 VPD pdsrc 0 pwl(0 0 10u 0 10.01u {vdd})
+
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
 RPD pdsrc pd 1k
 
-XDUT vdd 0 ibias inp out out pd frost_drive
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 200p
 
 * Logic edges of the control cell flip in a few ps; the default truncation-error

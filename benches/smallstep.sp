@@ -6,12 +6,16 @@ IBIAS vdd ibias 10u
 * pd held low through 1 kOhm, as a converter drives it
 VPD pdsrc 0 0
 
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
+
 * 10 mV up at 1 us, down at 3 us, 10 ns edges through 1 kOhm
 VIN src 0 pwl(0 1.25 1u 1.25 1.01u 1.26 3u 1.26 3.01u 1.25 5u 1.25)
 RIN src inp 1k
 
 RPD pdsrc pd 1k
-XDUT vdd 0 ibias inp out out pd frost_drive
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 200p
 
 .options method=gear reltol=1e-4

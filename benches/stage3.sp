@@ -1,5 +1,8 @@
 frost-drive output stage, n2 to out with out held
 
+* range, overridden by signoff where a row sets it
+.param range_high=0
+
 VDD vdd 0 {vdd}
 IBIAS vdd vbn 10u
 XBIAS vdd 0 vbn vbp pd pdb frost_drive_bias
@@ -7,9 +10,12 @@ XBIAS vdd 0 vbn vbp pd pdb frost_drive_bias
 * pd held low through 1 kOhm; the control cell drives the switches as in the buffer
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
+* load_range through 1 kOhm, low for the 200 pF range unless a row sets it
+VRANGE rangesrc 0 {range_high*vdd}
+RRANGE rangesrc load_range 1k
 * the supply-ready copy of the pair sees a mid-range input
 VINP inp 0 1.25
-XCONTROL vdd 0 vbp vbn pd pdb run runb n1 inp frost_drive_control
+XCONTROL vdd 0 vbp vbn pd pdb run runb n1 inp load_range range_on range_onb frost_drive_control
 
 * n1 at its quiescent level from a diode-connected copy of stage 2
 XREF vdd 0 vbp n1 n1 frost_drive_gain
@@ -21,7 +27,7 @@ VN1AC n1ac 0 dc 0 ac 0
 XGAIN vdd 0 vbp n1 n2 frost_drive_gain
 XFOLLOWER vdd 0 vbp n2 fol frost_drive_follower
 XCC2 n1 fol cap_cmim w=14.1u l=14.1u
-XOUTPUT vdd 0 vbn n1 n2 out run g8 frost_drive_output
+XOUTPUT vdd 0 vbn n1 n2 out run g8 range_on range_onb frost_drive_output
 
 * out held at 1.25 V; n2 is driven directly, its DC found below
 VN2 n2 0 dc 0.7 ac 1

@@ -1,5 +1,8 @@
 frost-drive supply current after power-up
 
+* load and range, overridden by signoff where a row sets them
+.param cload=200p range_high=0
+
 * supply ramps from zero, reference current from the same rail
 VDD vdd 0 pwl(0 0 1u {vdd})
 IBIAS vdd ibias 10u
@@ -7,12 +10,17 @@ IBIAS vdd ibias 10u
 * pd held low through 1 kOhm, as a converter drives it
 VPD pdsrc 0 0
 
+* load_range through 1 kOhm, low for the 200 pF range unless a row sets it; it
+* follows the ramping supply, as a CMOS level on vdd does
+ERANGE rangesrc 0 vdd 0 {range_high}
+
 VIN src 0 1.25
 RIN src inp 1k
 
 RPD pdsrc pd 1k
-XDUT vdd 0 ibias inp out out pd frost_drive
-CL out 0 200p
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp out out pd load_range frost_drive
+CL out 0 {cload}
 
 * Logic edges of the control cell flip in a few ps; the default truncation-error
 * factor lets the step outrun them at the cold corners.

@@ -5,12 +5,16 @@ IBIAS vdd ibias 10u
 
 * pd rises at 5 us and falls 20 ms later, 10 ns edges through 1 kOhm
 VPD pdsrc 0 pwl(0 0 5u 0 5.01u {vdd} 20.005m {vdd} 20.00501m 0)
+
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
 RPD pdsrc pd 1k
 
 VIN src 0 1.25
 RIN src inp 1k
 
-XDUT vdd 0 ibias inp out out pd frost_drive
+RRANGE rangesrc load_range 1k
+XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 200p
 
 * Nothing moves while asleep, so the step may grow to 2 us there; the edges

@@ -5,12 +5,16 @@ VDD vdd 0 {vdd}
 * pd rises at 5 us and falls at 105 us, 10 ns edges through 1 kOhm
 VPD pdsrc 0 pwl(0 0 5u 0 5.01u {vdd} 105u {vdd} 105.01u 0)
 
+* load_range low through 1 kOhm, the 200 pF range
+VRANGE rangesrc 0 0
+
 * input moved from 1.5 to 1.0 V at 55 us, halfway through the power-down
 IBIAS1 vdd ibias1 10u
 VIN1 src1 0 pwl(0 1.5 55u 1.5 55.01u 1.0)
 RIN1 src1 inp1 1k
 RPD1 pdsrc pd1 1k
-XFALL vdd 0 ibias1 inp1 out1 out1 pd1 frost_drive
+RRANGE1 rangesrc load_range1 1k
+XFALL vdd 0 ibias1 inp1 out1 out1 pd1 load_range1 frost_drive
 CL1 out1 0 200p
 
 * and from 1.0 to 1.5 V
@@ -18,7 +22,8 @@ IBIAS2 vdd ibias2 10u
 VIN2 src2 0 pwl(0 1.0 55u 1.0 55.01u 1.5)
 RIN2 src2 inp2 1k
 RPD2 pdsrc pd2 1k
-XRISE vdd 0 ibias2 inp2 out2 out2 pd2 frost_drive
+RRANGE2 rangesrc load_range2 1k
+XRISE vdd 0 ibias2 inp2 out2 out2 pd2 load_range2 frost_drive
 CL2 out2 0 200p
 
 * a buffer left on, stepped from 1.5 to 1.0 V as the others wake
@@ -27,7 +32,8 @@ IBIAS3 vdd ibias3 10u
 VIN3 src3 0 pwl(0 1.5 105u 1.5 105.01u 1.0)
 RIN3 src3 inp3 1k
 RPD3 pdon pd3 1k
-XPLAIN vdd 0 ibias3 inp3 out3 out3 pd3 frost_drive
+RRANGE3 rangesrc load_range3 1k
+XPLAIN vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive
 CL3 out3 0 200p
 
 * Logic edges of the control cell flip in a few ps; the default truncation-error

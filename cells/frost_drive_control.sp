@@ -1,5 +1,5 @@
 * frost-drive power-down, supply-ready and release control
-.subckt frost_drive_control vdd vss vbp vbn pd pdb run runb n1 inp
+.subckt frost_drive_control vdd vss vbp vbn pd pdb run runb n1 inp load_range range_on range_onb
 * pdb, for the vbp clamp and the bound
 XMI1 pdb pd vdd vdd sg13_hv_pmos w=2u l=0.45u
 XMI2 pdb pd vss vss sg13_hv_nmos w=1u l=0.45u
@@ -63,4 +63,14 @@ XMB9 be pdb bd vss sg13_hv_nmos w=1u l=0.45u
 * the follower off once run rises or pd is high
 XMB10 vgu run vss vss sg13_hv_nmos w=1u l=0.45u
 XMB11 vgu pd vss vss sg13_hv_nmos w=1u l=0.45u
+
+* 500 pF range: the output sections only with run and load_range both high
+* range_onb drives the pMOS source switch of M9b, about 0.25 pF of gate
+XMR1 range_onb load_range vdd vdd sg13_hv_pmos w=4u l=0.45u
+XMR2 range_onb run vdd vdd sg13_hv_pmos w=4u l=0.45u
+XMR3 range_onb run rstack vss sg13_hv_nmos w=4u l=0.45u
+XMR4 rstack load_range vss vss sg13_hv_nmos w=4u l=0.45u
+* range_on drives M10b's switch, a copy of M10's
+XMR5 range_on range_onb vdd vdd sg13_hv_pmos w=8u l=0.45u
+XMR6 range_on range_onb vss vss sg13_hv_nmos w=4u l=0.45u
 .ends frost_drive_control

@@ -1,5 +1,5 @@
 * frost-drive output stage
-.subckt frost_drive_output vdd vss vbn n1 n2 out run g8
+.subckt frost_drive_output vdd vss vbn n1 n2 out run g8 range_on range_onb
 * gm3 = 4 gm7 through the mirror, gm7 near 370 uA/V at 25 uA
 * short and narrow, since its gate is most of C(n2); its drain sees only the mirror diode
 * four 4.5 um fingers put its gate bus level with M5's drain bus in the layout
@@ -21,4 +21,14 @@ XMS10 s10 run vss vss sg13_hv_nmos w=112u l=0.45u ng=16
 * M7 stays off until run, so that n2 cannot pull g8 down while the bias returns
 * about 20 Ohm, under 1% of gm7 lost to degeneration
 XMS7 s7 run vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+
+* 500 pF range: copies of M9 and M10 on the same gates, cut at their sources, so
+* that both ranges share n1's and n2's rest levels and no gate is switched
+* M9b's gate sits on g8 in both ranges and lowers the mirror pole by about a third
+XM9B out g8 s9b vdd sg13_hv_pmos w=80u l=0.5u ng=8
+* about 1.4 pF more on n1 in both ranges
+XM10B out n1 s10b vss sg13_hv_nmos w=280u l=1u ng=40
+* half the slewing current each; 40 mV at 1 mA
+XMS9B s9b range_onb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XMS10B s10b range_on vss vss sg13_hv_nmos w=112u l=0.45u ng=16
 .ends frost_drive_output
