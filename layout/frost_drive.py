@@ -33,8 +33,8 @@ VIA_PITCH = 0.45     # Via1 down a strip under a wide bus
 N2_LEVEL = 4.5 + 0.95
 N2_LEVEL_P = 4.0 + 0.95
 
-# M10's sources to their switch, wide for the slewing current of up to 2 mA
-SLEW = {"s10": 2.4}
+# M10's and the sections' sources to their switches, wide for the slewing current of up to 2 mA
+SLEW = {"s10": 2.4, "s10b": 2.4, "s9b": 2.4}
 
 
 def snap(value):
@@ -343,6 +343,9 @@ def build():
         ("m10", (280, 1, 40), "A", {"A": ("out", "n1")},
          {"source": "s10", "levels": {"s10": 1.5, "out": 4.6}, "wide": SLEW}),
         ("ms10", (112, 0.45, 16), "A", {"A": ("s10", "run")}, {"levels": {"s10": 1.5}, "wide": SLEW}),
+        ("ms10b", (112, 0.45, 16), "A", {"A": ("s10b", "range_on")}, {"levels": {"s10b": 1.5}, "wide": SLEW}),
+        ("m10b", (280, 1, 40), "A", {"A": ("out", "n1")},
+         {"source": "s10b", "levels": {"s10b": 1.5, "out": 4.6}, "wide": SLEW}),
         ("mirror", (24, 1.7, 2), "DABBAD", {"A": ("d1", "d1"), "B": ("n1", "d1")}, {}),
     ]:
         blocks[name] = Block(core, "nmosHV", size, x, 0.0, pattern, nets, order=("d1", "n1"), **options)
@@ -350,6 +353,7 @@ def build():
     nmos_right = x - 1.6
     join(core, "s7", blocks["ms7"], blocks["m7"])
     join(core, "s10", blocks["m10"], blocks["ms10"], SLEW["s10"])
+    join(core, "s10b", blocks["ms10b"], blocks["m10b"], SLEW["s10b"])
     rail(core, -1.0, nmos_right + 1.0, -2.4, -0.8, "ptap1")
     nmos_top = max(block.top for block in blocks.values())
 
@@ -394,6 +398,16 @@ def build():
     blocks["mc3"] = Block(core, "pmosHV", (4, 0.45, 1), blocks["m89"].x2 + 1.0, row_p, "A",
                           {"A": ("g8", "run")}, flip=True, levels={"g8": g8_level})
     join(core, "g8", blocks["m89"], blocks["mc3"])
+
+    # M9b beside XMC3 with M9's fingers, its source switch after it on the wide s9b bus.
+    # Its gate bus lies level with M9's and passes under XMC3.
+    blocks["m9b"] = Block(core, "pmosHV", (20, 0.5, 2), blocks["mc3"].x2 + 1.0, row_p, "BBBB",
+                          {"B": ("out", "g8")}, flip=True, source="s9b", levels={"s9b": 2.5, "out": 7.0}, wide=SLEW)
+    blocks["ms9b"] = Block(core, "pmosHV", (120, 0.45, 12), blocks["m9b"].x2 + 1.0, row_p, "A",
+                           {"A": ("s9b", "range_onb")}, flip=True, levels={"s9b": 2.5}, wide=SLEW)
+    join(core, "s9b", blocks["m9b"], blocks["ms9b"], SLEW["s9b"])
+    gate_y = blocks["m9b"].buses["g8"][0]
+    core.box("metal2", blocks["m89"].x2, gate_y - WIRE / 2, blocks["m9b"].x1, gate_y + WIRE / 2)
     pair_x = blocks["mirror"].x1 - 1.0
     m11_x = pair_x - 4.0 - 5.82  # M11's Activ is 5.82 um wide; its well clears the pair's by 1.8 um
     blocks["m11"] = Block(core, "pmosHV", (20, 1, 4), m11_x, row_p, "A", {"A": ("td", "vbp")}, flip=True,
@@ -427,6 +441,7 @@ def build():
         ("m7", "g8", b["m7"].x1 + 0.4),
         ("m5", "n1", b["m5"].x2 - 1.5),
         ("m10", "n1", b["m10"].x1 + 1.5),
+        ("m10b", "n1", b["m10b"].x1 + 1.5),
         ("ms10", "run", b["ms10"].over(0)),
         ("mirror", "d1", b["mirror"].over(2)), ("mirror", "n1", b["mirror"].over(3)),
         ("mb3", "vbp", b["mb3"].over(0)),
@@ -438,10 +453,13 @@ def build():
         ("m11", "vbp", b["m11"].x1 + 1.0), ("mt", "tail", b["mt"].x1 + 0.15),
     ]:
         b[name].riser(net, x, track[net])
-    for index in (5, 13, 21, 29):
-        b["m10"].riser("out", b["m10"].x1 + 0.15 + 1.38 * index + 0.69, track["out"])
+    for name in ("m10", "m10b"):
+        for index in (5, 13, 21, 29):
+            b[name].riser("out", b[name].x1 + 0.15 + 1.38 * index + 0.69, track["out"])
     for index in (1, 5):
         b["m89"].riser("out", b["m89"].over(index), track["out"])
+    for index in (1, 3):
+        b["m9b"].riser("out", b["m9b"].over(index), track["out"])
     for net, index in (("d1", 1), ("n1", 2), ("inn", 3), ("inp", 4)):
         lower.riser(net, lower.over(index), track[net], upper)
     rail_riser(core, "tail", lower.over(0), row_p + 1.6, track["tail"])
@@ -491,8 +509,8 @@ def build():
     # nine levels keep the control under the top of CC1, which sets the core's height. The
     # delay's three nets stay on the left, so each shares a level with a net further right.
     band_base = control_p_y + max(b[name].top for name, *_ in control_p)
-    band_level = {"vbp": 0, "pd": 1, "pdb": 2, "dly": 3, "vgu": 3, "dlyb": 4, "det": 4, "dlys": 5,
-                  "nrdy": 5, "runb": 6, "run": 7, "vbn": 8}
+    band_level = {"vbp": 0, "load_range": 0, "pd": 1, "pdb": 2, "range_onb": 2, "dly": 3, "vgu": 3,
+                  "range_on": 3, "dlyb": 4, "det": 4, "dlys": 5, "nrdy": 5, "runb": 6, "run": 7, "vbn": 8}
     band = {net: band_base + 0.6 * (index + 1) for net, index in band_level.items()}
 
     # nMOS right of the risers that pass the gap in the pMOS row by XMS7. The 1 um devices
@@ -545,6 +563,20 @@ def build():
         ("mv8", (1, 0.45, 1), "A", {"A": ("nrdy", "det")}, {}),
     ]
 
+    # Range gate right of the detector: NAND of run and load_range, and its inverter. XMR5 has
+    # two 4 um fingers so that its gate bus stays under the inp line to the pair.
+    range_p = [
+        ("range1", (4, 0.45, 1), {"A": ("range_onb", "load_range")}, {}),
+        ("range2", (4, 0.45, 1), {"A": ("range_onb", "run")}, {}),
+        ("range5", (8, 0.45, 2), {"A": ("range_on", "range_onb")}, {}),
+    ]
+    range_n = [
+        ("range4", (4, 0.45, 1), "A", {"A": ("rstack", "load_range")}, {"levels": {"rstack": 1.3}}),
+        ("range3", (4, 0.45, 1), "A", {"A": ("range_onb", "run")},
+         {"source": "rstack", "levels": {"rstack": 1.3, "range_onb": 2.7}}),
+        ("range6", (4, 0.45, 1), "A", {"A": ("range_on", "range_onb")}, {}),
+    ]
+
     # Groups left to right
     x = place_n(control_n, b["ms7"].x2 + 1.0)
     x = place_p(bound_p, x + 1.6)
@@ -560,17 +592,21 @@ def build():
     core.box("metal1", tie_x + 0.5, copy_y + 0.35, copy_x + 0.23, copy_y + 0.65)
     core.box("nwell", tie_x - 0.6, copy_y - 0.62, b[name].x2 + 0.62, copy_y + b[name].units[0].finger + 0.62)
     place_n(ready_n, b[name].x2 + 1.6)
-    rail(core, vss_x - 0.6, b["mv8"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
+
+    # The range gate's pMOS clear XMV2's well by 1.8 um, its nMOS follow the detector's
+    place_p(range_p, b[name].x2 + 0.62 + 1.8 + 0.62)
+    place_n(range_n, b["mv8"].x2 + 1.6)
+    rail(core, vss_x - 0.6, b["range6"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
 
     # Series joins
     for net, left, right in [("bsa", "bound3", "bound1"), ("bsb", "bound1", "bound2"), ("ref", "bound4", "replica"),
                              ("bd", "replica", "bound9"), ("be", "bound9", "bound8"), ("vhy", "mv4", "mv5"),
-                             ("vrt", "mv1", "mv2")]:
+                             ("vrt", "mv1", "mv2"), ("rstack", "range4", "range3")]:
         join(core, net, b[left], b[right])
 
     # Control risers, drain at the left of each device and gate at the right
-    singles = [(name, nets) for name, _, nets, _ in control_p + bound_p + ready_p + [copy]]
-    singles += [(name, nets) for name, _, _, nets, _ in control_n + bound_n + ready_n]
+    singles = [(name, nets) for name, _, nets, _ in control_p + bound_p + ready_p + [copy] + range_p]
+    singles += [(name, nets) for name, _, _, nets, _ in control_n + bound_n + ready_n + range_n]
     for name, nets in singles:
         drain, gate = nets["A"]
         if drain in band:
@@ -593,6 +629,12 @@ def build():
 
     # runb down to XMT in the pMOS row
     b["mt"].riser("runb", b["mt"].x2 - 0.15, band["runb"])
+
+    # The sections' switches straight from the band: range_onb down to XMS9B in the pMOS row,
+    # range_on through both rows and the channel to XMS10B
+    for name, net, x in (("ms9b", "range_onb", b["ms9b"].x1 + 0.15), ("ms10b", "range_on", b["ms10b"].x2 - 0.15)):
+        gate_y = b[name].buses[net][0]
+        core.riser(net, x, gate_y, band[net], [gate_y], [band[net]])
 
     # XMB5's diode, and XMB6's drain down to the vdd rail
     ref = b["replica"].buses["ref"]
@@ -676,6 +718,7 @@ def build():
     for net, text in (("vbn", "ibias"), ("inp", "inp"), ("inn", "inn"), ("out", "out"), ("pd", "pd"),
                       ("n1", "n1"), ("fol", "fol"), ("run", "run"), ("g8", "g8")):
         core.label("metal4", text, span[net][0], track[net])
+    core.label("metal4", "load_range", band_span["load_range"][0], band["load_range"])
     core.label("metal2", "n2", b["m5"].x1, b["m5"].buses["n2"][0])
     return core, blocks
 
