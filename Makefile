@@ -3,6 +3,7 @@
 CONFIG := signoff/frost_drive.toml
 CORE_CONFIG := signoff/frost_drive_core.toml
 GDS := build/gds/frost_drive.gds
+LEF := build/gds/frost_drive.lef
 RUNS := build/signoff/frost_drive
 CORE_RUNS := build/signoff/frost_drive_core
 BENCHES := loop step smallstep offset supply hold noise psrr stage3 operating
@@ -40,10 +41,10 @@ typical: $(BENCHES)
 $(BENCHES): gds
 	signoff sim $(CONFIG) $@ --corner tt
 
-gds: $(GDS)
+gds: $(GDS) $(LEF)
 
-$(GDS): layout/frost_drive.py
-	$(PYTHON) layout/frost_drive.py --out $@
+$(GDS) $(LEF) &: layout/frost_drive.py layout/lef.py cells/frost_drive.sp
+	$(PYTHON) layout/frost_drive.py --out $(GDS) --lef $(LEF)
 
 test: pytest signoff
 

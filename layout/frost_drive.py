@@ -11,6 +11,8 @@ sys.path[0:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/s
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
+import lef  # noqa: E402
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -726,10 +728,25 @@ def build():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/gds/frost_drive.gds"))
+    parser.add_argument("--lef", type=Path, help="LEF abstract (default: beside the GDS)")
+    parser.add_argument("--schematic", type=Path, default=Path(__file__).resolve().parents[1] / "cells/frost_drive.sp",
+                        help="netlist whose .subckt frost_drive names the ports")
     options = parser.parse_args(argv)
     core, _ = build()
     core.write(options.out)
     print(f"frost_drive.py: wrote {options.out}")
+
+    # Labels that the schematic names are ports, the others probes
+    lef_path = options.lef or options.out.with_suffix(".lef")
+    lef_path.unlink(missing_ok=True)
+    try:
+        ports = lef.subckt_ports(options.schematic, core.cell.name)
+        text = lef.abstract(core.layout, core.cell, lef.labels(core.layout, core.cell), ports,
+                            power=["vdd"], ground=["vss"], outputs=["out"])
+    except (OSError, lef.LefError) as error:
+        raise SystemExit(f"frost_drive.py: no LEF written: {error}")
+    lef.write(lef_path, text)
+    print(f"frost_drive.py: wrote {lef_path}")
     return 0
 
 
