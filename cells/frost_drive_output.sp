@@ -28,7 +28,8 @@ XMS7 s7 run vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM9B out g8 s9b vdd sg13_hv_pmos w=80u l=0.5u ng=8
 * about 1.4 pF more on n1 in both ranges
 XM10B out n1 s10b vss sg13_hv_nmos w=280u l=1u ng=40
-* half the slewing current each; 40 mV at 1 mA
-XMS9B s9b range_onb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=12
+* each shares up to 2 mA of slewing current with M9 or M10: 43 mV across XMS9B
+* and 18 mV across XMS10B at ss_hot (switch bench, schematic)
+XMS9B s9b range_onb vdd vdd sg13_hv_pmos w=160u l=0.45u ng=16
 XMS10B s10b range_on vss vss sg13_hv_nmos w=112u l=0.45u ng=16
 .ends frost_drive_output

@@ -405,7 +405,7 @@ def build():
     # Its gate bus lies level with M9's and passes under XMC3.
     blocks["m9b"] = Block(core, "pmosHV", (20, 0.5, 2), blocks["mc3"].x2 + 1.0, row_p, "BBBB",
                           {"B": ("out", "g8")}, flip=True, source="s9b", levels={"s9b": 2.5, "out": 7.0}, wide=SLEW)
-    blocks["ms9b"] = Block(core, "pmosHV", (120, 0.45, 12), blocks["m9b"].x2 + 1.0, row_p, "A",
+    blocks["ms9b"] = Block(core, "pmosHV", (160, 0.45, 16), blocks["m9b"].x2 + 1.0, row_p, "A",
                            {"A": ("s9b", "range_onb")}, flip=True, levels={"s9b": 2.5}, wide=SLEW)
     join(core, "s9b", blocks["m9b"], blocks["ms9b"], SLEW["s9b"])
     gate_y = blocks["m9b"].buses["g8"][0]
