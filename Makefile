@@ -20,7 +20,7 @@ SWEEP = $(strip signoff sim $(CONFIG) loop step --corner $(SWEEP_CORNERS) --at c
 
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
-CROSSING_BENCHES := operating stage3 loop smallstep step pd wake wake_long wake_moved powerup_slow hold
+CROSSING_BENCHES := operating stage3 loop smallstep step pd wake wake_long wake_moved powerup_slow hold range
 CROSSING = $(strip signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings $(SIM_FLAGS))
 
 SPREAD_CONFIG := benches/spread.toml

@@ -58,7 +58,8 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
         "fast transistors with 3.6 V and best-case passives. The specification's ranges allow "
         "other pairings, and the ones below could move the loop or the headroom where no locked "
         "corner looks. The shortest bench of each block, and the benches of power-down, "
-        "wake-up and power-up, run once at each of them, outside CI, in one run:",
+        "wake-up, power-up and the load_range switch-over, run once at each of them, outside CI, "
+        "in one run:",
         "",
         f"    {command}",
         "",

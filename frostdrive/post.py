@@ -15,6 +15,7 @@ from frostdrive.measure import (  # noqa: E402
     measure_kick,
     measure_loop,
     measure_powerup_slow,
+    measure_range,
     measure_step,
     measure_supply,
     measure_release,
@@ -57,6 +58,10 @@ def release(folder, options):
     return measure_release(read_table(folder / "release.txt"))
 
 
+def load_range(folder, options):
+    return measure_range(read_table(folder / "range.txt"))
+
+
 def kick(folder, options):
     return measure_kick(read_table(folder / "kick.txt"), options.draw, options.back)
 
@@ -94,6 +99,9 @@ def parser():
 
     bench = benches.add_parser("release", help="n1 as run rises in three buffers, from release.txt")
     bench.set_defaults(measure=release)
+
+    bench = benches.add_parser("range", help="load_range switched high and low again, from range.txt")
+    bench.set_defaults(measure=load_range)
 
     bench = benches.add_parser("kick", help="recovery from charge kicks from kick.txt")
     bench.add_argument("--draw", type=float, required=True, metavar="SECONDS",

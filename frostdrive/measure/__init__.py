@@ -1,6 +1,7 @@
 """Figures measured from the bench waveform tables."""
 
 from .loop import measure_loop, phase_crossover, unity_gain
+from .range import measure_range
 from .recover import measure_kick, measure_wake
 from .start import measure_powerup_slow, measure_release, measure_wake_long, measure_wake_moved
 from .step import find_edges, measure_step, settling, time_below
@@ -15,6 +16,7 @@ __all__ = [
     "measure_kick",
     "measure_loop",
     "measure_powerup_slow",
+    "measure_range",
     "measure_release",
     "measure_step",
     "measure_supply",

@@ -63,14 +63,14 @@ def recovery(time, values, start, end, held, band):
     return settling(window_time, window_values, band, final=held), window_values - held
 
 
-def edges(time, pd):
-    """pd's rising edge and the falling edge after it."""
-    entry = half_crossing(time, pd, rising=True)
+def edges(time, values, name="pd", outcomes=("the power-down never starts", "the buffer never wakes")):
+    """A logic input's rising edge and the falling edge after it."""
+    entry = half_crossing(time, values, rising=True)
     if entry is None:
-        raise MeasureError("pd never rises, so the power-down never starts")
-    origin = half_crossing(time, pd, rising=False, after=entry)
+        raise MeasureError(f"{name} never rises, so {outcomes[0]}")
+    origin = half_crossing(time, values, rising=False, after=entry)
     if origin is None:
-        raise MeasureError(f"pd never falls after it rises at {entry:g} s, so the buffer never wakes")
+        raise MeasureError(f"{name} never falls after it rises at {entry:g} s, so {outcomes[1]}")
     return entry, origin
 
 

@@ -10,7 +10,7 @@ from .table import MeasureError
 WAKE_BAND = 1e-3
 MOVED_BAND = 5e-3
 FINAL_WINDOW = 1e-6
-RECORD_AFTER_WAKE = 3e-6
+RECORD_AFTER_EDGE = 3e-6
 
 # run follows the supply while high, so its edges are read against half the supply at the same
 # moment, and only once the supply is high enough for logic to mean anything.
@@ -24,12 +24,17 @@ def excursion(values, start, held):
     return max(float(np.max(values)) - high, low - float(np.min(values)), 0.0)
 
 
-def check_record(time, origin):
-    if time[-1] < origin + RECORD_AFTER_WAKE:
+def check_room(origin, end, ending, edge):
+    """Enough record between an edge and the end of its settling window."""
+    if end < origin + RECORD_AFTER_EDGE:
         raise MeasureError(
-            f"the record ends {(time[-1] - origin) * 1e6:g} us after pd falls, "
-            f"less than the {RECORD_AFTER_WAKE * 1e6:g} us that the settling needs"
+            f"{ending} {(end - origin) * 1e6:g} us after {edge}, "
+            f"less than the {RECORD_AFTER_EDGE * 1e6:g} us that the settling needs"
         )
+
+
+def check_record(time, origin):
+    check_room(origin, time[-1], "the record ends", "pd falls")
 
 
 def supply_edge(time, run, vdd, rising, after):

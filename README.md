@@ -329,7 +329,7 @@ signoff applies to a copy of the project:
 | `make test` | the tests (pytest), then both sign-off configurations |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
 | `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
-| `make crossings` | the shortest bench of each block, and the power-down, wake-up and power-up benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
+| `make crossings` | the shortest bench of each block, and the power-down, wake-up, power-up and load_range switch-over benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 | `make budgets` | the offset budget from the kit's mismatch constants and the noise of each device, on the schematic twin at tt, written to doc/budgets.md (not in CI) |
 | `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive (not in CI) |
 | `make spread` | settling of each edge from the model and the transistors' step bench over the corners and mismatch at tt, written to doc/spread.md and doc/plots/spread.png (not in CI) |
