@@ -14,11 +14,14 @@ import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
 from frostdrive.measure import MeasureError, read_table, unity_gain  # noqa: E402
-from frostdrive.model import network  # noqa: E402
+from frostdrive.model import bench, blocks, network  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases" / "model"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
 DECK = CASES / "network.sp"
 VALUES = CASES / "values.toml"
+PARAMS_DECK = CASES / "params.sp"
+OUTPUT_CELL = ROOT / "cells" / "frost_drive_output.sp"
 
 SPICE_STOP_HZ = 1e11
 CURVE_STOP_HZ = 1e9
@@ -316,3 +319,131 @@ def test_non_finite_value(value):
         network.loop_gain(dict(SETS["typical"], cc2=value), [1.0])
     with pytest.raises(network.ModelError, match="c_n1_out"):
         network.poles(dict(SETS["typical"], c_n1_out=value))
+
+
+# Load ranges of the model bench
+
+def output_ports():
+    for line in OUTPUT_CELL.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "frost_drive_output"]:
+            return words[2:]
+    raise AssertionError(f"no frost_drive_output in {OUTPUT_CELL}")
+
+
+def block_decks(high):
+    op = {name: 1.0 for name in blocks.OPERATING}
+    return {
+        "operating": blocks.operating_deck("header.spice", "cells.spice", 1.25, 500e-12, high),
+        "ac": blocks.ac_deck("header.spice", "cells.spice", op, high)[0],
+        "m7": blocks.m7_deck("header.spice", "cells.spice", op, high),
+        "large": blocks.large_signal_deck("header.spice", "cells.spice", op, 3.3, high),
+    }
+
+
+def output_switches(text):
+    """Levels on run, range_on and range_onb of every output cell in a deck."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    levels = {words[1]: words[3] for words in lines
+              if words[0][0].upper() == "V" and len(words) == 4 and words[2] == "0"}
+    levels["vdd"] = "{vdd}"
+    ports = output_ports()
+    found = []
+    for words in lines:
+        if words[-1] == "frost_drive_output":
+            assert len(words) == len(ports) + 2, words
+            nets = dict(zip(ports, words[1:-1]))
+            found.append(tuple(levels[nets[port]] for port in ("run", "range_on", "range_onb")))
+    return found
+
+
+@pytest.mark.parametrize("high, levels", [(False, ("{vdd}", "0", "{vdd}")), (True, ("{vdd}", "{vdd}", "0"))])
+def test_range_reaches_every_output_cell(high, levels):
+    for name, text in block_decks(high).items():
+        switches = output_switches(text)
+        assert switches and all(found == levels for found in switches), (name, switches)
+
+
+def test_operating_deck_takes_the_load():
+    for high, cload in ((False, 200e-12), (True, 500e-12)):
+        text = blocks.operating_deck("header.spice", "cells.spice", 1.25, cload, high)
+        loads = [line.split()[3] for line in text.splitlines() if line.startswith("CL ")]
+        assert len(loads) == 1 and float(loads[0]) == cload
+
+
+def read_back(folder, params):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(".param vdd=3.3\n")
+    cells.write_text("* no cells\n")
+    deck = folder / "params.sp"
+    deck.write_text(bench.transistor_deck(PARAMS_DECK, header, cells, params))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return blocks.printed(run.stdout, ["range_v", "cload_f"])
+
+
+@pytest.mark.parametrize("params, range_v, cload_f", [
+    ({"range_high": 1, "cload": "500p"}, 3.3, 500e-12),
+    ({"range_high": 0, "cload": "160p"}, 0.0, 160e-12),
+])
+def test_transistor_deck_parameters_reach_ngspice(tmp_path, params, range_v, cload_f):
+    found = read_back(tmp_path, params)
+    assert found["range_v"] == pytest.approx(range_v, abs=1e-6)
+    assert found["cload_f"] == pytest.approx(cload_f, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["loop", "step"])
+def test_bench_decks_take_the_range(name):
+    text = bench.transistor_deck(ROOT / "benches" / f"{name}.sp", "header.spice", "cells.spice",
+                                 {"range_high": 1, "cload": "500p"})
+    lines = text.splitlines()
+    ours = lines.index(".param range_high=1 cload=500p")
+    own = [i for i, line in enumerate(lines) if line.startswith(".param") and i != ours]
+    assert own and max(own) < ours
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+
+
+def test_undeclared_parameter_fails(tmp_path):
+    deck = tmp_path / "bare.sp"
+    deck.write_text("bare deck\n.param cload=200p\nCL out 0 {cload}\n.end\n")
+    with pytest.raises(blocks.BlockError, match="no parameter range_high"):
+        bench.transistor_deck(deck, "header.spice", "cells.spice", {"range_high": 1, "cload": "500p"})
+
+
+SCHEMATIC_CORE = """.subckt frost_drive vdd vss out
+Xoutput vdd vss vbn n1 n2 out run g8 range_on range_onb frost_drive_output
+Xcomp vss n1 fol out frost_drive_comp
+.ends frost_drive
+"""
+
+
+def test_schematic_core_adds_no_wiring():
+    assert blocks.wiring_values(SCHEMATIC_CORE.splitlines()) == {}
+
+
+@pytest.mark.parametrize("core", [
+    SCHEMATIC_CORE.replace(".ends", "Cw0 n1 vss 1f\n.ends"),
+    ".subckt frost_drive vdd vss out\nX0 out n1 vss vss sg13_hv_nmos w=1u l=1u\n.ends frost_drive\n",
+    ".subckt frost_drive vdd vss out\nX0 out n1 vss vss sg13_hv_nmos w=1u l=1u\nCw0 n1 vss 1f\n.ends frost_drive\n",
+])
+def test_core_without_wiring_on_every_node_fails(core):
+    with pytest.raises(blocks.BlockError, match="no wiring capacitance"):
+        blocks.wiring_values(core.splitlines())
+
+
+def test_bench_prints_both_ranges(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def ranged(folder, header, netlist, vdd, load, wiring, high, with_transistors):
+        calls.append((Path(folder), load, high, with_transistors))
+        return {"ugf_error_pct": 4.0 if high else 3.0}, {}
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    monkeypatch.setattr(bench, "range_figures", ranged)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert bench.main(["--netlist", str(netlist), "--header", "header.spice"]) == 0
+    assert calls == [(tmp_path, "200p", False, True), (tmp_path / "range_high", "500p", True, True)]
+    assert capsys.readouterr().out.splitlines() == ["ugf_error_pct = 3", "range_ugf_error_pct = 4"]

@@ -23,11 +23,11 @@ EXTRACTED_NODES = {"n1": "n1", "n2": "n2", "fol": "fol", "out": "out", "xcomp_jo
 BLOCKS = {
     "input": ("frost_drive_input", ["vdd", "0", "vbp", "0", "inp", "inn", "n1"]),
     "gain": ("frost_drive_gain", ["vdd", "0", "vbp", "n1", "n2"]),
-    "output": ("frost_drive_output", ["vdd", "0", "vbn", "n1", "n2", "out", "vdd", "g8", "0", "vdd"]),
+    "output": ("frost_drive_output", ["vdd", "0", "vbn", "n1", "n2", "out", "vdd", "g8", "range_on", "range_onb"]),
     "follower": ("frost_drive_follower", ["vdd", "0", "vbp", "n2", "fol"]),
     "comp": ("frost_drive_comp", ["0", "n1", "fol", "out"]),
 }
-SHARED = {"vdd", "0", "vbp", "vbn"}
+SHARED = {"vdd", "0", "vbp", "vbn", "range_on", "range_onb"}
 # Block ports that are only probed, never driven
 PROBED = {"g8"}
 DRIVES = ("inn", "n1", "n2", "fol", "out")
@@ -43,6 +43,8 @@ OPERATING = {
     "tail": "abs(@n.xinput.xm11.nsg13_hv_pmos[ids])",
     "m9": "abs(@n.xoutput.xm9.nsg13_hv_pmos[ids])",
     "m10": "abs(@n.xoutput.xm10.nsg13_hv_nmos[ids])",
+    "m9b": "abs(@n.xoutput.xm9b.nsg13_hv_pmos[ids])",
+    "m10b": "abs(@n.xoutput.xm10b.nsg13_hv_nmos[ids])",
     "m14": "abs(@n.xfollower.xm14.nsg13_hv_pmos[ids])",
 }
 
@@ -84,13 +86,16 @@ def printed(text, names):
     return found
 
 
-def header_lines(header, netlist, title):
-    return [title, f".include {header}", f".include {netlist}", ""]
+def header_lines(header, netlist, title, high):
+    """Title, models and cells, and the range switches of the output cell: the 500 pF sections in when high."""
+    on, onb = ("{vdd}", "0") if high else ("0", "{vdd}")
+    return [title, f".include {header}", f".include {netlist}", "",
+            f"VRANGE_ON range_on 0 {on}", f"VRANGE_ONB range_onb 0 {onb}", ""]
 
 
-def operating_deck(header, netlist, vin, cload):
+def operating_deck(header, netlist, vin, cload, high):
     """The leaf cells wired as the buffer in unity gain, for the operating point."""
-    lines = header_lines(header, netlist, "frost-drive model, operating point of the leaf cells")
+    lines = header_lines(header, netlist, "frost-drive model, operating point of the leaf cells", high)
     lines += [
         "VDD vdd 0 {vdd}",
         "IBIAS vdd vbn 10u",
@@ -100,7 +105,7 @@ def operating_deck(header, netlist, vin, cload):
         "Xbias vdd 0 vbn vbp 0 vdd frost_drive_bias",
         "Xinput vdd 0 vbp 0 inp out n1 frost_drive_input",
         "Xgain vdd 0 vbp n1 n2 frost_drive_gain",
-        "Xoutput vdd 0 vbn n1 n2 out vdd g8 0 vdd frost_drive_output",
+        "Xoutput vdd 0 vbn n1 n2 out vdd g8 range_on range_onb frost_drive_output",
         "Xfollower vdd 0 vbp n2 fol frost_drive_follower",
         "Xcomp 0 n1 fol out frost_drive_comp",
         f"CL out 0 {cload}",
@@ -114,9 +119,9 @@ def operating_deck(header, netlist, vin, cload):
     return "\n".join(lines)
 
 
-def operating_point(folder, header, netlist, vin, cload):
+def operating_point(folder, header, netlist, vin, cload, high):
     deck = Path(folder) / "model_op.sp"
-    deck.write_text(operating_deck(header, netlist, vin, cload))
+    deck.write_text(operating_deck(header, netlist, vin, cload, high))
     values = printed(run(deck), [f"op_{name}" for name in OPERATING])
     return {name: values[f"op_{name}"] for name in OPERATING}
 
@@ -129,9 +134,9 @@ def source_name(block, port):
     return f"V{block}_{port}"
 
 
-def ac_deck(header, netlist, op):
+def ac_deck(header, netlist, op, high):
     """Each block on its own port sources at the operating point, one AC run for each driven port."""
-    lines = header_lines(header, netlist, "frost-drive model, small-signal runs of the leaf cells")
+    lines = header_lines(header, netlist, "frost-drive model, small-signal runs of the leaf cells", high)
     lines += ["VDD vdd 0 {vdd}", f"VBP vbp 0 {op['vbp']:.9g}", f"VBN vbn 0 {op['vbn']:.9g}", ""]
     level = {"inn": op["out"], "inp": op["inp"], "n1": op["n1"], "n2": op["n2"], "fol": op["fol"], "out": op["out"]}
     sources = []
@@ -234,24 +239,24 @@ def block_values(admittance, gm7):
     return values
 
 
-def small_signal(folder, header, netlist, op):
+def small_signal(folder, header, netlist, op, high):
     deck = Path(folder) / "model_ac.sp"
-    text, sources = ac_deck(header, netlist, op)
+    text, sources = ac_deck(header, netlist, op, high)
     deck.write_text(text)
     run(deck)
-    return block_values(Admittance(folder, sources), transconductance_m7(folder, header, netlist, op))
+    return block_values(Admittance(folder, sources), transconductance_m7(folder, header, netlist, op, high))
 
 
-def transconductance_m7(folder, header, netlist, op):
-    """M7's transconductance at the operating point, from the output cell alone."""
-    lines = header_lines(header, netlist, "frost-drive model, M7 at its operating point")
+def m7_deck(header, netlist, op, high):
+    """The output cell alone with its inputs and out held at the operating point."""
+    lines = header_lines(header, netlist, "frost-drive model, M7 at its operating point", high)
     lines += [
         "VDD vdd 0 {vdd}",
         f"VBN vbn 0 {op['vbn']:.9g}",
         f"VN1 n1 0 {op['n1']:.9g}",
         f"VN2 n2 0 {op['n2']:.9g}",
         f"VOUT out 0 {op['out']:.9g}",
-        "Xoutput vdd 0 vbn n1 n2 out vdd g8 0 vdd frost_drive_output",
+        "Xoutput vdd 0 vbn n1 n2 out vdd g8 range_on range_onb frost_drive_output",
         ".control",
         "op",
         "let gm7 = @n.xoutput.xm7.nsg13_hv_nmos[gm]",
@@ -260,8 +265,13 @@ def transconductance_m7(folder, header, netlist, op):
         ".end",
         "",
     ]
+    return "\n".join(lines)
+
+
+def transconductance_m7(folder, header, netlist, op, high):
+    """M7's transconductance at the operating point, from the output cell alone."""
     deck = Path(folder) / "model_gm7.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(m7_deck(header, netlist, op, high))
     return printed(run(deck), ["gm7"])["gm7"]
 
 
@@ -271,6 +281,12 @@ def wiring_values(lines, cell="frost_drive"):
         body = subcircuit(lines, cell)
     except WiringError as error:
         raise BlockError(str(error)) from None
+
+    # The schematic core has no wiring, nor have the transistors it is compared with,
+    # so it adds none. A flat core must carry wiring on every node of the model.
+    if is_schematic(body, cell):
+        return {}
+
     values = {}
     found = set()
     for line in body:
@@ -298,13 +314,21 @@ def wiring_values(lines, cell="frost_drive"):
     return values
 
 
+def is_schematic(body, cell):
+    """True for a core made only of its own leaf cells, with no capacitor of its own."""
+    instances = [line.split() for line in body if line[0].lower() == "x"]
+    if not instances or any(line[0].lower() == "c" for line in body):
+        return False
+    return all([word for word in words if "=" not in word][-1].startswith(f"{cell}_") for words in instances)
+
+
 def node_order(node):
     return NODES.index(node)
 
 
-def large_signal_deck(header, netlist, op, vdd):
+def large_signal_deck(header, netlist, op, vdd, high):
     """The output cell swept on n1 and on n2 with out held, and the follower swept on n2."""
-    lines = header_lines(header, netlist, "frost-drive model, large-signal sweeps of the leaf cells")
+    lines = header_lines(header, netlist, "frost-drive model, large-signal sweeps of the leaf cells", high)
     lines += [
         "VDD vdd 0 {vdd}",
         f"VBP vbp 0 {op['vbp']:.9g}",
@@ -314,13 +338,13 @@ def large_signal_deck(header, netlist, op, vdd):
         "VSINK_N1 sink_n1 0 0",
         "VSINK_N2 sink_n2 0 0",
         f"VSINK_OUT sink_out 0 {op['out']:.9g}",
-        "Xsink vdd 0 vbn sink_n1 sink_n2 sink_out vdd sink_g8 0 vdd frost_drive_output",
+        "Xsink vdd 0 vbn sink_n1 sink_n2 sink_out vdd sink_g8 range_on range_onb frost_drive_output",
         "",
         "* rising edge: n1 at rest, n2 rising",
         f"VSOURCE_N1 source_n1 0 {op['n1']:.9g}",
         "VSOURCE_N2 source_n2 0 0",
         f"VSOURCE_OUT source_out 0 {op['out']:.9g}",
-        "Xsource vdd 0 vbn source_n1 source_n2 source_out vdd source_g8 0 vdd frost_drive_output",
+        "Xsource vdd 0 vbn source_n1 source_n2 source_out vdd source_g8 range_on range_onb frost_drive_output",
         "",
         "* follower with n2 at ground",
         "VFOLLOWER_N2 follower_n2 0 0",
@@ -343,10 +367,10 @@ def large_signal_deck(header, netlist, op, vdd):
     return "\n".join(lines)
 
 
-def large_signal(folder, header, netlist, op, vdd, slewing_current):
+def large_signal(folder, header, netlist, op, vdd, slewing_current, high):
     """Slew limits of the output stage and the steps of n1 and fol on a falling edge."""
     deck = Path(folder) / "model_large.sp"
-    deck.write_text(large_signal_deck(header, netlist, op, vdd))
+    deck.write_text(large_signal_deck(header, netlist, op, vdd, high))
     follower_low = printed(run(deck), ["follower_low"])["follower_low"]
 
     # the held source takes what the cell sources into out, and gives what it sinks

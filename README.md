@@ -262,7 +262,11 @@ values, given in the datasheet, and reduces to equation (1) of the paper when C(
 the mirror pole go to zero. The model bench of `signoff run signoff/frost_drive.toml` takes the
 values from block simulations of the leaf cells at each corner (schematic) and the wiring of the
 extracted core, runs the extracted transistors' loop and step itself, and prints ugf_error_pct
-for the model_ugf row with the settling of each edge beside the transistors'. The offset budget
+for the model_ugf row with the settling of each edge beside the transistors'. It repeats the
+whole comparison for the 500 pF range, with M9b and M10b switched in and 500 pF on out, and
+prints those figures with the prefix range_ (range_ugf_error_pct for the range_model_ugf row).
+Under `signoff sim --schematic` the core is the schematic, so the model adds no wiring, since the
+transistors it is compared with have none either. The offset budget
 from the kit's mismatch constants and the noise split by device are written by `make budgets` to
 doc/budgets.md, and the settling spread over the corners and 30 mismatch samples by
 `make spread` to doc/spread.md. tests/test_model.py holds the solver to ngspice's .ac of the same
