@@ -32,4 +32,8 @@ XM10B out n1 s10b vss sg13_hv_nmos w=280u l=1u ng=40
 * and 18 mV across XMS10B at ss_hot (switch bench, schematic)
 XMS9B s9b range_onb vdd vdd sg13_hv_pmos w=160u l=0.45u ng=16
 XMS10B s10b range_on vss vss sg13_hv_nmos w=112u l=0.45u ng=16
+* Closing XMS10B pulls s10b down from the 0.36 V it floats at, and M10b's channel
+* takes about 70 fC from n1 within a nanosecond, before RC lets CC1 share it. range_on
+* rises in the same nanosecond, so 15 fF from it gives that charge back to n1.
+XCR n1 range_on cap_cmim w=3.1u l=3.1u
 .ends frost_drive_output

@@ -638,6 +638,21 @@ def build():
         gate_y = b[name].buses[net][0]
         core.riser(net, x, gate_y, band[net], [gate_y], [band[net]])
 
+    # XCR over the empty end of the pMOS row: its bottom plate on range_on's riser, its top
+    # plate down over the channel to n1's track on TopMetal1
+    riser_x = b["ms10b"].x2 - 0.15
+    cap_x, cap_y = riser_x - 6.0, row_p - 7.5
+    core.pcell("cmim", {"w": "3.1u", "l": "3.1u"}, cap_x, cap_y)
+    core.box("metal5", cap_x + 3.7, cap_y + 1.0, riser_x + 0.3, cap_y + 2.1)
+    core.via45(riser_x, cap_y + 1.55)
+    core.via34(riser_x, cap_y + 1.55)
+    core.box("metal4", riser_x - 0.15, cap_y + 1.3, riser_x + 0.15, cap_y + 1.8)
+    core.box("topmetal1", cap_x + 0.35, track["n1"] - 1.25, cap_x + 2.75, cap_y + 2.81)
+    top_x = cap_x + 1.55
+    core.via45(top_x, track["n1"])
+    core.box("metal5", top_x - 0.31, track["n1"] - 0.31, top_x + 0.31, track["n1"] + 0.31)
+    core.cut("topvia1", top_x, track["n1"])
+
     # XMB5's diode, and XMB6's drain down to the vdd rail
     ref = b["replica"].buses["ref"]
     core.riser("ref", b["replica"].x1 + 0.15, ref[0], ref[1], ref)
