@@ -37,9 +37,10 @@ CL3 out3 0 200p
 * Logic edges of the control cell flip in a few ps; the default truncation-error
 * factor lets the step outrun them at the cold corners.
 .options method=gear reltol=1e-4 trtol=1
+* Steps of up to 0.5 us stalled on the detector's fall at ff_cold, so they are held to 0.2 us.
 .control
 save v(vdd) v(out1) v(xlow.n1) v(xlow.run) v(out2) v(xmid.n1) v(xmid.run) v(out3) v(xhigh.n1) v(xhigh.run)
-tran 20n 300u 0 0.5u
+tran 20n 300u 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata powerup_slow.txt v(vdd) v(out1) v(xlow.n1) v(xlow.run) v(out2) v(xmid.n1) v(xmid.run) v(out3) v(xhigh.n1) v(xhigh.run)

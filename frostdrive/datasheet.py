@@ -103,6 +103,45 @@ START = (
     ("powerup_slow/{corner}/post.log", "n1_release_high_mv", "The same, highest of three", "mV"),
 )
 
+# Both ranges side by side: bench, log, run folder in each range, figure, what it is, unit, places
+LOW_RANGE, HIGH_RANGE = "{corner}", "{corner}_cload_500p_range_high_1"
+RANGES = (
+    ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "ugf_mhz", "Loop-gain unity frequency", "MHz", 2),
+    ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "pm_deg", "Phase margin", "deg", 1),
+    ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "gain_margin_db", "Gain margin", "dB", 1),
+    ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "gain_db", "DC open-loop gain", "dB", 1),
+    ("step", "post.log", LOW_RANGE, HIGH_RANGE, "settle_rise_ns", "Settling to 1%, rising 0.5 V step", "ns", 0),
+    ("step", "post.log", LOW_RANGE, HIGH_RANGE, "settle_fall_ns", "Settling to 1%, falling 0.5 V step", "ns", 0),
+    ("step", "post.log", LOW_RANGE, HIGH_RANGE, "slew_rise_v_us", "Slew rate, rising edge, 20% to 80%", "V/us", 2),
+    ("step", "post.log", LOW_RANGE, HIGH_RANGE, "slew_fall_v_us", "Slew rate, falling edge, 20% to 80%", "V/us", 2),
+    ("step", "post.log", LOW_RANGE, HIGH_RANGE, "undershoot_mv", "Undershoot, falling edge", "mV", 1),
+    ("supply", "post.log", "{corner}_temp_27_vdd_3.3", "{corner}_range_high_1_temp_27_vdd_3.3", "idd_ua",
+     "Supply current at 3.3 V and 27 C", "uA", 0),
+    ("stage3", "run.log", "{corner}", "{corner}_range_high_1", "gm3_ma_v", "Third-stage transconductance",
+     "mA/V", 2),
+    ("stage3", "run.log", "{corner}", "{corner}_range_high_1", "mirror_pole_mhz", "Mirror gate-node pole",
+     "MHz", 0),
+    ("wake", "post.log", LOW_RANGE, HIGH_RANGE, "wake_excursion_mv",
+     "Excursion of the wake-up after 100 us of power-down", "mV", 1),
+    ("wake", "post.log", LOW_RANGE, HIGH_RANGE, "wake_time_ns", "That wake-up, pd falling to within 1 mV",
+     "ns", 0),
+)
+
+# Figures of the range switch-over: file, figure, what it is, unit
+SWITCH_OVER = (
+    ("range/{corner}/post.log", "range_on_200p_mv", "Output move as load_range rises, 200 pF", "mV"),
+    ("range/{corner}/post.log", "range_off_200p_mv", "Output move as load_range falls, 200 pF", "mV"),
+    ("range/{corner}/post.log", "range_on_500p_mv", "Output move as load_range rises, 500 pF", "mV"),
+    ("range/{corner}/post.log", "range_off_500p_mv", "Output move as load_range falls, 500 pF", "mV"),
+    ("range/{corner}/post.log", "range_switch_time_ns", "Either edge to within 1 mV, slowest case", "ns"),
+    ("range/{corner}/post.log", "range_on_200p_n1_peak_mv", "Largest move of n1 as load_range rises", "mV"),
+    ("range/{corner}/post.log", "range_on_200p_g8_peak_mv", "Largest move of g8 as load_range rises", "mV"),
+    ("range/{corner}/post.log", "range_on_200p_n2_shift_mv", "Settled change of n2 as load_range rises",
+     "mV"),
+    ("range/{corner}/post.log", "range_on_200p_n1_shift_mv", "Settled change of n1 as load_range rises",
+     "mV"),
+)
+
 # Model figure and the transistors' figure that the model bench prints beside it
 MODEL_FIGURES = (
     ("model_ugf_mhz", "ugf_mhz", "Unity frequency", "MHz", 3),
@@ -450,6 +489,28 @@ def start_section(run, folder):
     return figures_section(run, folder, START)
 
 
+def switch_over_section(run, folder):
+    return figures_section(run, folder, SWITCH_OVER)
+
+
+def range_section(run, folder):
+    """Least to greatest over the corners, and tt, of each figure in both ranges."""
+    lines = [f"From `{run.command}`, least to greatest over the five corners with tt in brackets, "
+             "the 200 pF range at 200 pF and the 500 pF range at 500 pF:", "",
+             "| Figure | Unit | 200 pF range, 200 pF | 500 pF range, 500 pF | Bench | Netlist |",
+             "|---|---|---|---|---|---|"]
+    for bench, log, low, high, name, about, unit, places in RANGES:
+        cells = []
+        for pattern in (low, high):
+            found = {corner: printed(folder / bench / pattern.format(corner=corner) / log, name)
+                     for corner in CORNERS}
+            least, greatest = min(found.values()), max(found.values())
+            cells.append(f"{number(least, places)} to {number(greatest, places)} "
+                         f"({number(found[TYPICAL], places)})")
+        lines.append(f"| {about} | {unit} | {' | '.join(cells)} | {bench} | {bench_netlist(run, bench)} |")
+    return lines
+
+
 def figures_section(run, folder, figures):
     benches = list(dict.fromkeys(file.partition("/")[0] for file, *_ in figures))
     lines = [f"From the {', '.join(benches[:-1])} and {benches[-1]} benches of `{run.command}`, "
@@ -525,19 +586,32 @@ def budgets_section(found):
     return lines
 
 
-def model_section(models):
-    lines = ["Model / transistors at each corner, from the model bench (`model` in the run named "
-             "above; the transistors are the extracted core):",
-             "",
-             "| Figure | Unit | " + " | ".join(CORNERS) + " |",
+def model_table(models, prefix, error_row):
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
     for model_name, transistor_name, about, unit, places in MODEL_FIGURES:
-        cells = [f"{number(models[corner]['figures'][model_name], places)} / "
-                 f"{number(models[corner]['figures'][transistor_name], places)}"
-                 for corner in CORNERS]
+        cells = []
+        for corner in CORNERS:
+            figures = models[corner]["figures"]
+            for name in (prefix + model_name, prefix + transistor_name):
+                if name not in figures:
+                    raise DatasheetError(f"model.json at {corner} has no {name}")
+            cells.append(f"{number(figures[prefix + model_name], places)} / "
+                         f"{number(figures[prefix + transistor_name], places)}")
         lines.append(f"| {about} | {unit} | {' | '.join(cells)} |")
-    cells = [number(models[corner]["figures"]["ugf_error_pct"], 2) for corner in CORNERS]
-    lines.append(f"| Unity frequency error (model_ugf) | % | {' | '.join(cells)} |")
+    cells = [number(models[corner]["figures"][prefix + "ugf_error_pct"], 2) for corner in CORNERS]
+    lines.append(f"| Unity frequency error ({error_row}) | % | {' | '.join(cells)} |")
+    return lines
+
+
+def model_section(models):
+    lines = ["Model / transistors at each corner, from the model bench (`model` in the run named "
+             "above; the transistors are the extracted core), in the 200 pF range at 200 pF:",
+             ""]
+    lines += model_table(models, "", "model_ugf")
+    lines += ["", "The same bench in the 500 pF range at 500 pF, with M9b and M10b in both the "
+              "block simulations and the transistors:", ""]
+    lines += model_table(models, "range_", "range_model_ugf")
     lines += ["", "Figures of the model alone:", "",
               "| Figure | Unit | " + " | ".join(CORNERS) + " |",
               "|---|---|" + "---|" * len(CORNERS)]
@@ -649,12 +723,13 @@ def build(options):
     models = {}
     for corner in CORNERS:
         models[corner] = read_model(options.runs / "spec" / "model" / corner)
-        judged = [value.value for value in main_run.values.get("model_ugf", [])
-                  if value.corner == corner]
-        printed_error = models[corner]["figures"]["ugf_error_pct"]
-        if len(judged) != 1 or not math.isclose(judged[0], printed_error, rel_tol=1e-4):
-            raise DatasheetError(f"model.json at {corner} gives ugf_error_pct = {printed_error:.6g}, "
-                                 f"values.csv {judged}")
+        for row, name in (("model_ugf", "ugf_error_pct"), ("range_model_ugf", "range_ugf_error_pct")):
+            judged = [value.value for value in main_run.values.get(row, []) if value.corner == corner]
+            printed_error = models[corner]["figures"].get(name)
+            if (printed_error is None or len(judged) != 1
+                    or not math.isclose(judged[0], printed_error, rel_tol=1e-4)):
+                raise DatasheetError(f"model.json at {corner} gives {name} = {printed_error}, "
+                                     f"values.csv {judged}")
 
     try:
         found = budgets.read_budgets(options.budgets, options.budgets_log)
@@ -687,6 +762,8 @@ def build(options):
         "characteristics": characteristics_section(main_run, options.runs / "spec"),
         "power_down": power_down_section(main_run, options.runs / "spec"),
         "start": start_section(main_run, options.runs / "spec"),
+        "ranges": range_section(main_run, options.runs / "spec"),
+        "switch_over": switch_over_section(main_run, options.runs / "spec"),
         "budgets": budgets_section(found),
         "model": model_section(models),
         "model_notes": model_notes(models, model_limit),

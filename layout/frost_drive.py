@@ -1,12 +1,21 @@
 """Draw the frost-drive core into build/gds/frost_drive.gds from the kit's PCells."""
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[0:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them, so two builds at once (planted faults) race. Each build takes a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="frost_drive_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev

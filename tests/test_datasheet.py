@@ -9,6 +9,7 @@ import pytest
 
 from frostdrive.datasheet import (
     POWER_DOWN,
+    RANGES,
     STRETCH_NOTE,
     DatasheetError,
     Run,
@@ -18,6 +19,7 @@ from frostdrive.datasheet import (
     fill,
     model_notes,
     power_down_section,
+    range_section,
     read_model,
     read_pending,
     read_specs,
@@ -242,6 +244,42 @@ def test_power_down_bench_without_row(tmp_path):
     run.specs = [spec for spec in run.specs if spec["name"] != "m10_switch_drop"]
     with pytest.raises(DatasheetError, match="no row on the switch bench"):
         power_down_section(run, tmp_path)
+
+
+# Both ranges side by side
+
+def range_run(folder):
+    """Logs of every figure of the range table in both ranges at every corner; the 500 pF
+    range reads twice the 200 pF range, plus the corner's number."""
+    for bench, log, low, high, name, *_ in RANGES:
+        for number, corner in enumerate(CORNERS):
+            for pattern, value in ((low, 10.0 + number), (high, 20.0 + 2 * number)):
+                path = folder / bench / pattern.format(corner=corner) / log
+                path.parent.mkdir(parents=True, exist_ok=True)
+                with path.open("a") as text:
+                    text.write(f"{name} = {value:.10e}\n")
+    benches = dict.fromkeys(bench for bench, *_ in RANGES)
+    specs = [{"name": bench, "figure": f"{bench}.x", "about": bench} for bench in benches]
+    values = {bench: [Value("tt", 1.0, "", "schematic" if bench == "stage3" else "extracted")]
+              for bench in benches}
+    return Run("signoff run config.toml", {}, set(), specs, values, {}, {})
+
+
+def test_range_case(tmp_path):
+    lines = range_section(range_run(tmp_path), tmp_path)
+    assert len(lines) == 4 + len(RANGES)
+    rows = {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1:] for line in lines[4:]}
+    assert rows["Phase margin"] == ["deg", "10.0 to 14.0 (10.0)", "20.0 to 28.0 (20.0)", "loop",
+                                    "extracted |"]
+    assert rows["Supply current at 3.3 V and 27 C"][1:3] == ["10 to 14 (10)", "20 to 28 (20)"]
+    assert rows["Mirror gate-node pole"][3:] == ["stage3", "schematic |"]
+
+
+def test_range_missing_run(tmp_path):
+    run = range_run(tmp_path)
+    shutil.rmtree(tmp_path / "wake" / "ff_cold_cload_500p_range_high_1")
+    with pytest.raises(DatasheetError, match="no such file"):
+        range_section(run, tmp_path)
 
 
 # model.json

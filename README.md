@@ -19,9 +19,10 @@ doc/datasheet.md, gathers the figures. A power-down pin, pd, turns every current
 leaves the output at high impedance while the load keeps its charge, and the buffer wakes up into
 that charge within a few hundred nanoseconds. The start is defined from every state: a power-up
 with pd low or high, a wake-up after any length of sleep, and a wake-up into a load that moved
-while the buffer slept. The pin's control, a supply-ready detector and a bound on n1 are a few
-transistors in a cell of their own, with no clock and no synthesised logic, so there is no logic
-bench, digital flow or logic fault.
+while the buffer slept. A second pin, load_range, switches the output stage to twice its current
+for a 500 pF load, with the same margins there that the 200 pF range gives on 200 pF. The pins'
+control, a supply-ready detector and a bound on n1 are a few transistors in a cell of their own,
+with no clock and no synthesised logic, so there is no logic bench, digital flow or logic fault.
 
 ## Block diagram
 
@@ -33,7 +34,9 @@ bench, digital flow or logic fault.
                                                         |  run, about 180 ns after pd falls and
                                                         |  the supply is ready:
                                                         +-> g8 clamp, M7 and M10 source switches,
-                                                            tail switch, bound off
+                                                        |   tail switch, bound off
+                                          load_range ---+-> range_on, range_onb (run and load_range):
+                                                            source switches of M9b and M10b
                                                      CC1 5 pF       RC 2.14 kOhm
                           +-------------------------||-------------/\/\/------+
                           |                                                   |
@@ -42,10 +45,10 @@ bench, digital flow or logic fault.
   inn --+  M3/M4 mirror   |                                         |         |
                           +-->[M5 nMOS common source, M6 load]------n2        |
                           |                                         |         |
-                          |                 [M7 + keeper] --> M8:M9 1:4 pull-up (g8)
-                          +---------------> [M10 nMOS pull-down] ---------+--out
+                          |                 [M7 + keeper] --> M8:M9 1:4 pull-up (g8), M9b beside M9
+                          +---------------> [M10 and M10b pull-down] -----+--out
                                                                           |
-                                                                   200 pF (outside)
+                                                           200 or 500 pF (outside)
 ```
 
 n1 drives both M5 and the pull-down M10, which makes the output a pseudo class-AB push-pull
@@ -170,6 +173,29 @@ fall of pd starts over. A supply that sags below the detector's fall point with 
 output stage the same way, and the start repeats when the supply returns. The datasheet gives
 the figures and a plot of the 20 ms and moved-load wake-ups.
 
+## 500 pF range
+
+With load_range high, two more sections come in beside the output devices. M9b and M10b are
+copies of M9 and M10, with their gates on g8 and n1 in both ranges, and each is cut at its source
+by a switch of its own, XMS9B on vdd and XMS10B on vss. The output branch then runs at twice its
+current and gm3 and gm10 double, which keeps the output pole up against the larger load. Since
+pull-up and pull-down grow in step, n1 and n2 keep their rest levels, and no gate is switched, so
+the first two stages, the compensation and n2 are the same in both ranges. The range gate in the
+control cell is the NAND of run and load_range with an inverter after it, so the sections are
+off in power-down and come back with the rest of the output stage when run rises. The price in
+the 200 pF range is M10b's 1.4 pF of gate on n1 and M9b's gate on g8, which lowers the mirror
+pole by about a third (to 130 MHz or more, row of at least 80 MHz).
+
+When XMS10B closes, M10b's source falls from the 0.36 V at which it floats and M10b's channel
+takes about 70 fC from n1 within a nanosecond, before RC lets CC1 share it. That kicked the output
+by about 30 mV. XCR, 15 fF of cap_cmim from range_on to n1, gives the charge back on the same
+edge, and takes it back on the falling edge, so the switch-over now moves the output by a few
+millivolts (doc/failures.md has the story).
+
+The compensation is the same in both ranges, with no switch in it, since a switch there would be
+a new resistance in the zeros. We recommend load_range low for loads of 150 to 300 pF and high
+for 300 to 600 pF. The load sweep of both ranges is in doc/load_sweep.md.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -179,8 +205,9 @@ the figures and a plot of the 20 ms and moved-load wake-ups.
 | ibias | input | 10 uA reference current into the pin |
 | inp | input | non-inverting input, 1.0 to 1.5 V |
 | inn | input | inverting input, tied to out for unity gain |
-| out | output | drives 200 pF |
+| out | output | drives 200 pF, or 500 pF with load_range high |
 | pd | input | high: power-down. A CMOS level on vdd that must be driven, never left floating |
+| load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven, and may change at any time |
 
 ## Blocks
 
@@ -189,10 +216,10 @@ the figures and a plot of the 20 ms and moved-load wake-ups.
 | frost_drive_bias | nMOS reference diode, nMOS to pMOS branch, vbn and vbp clamps | 10 uA + 10 uA |
 | frost_drive_input | M11 tail and its switch, M1/M2 pMOS pair with wells on the common source, M3/M4 mirror | 20 uA |
 | frost_drive_gain | M5 nMOS common source, M6 pMOS source | 25 uA |
-| frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1, g8 clamp, source switches of M7 and M10 | 25 + 100 uA |
+| frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1, g8 clamp, source switches of M7 and M10; sections M9b and M10b with their source switches, and XCR from range_on to n1 | 25 + 100 uA, 100 uA more in the 500 pF range |
 | frost_drive_follower | M13 pMOS follower, M14 source | 10 uA |
 | frost_drive_comp | CC1 and CC2 (cap_cmim), RC (rppd) | none |
-| frost_drive_control | pd inverter, supply-ready detector with hysteresis, release delay (run), bound on n1 | about 1 uA in the detector, 12.5 uA more in the delay |
+| frost_drive_control | pd inverter, supply-ready detector with hysteresis, release delay (run), bound on n1, range gate (NAND of run and load_range, and its inverter) | about 1 uA in the detector, 12.5 uA more in the delay |
 | frost_drive | the top: the seven blocks and their wiring, as drawn | |
 | frost_drive_twin | the schematic twin of the top, with the estimated wire loads | |
 

@@ -252,3 +252,44 @@ powerup_slow first read run's edges where run crossed half its largest value. ru
 supply while high, so any threshold below half the plateau would read as half the plateau. The
 tests' made-up records showed it (a release at 1.5 V read as 1.65 V). Fix: the edges are read
 where run crosses half of the supply at the same moment.
+
+## Source switch of M9b too narrow
+
+XMS9B first had 120 um, sized like M10's switch for half the slewing current. With 2 mA drawn
+out of out in the 500 pF range, M9 (which has no switch) takes more than its half, yet the drop
+across XMS9B still read 54.5 mV at ss_hot against the 50 mV of the design row (switch bench,
+schematic). Fix: XMS9B at 160 um with 16 fingers, 43.1 mV at ss_hot. XMS10B keeps M10's switch,
+18.5 mV at ss_hot.
+
+## Switch-over kick from M10b's channel
+
+The first range switch-over moved the output by 27.9 to 34.1 mV on the rising edge of load_range
+with 200 pF (range bench, schematic, five corners), against the 20 mV row, and 30.9 mV at tt on
+the extracted core. Closing XMS10B pulls s10b down from the 0.36 V at which it floats, and M10b's
+channel then takes about 70 fC from n1 within a nanosecond. RC keeps CC1 away from n1 for that
+nanosecond, so the charge lands on the 2 to 3 pF of gates on n1 alone and n1 dips 26 to 39 mV.
+M10 and M5 answer the dip, n2 and g8 swing by some hundreds of millivolts, and the output jumps.
+Exploratory runs with XMS10B or XMS9B held open showed that M10b's switch gives most of the
+jump. Fix: XCR, 15 fF of cap_cmim from range_on to n1. range_on rises in the same nanosecond and
+gives the charge back, and on the falling edge it takes back what M10b's channel returns. The
+switch-over now moves the output by 3.5 to 5.0 mV (extracted, five corners). 25 and 35 fF
+overcorrected to 13 and 27 mV on the falling edge (schematic, tt).
+
+## Slow power-up lost at ff_cold once the range was drawn
+
+With the range's devices in the core, the powerup_slow bench stopped at ff_cold 257.6 us into the
+run, with a time step of 6e-19 s at node ibias2, as the supply fell through the detector's fall
+point. The extracted netlist had changed the steps that the solver took there, not the circuit's
+behaviour. maxord=2 gave the same stop. Fix: steps held to 0.2 us in place of 0.5 us. The bench
+now gives the same figures as before at the other corners and runs at ff_cold (`signoff sim` of
+powerup_slow, extracted, five corners). The trapezoidal method also ran, but every other bench
+uses gear.
+
+## Two layout builds at once
+
+The faults check builds the layout of the two faults that patch it side by side, and one build
+stopped in the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre.py".
+The library writes its preprocessed modules under fixed names in the temporary folder and
+deletes each after loading it, so the second build lost the file that the first had just
+deleted. Fix: layout/frost_drive.py gives each build a temporary folder of its own before it
+loads the library.
