@@ -15,8 +15,9 @@ SIM_FLAGS ?=
 JOBS := 3
 
 SWEEP_CORNERS := tt,ss_hot,ff_hot,ff_cold
-SWEEP_LOADS := 50p,100p,200p,300p,500p
-SWEEP = $(strip signoff sim $(CONFIG) loop step --corner $(SWEEP_CORNERS) --at cload=$(SWEEP_LOADS) -j $(JOBS) --out build/load_sweep $(SIM_FLAGS))
+SWEEP_LOADS := 50p,100p,200p,300p,400p,500p,600p
+SWEEP_RUNS := build/load_sweep
+SWEEP = $(strip signoff sim $(CONFIG) loop step --corner $(SWEEP_CORNERS) --at cload=$(SWEEP_LOADS) -j $(JOBS) --out $(SWEEP_RUNS) $(SIM_FLAGS))
 
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_cold_3v0,tt_hot_3v6
@@ -60,7 +61,7 @@ signoff: gds
 load-sweep: gds
 	mkdir -p build
 	$(SWEEP) > build/load_sweep.log || test $$? -eq 1
-	$(PYTHON) -m frostdrive.load_sweep --log build/load_sweep.log --runs build/load_sweep \
+	$(PYTHON) -m frostdrive.load_sweep --log build/load_sweep.log --runs $(SWEEP_RUNS) \
 	    --config $(CONFIG) --corners $(SWEEP_CORNERS) --loads $(SWEEP_LOADS) \
 	    --command "$(SWEEP)" --out doc/load_sweep.md
 
@@ -90,10 +91,13 @@ spread: gds
 budgets:
 	$(PYTHON) -m frostdrive.model.budgets --runs build/budgets --log build/budgets.log --out doc/budgets.md
 
-# Datasheet plots and doc/layout.png from the last `signoff run $(CONFIG)`. The generator
-# refuses a run whose inputs differ from this checkout, so run the sign-off first.
+# Datasheet plots and doc/layout.png from the last `signoff run $(CONFIG)`, and the 200 pF
+# range at 500 pF from the load sweep. The generator refuses a sign-off run whose inputs differ
+# from this checkout and sweep runs whose netlist or deck differ from the sign-off's, so run
+# `make signoff` and `make load-sweep` first.
 plots:
-	$(PYTHON) -m frostdrive.plots --runs $(RUNS) --config $(CONFIG) --out doc/plots --layout doc/layout.png
+	$(PYTHON) -m frostdrive.plots --runs $(RUNS) --config $(CONFIG) --out doc/plots --layout doc/layout.png \
+	    --sweep $(SWEEP_RUNS) --sweep-corners $(SWEEP_CORNERS)
 
 # doc/datasheet.md from doc/datasheet.md.in, the last `signoff run` of both configurations and
 # the run folders of `make budgets`. The generator refuses sign-off runs whose inputs differ

@@ -9,6 +9,7 @@ from frostdrive.simlog import SimLogError, applies, describe_netlist, load, numb
 PROCESSES = {"tt": "typical", "ss": "slow", "ff": "fast", "sf": "slow n, fast p",
              "fs": "fast n, slow p"}
 PASSIVES = {"bcs": "best-case", "wcs": "worst-case"}
+RANGES = {0.0: "200 pF range", 1.0: "500 pF range"}
 
 
 def passives(corner):
@@ -23,14 +24,22 @@ def passives(corner):
 
 def run_suffix(params):
     parts = []
-    for key, value in params:
-        if key == "cload":
+    for key, value in sorted(params, key=lambda item: item[0] != "range_high"):
+        if key == "range_high" and spice_value(value) in RANGES:
+            parts.append(RANGES[spice_value(value)])
+        elif key == "cload":
             parts.append(f"{spice_value(value) * 1e12:g} pF")
         elif key == "vin":
             parts.append(f"input {value} V")
         else:
             parts.append(f"{key} = {value}")
     return ", ".join(parts)
+
+
+def variant_order(params):
+    """The 200 pF range ahead of the 500 pF range, then by parameter."""
+    values = {key: spice_value(value) for key, value in params}
+    return (values.pop("range_high", 0.0), sorted(values.items()))
 
 
 def listing(items):
@@ -58,8 +67,8 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
         "fast transistors with 3.6 V and best-case passives. The specification's ranges allow "
         "other pairings, and the ones below could move the loop or the headroom where no locked "
         "corner looks. The shortest bench of each block, and the benches of power-down, "
-        "wake-up, power-up and the load_range switch-over, run once at each of them, outside CI, "
-        "in one run:",
+        "wake-up, power-up and the load_range switch-over, run at each of them outside CI, once "
+        "for every load range, load and input that a row of the sign-off asks for, in one run:",
         "",
         f"    {command}",
         "",
@@ -88,8 +97,10 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
                      f"{corner['vdd']:.1f} V | {corner['temp']:g} C | {passives(corner)} |")
     lines += [
         "",
-        "Each bench prints every figure below. Where a row of the sign-off judges a figure, its "
-        "limit stands beside it, and a value outside is marked.",
+        "Each bench prints every figure below. A figure whose label names a load range, load or "
+        "input comes from the run at those settings, and a bare figure name from the bench as "
+        "written, which holds load_range low except in the range bench. Where a row of the "
+        "sign-off judges a figure, its limit stands beside it, and a value outside is marked.",
         "",
     ]
 
@@ -97,8 +108,7 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
     misses, narrow = [], []
     for bench in benches:
         runs = [run for run in log.figures if run.bench == bench]
-        variants = sorted({run.params for run in runs},
-                          key=lambda params: [(key, spice_value(value)) for key, value in params])
+        variants = sorted({run.params for run in runs}, key=variant_order)
         lines += [f"## {bench.capitalize()} bench", "",
                   "| Figure | " + " | ".join(corners) + " | Row and limit |",
                   "|---|" + "---|" * (len(corners) + 1)]

@@ -1,4 +1,5 @@
-"""Datasheet plots from the run folders of `signoff run`, and the layout picture."""
+"""Datasheet plots from the run folders of `signoff run` and the load sweep, and the layout
+picture."""
 
 import argparse
 import csv
@@ -21,7 +22,12 @@ from frostdrive.measure.loop import loop_curves  # noqa: E402
 from frostdrive.measure.step import window  # noqa: E402
 from frostdrive.measure.recover import HOLD_WINDOW, held_value  # noqa: E402
 from frostdrive.measure.table import NUMBER, WaveformError  # noqa: E402
-from frostdrive.simlog import SimLogError, read_configuration, read_netlists  # noqa: E402
+from frostdrive.simlog import (  # noqa: E402
+    SimLogError,
+    read_configuration,
+    read_netlists,
+    same_value,
+)
 from layout.plot_layout import LayoutError, checkout, draw_layout  # noqa: E402
 
 GENERATOR = "frostdrive/plots.py"
@@ -61,11 +67,20 @@ MOVED_STYLES = {"fall": {"linewidth": 1.1},
 
 # The loop gain is below -39 dB past 100 MHz, where only parasitics and feedthrough remain.
 LOOP_PLOT_STOP_HZ = 1e8
+
+# Both load ranges at 500 pF. No sign-off row runs the 200 pF range there, so that curve comes
+# from the load sweep's run folders, which must hold the sign-off's netlist and deck.
+RANGE_LOAD = "500p"
+RANGE_PARAMS = {0: {"cload": RANGE_LOAD}, 1: {"cload": RANGE_LOAD, "range_high": "1"}}
+RANGE_NAMES = {0: "200 pF range", 1: "500 pF range"}
+RANGE_STYLES = {0: {"linestyle": "--", "linewidth": 1.0}, 1: {"linewidth": 1.2}}
+SET_PARAM = re.compile(r"\.param (cload|range_high)=\S+")
 NOISE_POINT_HZ = 100e3
 PSRR_POINT_HZ = 10e3
 SAMPLES = re.compile(r"(?P<corner>\w+), 3sigma of (?P<count>\d+) samples")
 
 SIZE = (6.4, 4.0)
+RANGE_SIZE = (6.4, 5.2)
 WAKE_SIZE = (6.4, 5.6)
 START_SIZE = (9.6, 6.4)
 DPI = 100
@@ -248,6 +263,52 @@ def read_corners(spec, bench, reader):
     return {corner: reader(spec / bench / corner / f"{bench}.txt") for corner in CORNERS}
 
 
+def run_folder(spec, bench, corner, params):
+    """The one run folder of bench at corner with exactly these parameters, named as signoff
+    names them (tt_cload_500p_range_high_1)."""
+    keys = sorted(params)
+    pattern = re.compile(re.escape(corner) + "".join(rf"_{re.escape(key)}_([^_]+)" for key in keys))
+    folder = spec / bench
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no such folder")
+
+    found = []
+    for child in folder.iterdir():
+        match = pattern.fullmatch(child.name)
+        try:
+            if match and all(same_value(text, params[key])
+                             for text, key in zip(match.groups(), keys)):
+                found.append(child)
+        except SimLogError:
+            continue
+    if len(found) != 1:
+        wanted = " ".join(f"{key}={params[key]}" for key in keys)
+        raise PlotError(f"{folder}: {len(found)} run folders of {corner} {wanted}, "
+                        "one is expected")
+    return found[0]
+
+
+def deck_lines(path):
+    """A run's deck without the lines that set the load and the range."""
+    return [line for line in read_text(path).splitlines() if not SET_PARAM.fullmatch(line.strip())]
+
+
+def read_range_loops(spec, sweep_spec, corners):
+    """Loop gain at 500 pF in both ranges at each corner, keyed by range_high."""
+    curves = {}
+    for corner in corners:
+        high = run_folder(spec, "loop", corner, RANGE_PARAMS[1])
+        low = run_folder(sweep_spec, "loop", corner, RANGE_PARAMS[0])
+        if read_text(low / "cells.spice") != read_text(high / "cells.spice"):
+            raise PlotError(f"{low / 'cells.spice'} is not the netlist of {high}; "
+                            "run make load-sweep again")
+        if deck_lines(low / "run.sp") != deck_lines(high / "run.sp"):
+            raise PlotError(f"{low / 'run.sp'} differs from {high / 'run.sp'} in more than the "
+                            "load and range; run make load-sweep again")
+        curves[corner] = {0: read_loop(low / "loop.txt"), 1: read_loop(high / "loop.txt")}
+    return curves
+
+
 def interpolate(frequency, values, point):
     if not frequency[0] <= point <= frequency[-1]:
         raise PlotError(f"{point:g} Hz is outside the sweep")
@@ -361,10 +422,26 @@ def gather(runs, config, gds):
 
 def save(figure, path, footnote, comment):
     figure.text(0.01, 0.012, footnote, fontsize=FOOTNOTE_SIZE, color="0.3")
-    figure.tight_layout(rect=(0, 0.035, 1, 1))
+    line = FOOTNOTE_SIZE * 1.3 / 72 / figure.get_figheight()
+    figure.tight_layout(rect=(0, 0.035 + footnote.count("\n") * line, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Comment": comment, "Software": None},
                    pil_kwargs={"optimize": True})
     plt.close(figure)
+
+
+def dress_loop(magnitude, phase, title, legend_size):
+    magnitude.axhline(0, color="0.5", linewidth=0.6)
+    phase.axhline(-180, color="0.5", linewidth=0.6)
+    magnitude.set_ylabel("Magnitude (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_ylim(-280, 15)
+    phase.set_yticks([-270, -180, -90, 0])
+    for axes in (magnitude, phase):
+        axes.grid(True, which="major", color="0.88", linewidth=0.6)
+    magnitude.legend(fontsize=legend_size, title="Unity frequency and phase margin",
+                     title_fontsize=legend_size, loc="lower left", frameon=False)
+    magnitude.set_title(title, fontsize=11)
 
 
 def plot_loop(curves, labels, path, footnote, comment):
@@ -377,19 +454,25 @@ def plot_loop(curves, labels, path, footnote, comment):
         magnitude.semilogx(frequency[shown], gain_db[shown], color=COLOURS[corner],
                            linewidth=1.1, label=label)
         phase.semilogx(frequency[shown], phase_deg[shown], color=COLOURS[corner], linewidth=1.1)
+    dress_loop(magnitude, phase, "Loop gain, 200 pF load", 7)
+    save(figure, path, footnote, comment)
 
-    magnitude.axhline(0, color="0.5", linewidth=0.6)
-    phase.axhline(-180, color="0.5", linewidth=0.6)
-    magnitude.set_ylabel("Magnitude (dB)")
-    phase.set_ylabel("Phase (deg)")
-    phase.set_xlabel("Frequency (Hz)")
-    phase.set_ylim(-280, 15)
-    phase.set_yticks([-270, -180, -90, 0])
-    for axes in (magnitude, phase):
-        axes.grid(True, which="major", color="0.88", linewidth=0.6)
-    magnitude.legend(fontsize=7, title="Unity frequency and phase margin", title_fontsize=7,
-                     loc="lower left", frameon=False)
-    magnitude.set_title("Loop gain, 200 pF load", fontsize=11)
+
+def plot_range_loop(curves, labels, path, footnote, comment):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=RANGE_SIZE, dpi=DPI)
+    for level in sorted(RANGE_NAMES, reverse=True):
+        for corner, ranges in curves.items():
+            frequency, gain = ranges[level]
+            _, gain_db, phase_deg = loop_curves(frequency, gain)
+            ugf, margin = unity_gain(frequency, gain)
+            label = (f"{RANGE_NAMES[level]}, {labels[corner]}: {ugf / 1e6:.2f} MHz, "
+                     f"{margin:.1f} deg")
+            shown = frequency <= LOOP_PLOT_STOP_HZ
+            style = {"color": COLOURS[corner], **RANGE_STYLES[level]}
+            magnitude.semilogx(frequency[shown], gain_db[shown], label=label, **style)
+            phase.semilogx(frequency[shown], phase_deg[shown], **style)
+    dress_loop(magnitude, phase,
+               "Loop gain on 500 pF, load_range high (solid) and low (dashed)", 6)
     save(figure, path, footnote, comment)
 
 
@@ -536,11 +619,21 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, default=Path("build/gds/frost_drive.gds"))
     parser.add_argument("--layout", type=Path, default=Path("doc/layout.png"),
                         help="path of the layout picture")
+    parser.add_argument("--sweep", type=Path, required=True,
+                        help="the run folder of the load sweep, for the 200 pF range at 500 pF")
+    parser.add_argument("--sweep-corners", required=True,
+                        help="the load sweep's corners, with commas between them")
     options = parser.parse_args(argv)
 
     command = f"signoff run {options.config}"
+    sweep_corners = options.sweep_corners.split(",")
     try:
         data = gather(options.runs, options.config, options.gds)
+        unknown = [corner for corner in sweep_corners if corner not in data["labels"]]
+        if unknown:
+            raise PlotError(f"the sign-off runs no corner {unknown[0]}")
+        range_loops = read_range_loops(options.runs / "spec", options.sweep / "spec",
+                                       sweep_corners)
         commit = checkout([options.out, options.layout])
     except (PlotError, MeasureError, LayoutError) as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -558,6 +651,10 @@ def main(argv=None):
     out = options.out
     out.mkdir(parents=True, exist_ok=True)
     plot_loop(data["loop"], labels, out / "loop_gain.png", footnote("loop"), comment)
+    plot_range_loop(range_loops, labels, out / "range_loop.png",
+                    f"500 pF range from {command} at commit {commit}, "
+                    f"{data['sources']['loop']},\n200 pF range from the load sweep in "
+                    f"{options.sweep}, checked to run the same netlist and deck", comment)
     plot_step(data["step"], labels, out / "step.png", footnote("step"), comment)
     plot_offset(*data["offset"], out / "offset.png", footnote("offset"), comment)
     plot_noise(*data["noise"], out / "noise.png", footnote("noise"), comment)
@@ -575,8 +672,8 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    print(f"plots: wrote loop_gain, step, offset, noise, psrr, wake and start in {out}, "
-          f"and {options.layout}")
+    print(f"plots: wrote loop_gain, range_loop, step, offset, noise, psrr, wake and start in "
+          f"{out}, and {options.layout}")
     return 0
 
 

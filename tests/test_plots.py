@@ -25,6 +25,7 @@ from frostdrive.plots import (
     read_noise,
     read_offsets,
     read_printed,
+    read_range_loops,
     read_step,
     read_wake,
     read_wake_long,
@@ -39,6 +40,15 @@ READERS = {"loop.txt": read_loop, "step.txt": read_step, "noise.txt": read_noise
 
 def copy_case(name, folder):
     return Path(shutil.copy(CASES / name, folder / name))
+
+
+def halve_loop(path):
+    """Rewrite a loop table with half the gain, which halves a one-pole unity frequency."""
+    lines = path.read_text().splitlines(keepends=True)
+    for n in range(1, len(lines)):
+        frequency, real, imaginary = (float(field) for field in lines[n].split())
+        lines[n] = f" {frequency:.10e}  {real / 2:.10e}  {imaginary / 2:.10e} \n"
+    path.write_text("".join(lines))
 
 
 # Known values
@@ -259,6 +269,30 @@ def test_wake_png(tmp_path):
 # Made-up run folder
 
 OFFSETS = (-1.5, 2.0, 0.5)
+SWEEP_CORNERS = ("tt", "ff_cold")
+NETLIST = "* The cells of bench loop\n.subckt frost_drive vdd vss\n.ends\n"
+
+
+def write_deck(folder, params):
+    lines = ["frost-drive loop gain", ".param vdd=3.3"]
+    lines += [f".param {key}={value}" for key, value in params]
+    lines += [".param cload=200p vin=1.25 range_high=0", "CL out 0 {cload}", ".end"]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(NETLIST)
+
+
+def write_sweep(sweep):
+    """Load-sweep folders at 500 pF, the 200 pF range's table at half the sign-off's gain."""
+    for corner in SWEEP_CORNERS:
+        for suffix, params in (("_cload_500p", [("cload", "500p")]),
+                               ("_cload_500p_vin_1.0", [("cload", "500p"), ("vin", "1.0")]),
+                               ("_cload_500p_range_high_1",
+                                [("cload", "500p"), ("range_high", "1")])):
+            folder = sweep / "spec" / "loop" / f"{corner}{suffix}"
+            folder.mkdir(parents=True)
+            copy_case("loop.txt", folder)
+            write_deck(folder, params)
+        halve_loop(sweep / "spec" / "loop" / f"{corner}_cload_500p" / "loop.txt")
 
 
 def write_run(runs, config, gds):
@@ -270,6 +304,13 @@ def write_run(runs, config, gds):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
             copy_case(f"{bench}.txt", folder)
+
+    # The 500 pF range at 500 pF
+    for corner in CORNERS:
+        folder = spec / "loop" / f"{corner}_cload_500p_range_high_1"
+        folder.mkdir(parents=True)
+        copy_case("loop.txt", folder)
+        write_deck(folder, [("cload", "500p"), ("range_high", "1")])
 
     # Typical-only tables with the figures that their runs print
     for bench, printed in (("noise", "vn_100k_nv = 2.5e+01"), ("psrr", "psrr_10k_db = 1.0e+02")):
@@ -309,7 +350,46 @@ def run(tmp_path):
     runs, gds = tmp_path / "runs", tmp_path / "frost_drive.gds"
     gds.write_bytes(b"made-up layout")
     write_run(runs, CASES / "config.toml", gds)
+    write_sweep(tmp_path / "sweep")
     return runs, CASES / "config.toml", gds
+
+
+def test_range_loops(run, tmp_path):
+    runs, _, _ = run
+    curves = read_range_loops(runs / "spec", tmp_path / "sweep" / "spec", SWEEP_CORNERS)
+    assert list(curves) == list(SWEEP_CORNERS)
+
+    # The sign-off's table for the 500 pF range, the sweep's halved one for the 200 pF range
+    high, _ = unity_gain(*curves["ff_cold"][1])
+    low, _ = unity_gain(*curves["ff_cold"][0])
+    assert high == pytest.approx(1e5, rel=1e-3)
+    assert low == pytest.approx(5e4, rel=1e-3)
+
+
+def test_range_loops_without_the_sweep(run, tmp_path):
+    runs, _, _ = run
+    shutil.rmtree(tmp_path / "sweep" / "spec" / "loop" / "ff_cold_cload_500p")
+    with pytest.raises(PlotError, match="0 run folders of ff_cold cload=500p,"):
+        read_range_loops(runs / "spec", tmp_path / "sweep" / "spec", SWEEP_CORNERS)
+
+
+def test_range_loops_without_the_range(run, tmp_path):
+    runs, _, _ = run
+    shutil.rmtree(runs / "spec" / "loop" / "tt_cload_500p_range_high_1")
+    with pytest.raises(PlotError, match="0 run folders of tt cload=500p range_high=1"):
+        read_range_loops(runs / "spec", tmp_path / "sweep" / "spec", SWEEP_CORNERS)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cells.spice", "vdd vss", "vdd vss pd", "is not the netlist of"),
+    ("run.sp", "CL out 0 {cload}", "CL out 0 {cload*2}", "in more than the load and range"),
+])
+def test_range_loops_from_another_checkout(run, tmp_path, name, old, new, message):
+    runs, _, _ = run
+    path = tmp_path / "sweep" / "spec" / "loop" / "ff_cold_cload_500p" / name
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(PlotError, match=message):
+        read_range_loops(runs / "spec", tmp_path / "sweep" / "spec", SWEEP_CORNERS)
 
 
 def test_gather(run):
@@ -346,10 +426,23 @@ def test_main(run, tmp_path, monkeypatch, capsys):
     runs, config, gds = run
     out, layout = tmp_path / "plots", tmp_path / "layout.png"
     assert main(["--runs", str(runs), "--config", str(config), "--gds", str(gds),
-                 "--out", str(out), "--layout", str(layout)]) == 0
+                 "--out", str(out), "--layout", str(layout), "--sweep", str(tmp_path / "sweep"),
+                 "--sweep-corners", ",".join(SWEEP_CORNERS)]) == 0
     assert drawn == [layout]
     assert sorted(path.name for path in out.iterdir()) == [
-        "loop_gain.png", "noise.png", "offset.png", "psrr.png", "start.png", "step.png",
-        "wake.png"]
+        "loop_gain.png", "noise.png", "offset.png", "psrr.png", "range_loop.png", "start.png",
+        "step.png", "wake.png"]
     assert b"tEXtComment\x00Generated by frostdrive/plots.py" in (out / "start.png").read_bytes()
+    assert b"tEXtComment\x00Generated by frostdrive/plots.py" in (
+        out / "range_loop.png").read_bytes()
     assert "psrr, wake and start in" in capsys.readouterr().out
+
+
+def test_main_refuses_an_unknown_sweep_corner(run, tmp_path, capsys):
+    runs, config, gds = run
+    out = tmp_path / "plots"
+    assert main(["--runs", str(runs), "--config", str(config), "--gds", str(gds),
+                 "--out", str(out), "--layout", str(tmp_path / "layout.png"),
+                 "--sweep", str(tmp_path / "sweep"), "--sweep-corners", "tt,ff_warm"]) == 1
+    assert not out.exists()
+    assert "no corner ff_warm" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-# Rows and corners for the load-sweep generator tests
+# Rows and corners for the load-sweep generator tests, in both load ranges
 [[corner]]
 name = "tt"
 process = "tt"
@@ -22,6 +22,13 @@ unit = "MHz"
 about = "Loop-gain unity frequency"
 
 [[spec]]
+name = "phase_margin"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+about = "Phase margin"
+
+[[spec]]
 name = "gain_margin"
 figure = "loop.gain_margin_db"
 min = 10
@@ -42,3 +49,35 @@ figure = "step.settle_fall_ns"
 max = 800
 unit = "ns"
 about = "Settling to 1%, falling step"
+
+[[spec]]
+name = "range_ugf"
+figure = "loop.ugf_mhz"
+min = 2.5
+unit = "MHz"
+at = { range_high = 1, cload = ["400p", "500p", "600p"] }
+about = "Loop-gain unity frequency, 500 pF range"
+
+[[spec]]
+name = "range_phase_margin"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+at = { range_high = 1, cload = ["400p", "500p", "600p"] }
+about = "Phase margin, 500 pF range"
+
+[[spec]]
+name = "range_gain_margin"
+figure = "loop.gain_margin_db"
+min = 10
+unit = "dB"
+at = { range_high = 1, cload = ["400p", "500p", "600p"] }
+about = "Gain margin, 500 pF range"
+
+[[spec]]
+name = "range_settle_fall"
+figure = "step.settle_fall_ns"
+max = 800
+unit = "ns"
+at = { range_high = 1, cload = "500p" }
+about = "Settling to 1%, falling step, 500 pF range"

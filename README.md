@@ -121,7 +121,7 @@ spare. The power-up overshoot that the same mode once caused is gone, since run 
 supply-ready detector. Both are described in doc/failures.md and named in the datasheet.
 
 The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
-the extracted core). At 50 pF the gain margin falls to 4.6 dB at ff_cold (6.6 dB at tt), under
+the extracted core, in both load ranges). At 50 pF the gain margin falls to 4.6 dB at ff_cold (6.6 dB at tt), under
 the 10 dB that the 200 pF row asks, while 500 pF keeps 55.3 degrees of phase margin. The
 crossings of the specification's ranges that the locked corners do not pair are in
 doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
@@ -304,6 +304,9 @@ network of ideal elements (tests/cases/model/).
 `make plots` (frostdrive/plots.py) draws the datasheet plots into doc/plots/, and the layout
 picture, from the run folders of the last `signoff run signoff/frost_drive.toml`. Every plot names
 that command, the commit and the netlist in its footnote, and its PNG comment names the generator.
+No sign-off row runs the 200 pF range on 500 pF, so doc/plots/range_loop.png takes that curve from
+the run folders of `make load-sweep` (build/load_sweep), which must hold the same netlist and deck
+as the sign-off's run of the 500 pF range beside it.
 The generator refuses a run whose recorded inputs (benches, cells and the GDS) differ from the
 checkout, a missing corner or sample, and a table that is cut short or garbled. It also checks the
 noise and supply-rejection curves against the figures that their benches print, and the offset
@@ -312,6 +315,7 @@ samples against the 3 sigma figure that signoff judged.
 | Plot | What it shows | Netlist |
 |---|---|---|
 | doc/plots/loop_gain.png | loop gain, magnitude and phase, at the five corners | extracted |
+| doc/plots/range_loop.png | loop gain on 500 pF in both load ranges, at the four corners of the load sweep | extracted |
 | doc/plots/step.png | output after the rising and the falling 0.5 V edge, at the five corners | extracted |
 | doc/plots/offset.png | offsets of the 50 mismatch samples at tt, with the mean and mean +/- 3 sigma | schematic twin |
 | doc/plots/noise.png | input-referred noise from 10 Hz to 100 MHz at tt | schematic twin |
@@ -359,10 +363,10 @@ signoff applies to a copy of the project:
 | `make gds` | the drawn core, build/gds/frost_drive.gds, from layout/frost_drive.py |
 | `make test` | the tests (pytest), then both sign-off configurations |
 | `bash .ci/run` | installs what CI needs, runs `make test` and prints signoff/pending |
-| `make load-sweep` | loop and step benches from 50 to 500 pF at four corners, written to doc/load_sweep.md (not in CI) |
+| `make load-sweep` | loop and step benches in both load ranges from 50 to 600 pF at four corners, written to doc/load_sweep.md (not in CI) |
 | `make crossings` | the shortest bench of each block, and the power-down, wake-up, power-up and load_range switch-over benches, at five crossings of the ranges, written to doc/crossings.md (not in CI) |
 | `make budgets` | the offset budget from the kit's mismatch constants and the noise of each device, on the schematic twin at tt, written to doc/budgets.md (not in CI) |
-| `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive (not in CI) |
+| `make plots` | the datasheet plots in doc/plots/ and doc/layout.png, from build/signoff/frost_drive and build/load_sweep (not in CI) |
 | `make spread` | settling of each edge from the model and the transistors' step bench over the corners and mismatch at tt, written to doc/spread.md and doc/plots/spread.png (not in CI) |
 | `make datasheet` | doc/datasheet.md from doc/datasheet.md.in, the last `make signoff` and `make budgets` (not in CI) |
 
