@@ -10,9 +10,7 @@ to W5), and the plan of its defined start by reading and hand calculation (D1 to
 Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures are from ``signoff run`` of both configurations on the extracted core, or
 on the schematic or from the model where the entry says so. Every finding on what is built has a
-cover, and where a cover is partial, the entry says what is left out. The 500 pF range is not
-built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending`` lists the range
-(load_range) and its fault.
+cover, and where a cover is partial, the entry says what is left out.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +27,9 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - 1:4 mirror at L = 0.5 um, pole at least ten times the unity frequency. Stage 3 takes its
        gain from M10's length.
-     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (216 MHz at tt, 189 MHz at
-       worst, with the g8 clamp of power-down on the node) against a project row of at least 80 MHz at every corner. The loop bench prints
+     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (150 MHz at tt, 130 MHz at
+       worst, with the g8 clamp of power-down and M9b's gate on the node, 108 MHz at worst with
+       load_range high) against a project row of at least 80 MHz at every corner. The loop bench prints
        gain_margin_db (row of at least 10 dB) and f180_mhz at every corner. The smallstep bench
        prints the overshoot on a 10 mV step (row of at most 5%), which is 0% at every corner.
    * - R2
@@ -41,7 +40,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The model (frostdrive/model/) solves the six-node network by nodal analysis with
        values from block simulations of the leaf cells (schematic) and the extracted wiring. The
        model bench runs the extracted transistors' loop beside it, and model_ugf is met at every
-       corner: the model's unity frequency is 0.29 to 0.46% from the transistors' (``signoff
+       corner: the model's unity frequency is 0.99 to 1.12% from the transistors' (``signoff
        run`` of the models configuration). tests/test_model.py holds the solver to ngspice .ac
        of the same network of ideal elements for five sets of values, one with a doublet under
        the unity frequency, within 1% and 1 degree, catches a doubled capacitance and a swapped
@@ -52,11 +51,11 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - Keeper beside M7, M14 at 10 uA, falling edge budgeted on its own.
      - Partly covered. The step bench probes n1, n2 and the follower on the extracted core and
-       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (77 mV and 233 ns at
-       tt, 96 mV at ff_hot, 99.9 mV at the crossing of slow hot transistors with
+       prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (81 mV and 239 ns at
+       tt, 100 mV at ff_hot, 99.9 mV at the crossing of slow hot transistors with
        best-case passives in doc/crossings.md). The power-up overshoot that the same mode caused
        is gone since the supply-ready detector holds run until the pair has its headroom:
-       powerup_overshoot is 0.12 to 0.23 mV (see W3), and 0.12 to 0.21 mV with pd held high
+       powerup_overshoot is 0.11 to 0.21 mV (see W3), and 0.11 to 0.21 mV with pd held high
        while the supply ramps (powerup_pd_overshoot, see M2).
        The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
        Settling still holds at every corner and crossing. The datasheet names the undershoot and
@@ -70,7 +69,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Covered. The stage3 bench prints cn2_ff (89 to 94 fF on the schematic, row of at most
        100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 353 uA/V at ss_hot), and
        the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
-       extracted core the loop holds 77.8 degrees and 17.2 dB at the worst locked corners, and
+       extracted core the loop holds 77.4 degrees and 15.4 dB at the worst locked corners, and
        at the crossing of slow hot transistors with best-case passives 77.5 degrees and
        19.6 dB, and at fast transistors, 3.0 V and 105 C 77.6 degrees and 19.2 dB, recorded in
        doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
@@ -79,7 +78,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
      - 80 um2 mirror devices, budget of 6 mV for mean plus 3 sigma.
-     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 4.96 mV for mean plus
+     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 4.61 mV for mean plus
        3 sigma (schematic). The model's offset budget (``make budgets``, doc/budgets.md) splits
        the sigma device by device from the kit's mismatch constants: the pair gives 53% of the
        variance and the mirror 47%, and the budget's 1.62 mV sigma is 1.6% under the samples'
@@ -104,22 +103,22 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Minor
      - Condition (4) and the zeros given apart, gain margin and f180 budgeted.
      - Covered. The loop bench prints gain_margin_db and f180_mhz at every corner (gain margin
-       17.2 to 21.2 dB at 200 pF, 15.5 dB at worst at 160 and 240 pF). The model bench prints
+       15.4 to 19.3 dB at 200 pF, 13.8 dB at worst at 160 and 240 pF). The model bench prints
        the network's poles and zeros at every corner
        beside the transistors' gain margin and f180: at tt the intermediate poles are a pair at
-       17.1 MHz and the compensation zeros sit at 14.8 and 22.6 MHz. At every corner the zeros
-       lie within 0.77 to 1.42 times the intermediate pair, and the lower zero at 1.97 (ss_cold)
-       to 3.6 (ff_hot) times the unity frequency. The model's gain margin is 0.7 to 1.4 dB above
+       18.0 MHz and the compensation zeros sit at 14.9 and 21.6 MHz. At every corner the zeros
+       lie within 0.74 to 1.32 times the intermediate pair, and the lower zero at 1.98 (ss_cold)
+       to 3.58 (ff_hot) times the unity frequency. The model's gain margin is 0.1 to 1.1 dB below
        the transistors'.
    * - R9
      - The falling-edge budget left out n1's step and the follower's recovery.
      - Minor
      - Separate budgets for each edge, with the n1 step and the follower in the model's slewing.
-     - Covered. The step bench reports each edge at every corner (falling edge 293 to 444 ns).
+     - Covered. The step bench reports each edge at every corner (falling edge 302 to 455 ns).
        The model's settling slews each edge on its own and adds, ahead of the falling edge, the
-       rise of n1 that M10 needs (166 to 246 mV) and the follower's drop, 57 to 84 ns in all. It
+       rise of n1 that M10 needs (166 to 246 mV) and the follower's drop, 60 to 88 ns in all. It
        prints each edge beside the transistors' at every corner: the rising edge within 9%, the
-       falling edge 78 to 117 ns short, because it does not follow the undershoot of F1.
+       falling edge 84 to 122 ns short, because it does not follow the undershoot of F1.
        ``make spread`` records both over the corners and 30 mismatch samples (doc/spread.md).
    * - F1
      - A 0.5 V falling step undershoots 76 mV at tt and up to 94 mV at ff_hot, and n2
@@ -128,7 +127,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - None in the plain topology without cost to a row. The undershoot is printed and named in
        the README and the datasheet.
      - Covered as a printed figure. The step bench prints undershoot_mv and n2_low_ns at every
-       corner on the extracted core (77.4 mV at tt, 95.6 mV at ff_hot).
+       corner on the extracted core (81.1 mV at tt, 100.3 mV at ff_hot).
    * - F2
      - At 50 pF the gain margin falls to 3.7 dB at ff_cold on the schematic, so a missing or small
        decoupling capacitor would ring.
@@ -143,7 +142,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Minor
      - The loop rows run at inputs of 1.0 and 1.5 V too.
      - Covered. The rows ugf_input, phase_margin_input and gain_margin_input hold at every corner
-       on the extracted core (77.4 degrees and 17.0 dB at worst).
+       on the extracted core (77.0 degrees and 15.3 dB at worst).
    * - L1
      - The n2 budget was spent, and the stage3 bench, built from block schematics, could not see
        the drawn wiring of n2.
@@ -191,10 +190,10 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - n1 is never clamped. The bias is clamped off, g8 is clamped to vdd, and M7 and M10 are cut
        by switches in series with their sources, so n1 and CC1 keep their charge.
      - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 3.6 to 4.9 mV over the
-       corners (row of at most 10 mV), and pd_droop, 0.35 to 0.60 mV in 100 us (row of at most
+       corners (row of at most 10 mV), and pd_droop, 0.35 to 0.58 mV in 100 us (row of at most
        2 mV). The wake bench prints the entry excursion of buffers holding 1.0, 1.25 and 1.5 V,
        5.0 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
-       n1, which falls by 66 to 85 mV as pd rises. That fall is CC2 carrying the follower's drop,
+       n1, which falls by 60 to 79 mV as pd rises. That fall is CC2 carrying the follower's drop,
        not a clamp, and the release delay of M2 takes it back. At the crossings the entry is
        4.7 mV at worst (doc/crossings.md).
    * - M2
@@ -207,11 +206,11 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        delay.
      - Covered. The wake bench wakes buffers holding 1.0, 1.25 and 1.5 V after 100 us of
        power-down and probes n1 and run. n1 is 10.6 to 15.4 mV above its rest when run rises,
-       wake_time is 433 to 483 ns (row of at most 2 us) and wake_excursion 29.9 to 37.8 mV (row
+       wake_time is 446 to 494 ns (row of at most 2 us) and wake_excursion 30.2 to 38.5 mV (row
        of at most 50 mV) over the corners. Before the bound, the inner Miller loop brought n1 to
        within 2.1 mV of its rest and the excursion was 21.9 mV at worst; the bound's margin above
        the rest, which W1 and W2 need, costs the difference. The powerup bench ramps the supply
-       with pd high and gives powerup_pd_overshoot, 0.12 to 0.21 mV (row of at most 20 mV). The
+       with pd high and gives powerup_pd_overshoot, 0.11 to 0.21 mV (row of at most 20 mV). The
        releases that failed on the way are in doc/failures.md.
    * - M3
      - A switched source beside M6 for the 500 pF range moves n1's rest by about 45 mV and
@@ -219,23 +218,30 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - Sections M9b and M10b, switched in at their sources together, with their gates on g8 and
        n1 in both ranges.
-     - Not covered. The 500 pF range is not built, and ``signoff/pending`` lists load_range and
-       its fault.
+     - Covered. n1 and n2 keep their rest levels in both ranges: after the switch-over settles,
+       n1 has moved by 0.02 mV and n2 by 1.7 mV at tt (range bench, extracted). The range bench
+       switches load_range both ways with 1.25 V held on 200 and on 500 pF, and the output moves
+       by 3.5 to 5.0 mV over the corners (row range_switch_excursion, at most 20 mV), back within
+       1 mV in 45 to 59 ns (range_switch_time, at most 2 us). Closing M10b's source switch still
+       draws about 70 fC from n1, which gave about 30 mV before XCR, 15 fF from range_on to n1,
+       gave it back (doc/failures.md). The fault range_gate_without_run, the range gate without
+       run, is caught by range_wake_excursion (222 to 344 mV over the corners against 50 mV).
    * - M4
      - A switched copy of M6 on n2 takes C(n2) to 103 fF against the 100 fF row.
      - Serious
      - Nothing of either mode goes on n2.
      - Covered for power-down. Its switches sit on g8, the bias lines and the sources of M7 and
        M10, and the stage3 bench gives 89 to 94 fF on n2 (schematic, row of at most 100 fF) with
-       14.2 fF of extracted wiring (row of at most 15 fF). The range half is not covered, since
-       the range is not built.
+       14.2 fF of extracted wiring (row of at most 15 fF). Covered for the range too. M9b and
+       M10b hang on g8 and n1, and the stage3 bench gives 89 to 94 fF on n2 with load_range high
+       (row range_n2_capacitance, at most 100 fF), while the wiring of n2 stays 14.2 fF.
    * - M5
      - The vbn clamp sinks the 10 uA that still flows into ibias, so a reference fed from vdd
        reads 10 uA against the 1 uA power-down row.
      - Minor
      - The pd bench feeds the reference from its own source and prints its current beside the
        vdd current.
-     - Covered. pd_supply is 0.00001 to 0.0035 uA over the corners (row of at most 1 uA), and
+     - Covered. pd_supply is 0.00001 to 0.0053 uA over the corners (row of at most 1 uA), and
        pd_ibias_ua is 10.0 uA at every corner. The README and the datasheet say that this
        current goes to vss in power-down and that the user switches the reference off to save
        it.
@@ -249,10 +255,10 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        copy of the replica that pulls it down. It replaces the pre-charge, is off in power-down
        and once run rises, and carries 10 uA only in the delay.
      - Covered. The wake_long bench wakes one buffer holding 1.25 V after 20 ms of power-down.
-       wake_long_excursion is 27.2 to 39.5 mV (row of at most 50 mV) and wake_long_time 437 to
-       562 ns (row of at most 2 us) over the corners. n1 has leaked 90 to 542 mV by then and
-       stands 9.0 to 14.5 mV above its rest when run rises. The output's own drift over the
-       sleep, the leakage of the output devices, is printed beside them (up to 61 mV at ff_hot)
+       wake_long_excursion is 27.7 to 45.0 mV (row of at most 50 mV) and wake_long_time 455 to
+       592 ns (row of at most 2 us) over the corners. n1 has leaked 80 to 539 mV by then and
+       stands 10.0 to 14.6 mV above its rest when run rises. The output's own drift over the
+       sleep, the leakage of the output devices, is printed beside them (up to 72 mV at ff_hot, 61 mV before the drains of M9b and M10b came in)
        and is not part of the excursion, which counts how far the output moves beyond the span
        from where the sleep left it to its held value.
    * - W2
@@ -264,9 +270,9 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        carries only n1's leakage.
      - Covered. The wake_moved bench moves the input of one buffer from 1.5 to 1.0 V and of a
        second from 1.0 to 1.5 V during 100 us of power-down, beside a third that takes a plain
-       1.5 to 1.0 V step. wake_moved_fall is 2.1 to 5.2 mV (row of at most 20 mV),
-       wake_moved_rise at most 0.03 mV (row of at most 20 mV) and wake_moved_time 587 to 688 ns
-       (row of at most 2 us). n1 stands 10.6 to 15.4 mV above its rest when run rises.
+       1.5 to 1.0 V step. wake_moved_fall is 2.2 to 5.4 mV (row of at most 20 mV),
+       wake_moved_rise at most 0.04 mV (row of at most 20 mV) and wake_moved_time 603 to 707 ns
+       (row of at most 2 us). n1 stands 10.7 to 15.4 mV above its rest when run rises.
    * - W3
      - With pd tied low, run follows the bias, which is up long before the pair and the follower
        have headroom, and the output overshoots by 179 to 282 mV on a 1 us supply ramp. No row
@@ -274,8 +280,8 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - A supply-ready detector of transistors holds run low, and the bound active, until the pair
        has its headroom. It has hysteresis and is off while pd is high.
-     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.12 to 0.23 mV, and
-       powerup_slow_overshoot, on a 100 us ramp, 0.02 to 0.03 mV (rows of at most 20 mV). run
+     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.11 to 0.21 mV, and
+       powerup_slow_overshoot, on a 100 us ramp, 0.003 to 0.018 mV (rows of at most 20 mV). run
        rises at 2.45 to 2.68 V of supply for the 1.5 V buffer (ready_threshold, row of at most
        2.95 V) and 1.95 to 2.18 V for the 1.0 V buffer, and falls again 0.19 to 0.22 V lower on
        the falling ramp.
@@ -303,14 +309,14 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - No small section. The output stage returns at full strength when run rises, with n1
        already at the bound.
      - Covered. The wake_long rows above, and the loop rows, which see the same output stage as
-       before: phase margin 77.8 degrees and gain margin 17.2 dB at worst.
+       before: phase margin 77.4 degrees and gain margin 15.4 dB at worst.
    * - D2
      - Any current limit on the output stage winds n1 up on a moved load, and the window for a
        bound is one-sided: a level below the rest gives over 100 mV after a long sleep.
      - Serious
      - The bound sits above the rest, never below, and the tail is cut until run.
      - Covered. n1's distance above its rest when run rises is printed by every wake and power-up
-       bench: 2.1 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
+       bench: 2.6 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
        powerup_slow benches at every corner. The tuning that brought it there is in
        doc/failures.md.
    * - D3
@@ -319,7 +325,7 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
      - Serious
      - No slow switch. Every switch of the output stage turns fully on with run, whose edge two
        more inverters square.
-     - Covered. The wake rows at five corners, and kick_recovery, 126 to 197 ns (row of at most
+     - Covered. The wake rows at five corners, and kick_recovery, 126 to 198 ns (row of at most
        300 ns), which needs the switches at full strength.
    * - D4
      - The release was timed from the bias, not the supply, so a slow ramp released the output
@@ -332,5 +338,5 @@ built yet, so M3 and the range half of M4 have no cover, and ``signoff/pending``
        94 mV, so a fixed target for the moved fall sat below the physics.
      - Serious
      - The row is the undershoot less that of a plain step of a second buffer in the same deck.
-     - Covered. wake_moved_fall as in W2: the moved fall undershoots 67.2 to 101.6 mV against 65.1
-       to 96.4 mV for the plain step.
+     - Covered. wake_moved_fall as in W2: the moved fall undershoots 70.2 to 106.5 mV against 68.0
+       to 101.1 mV for the plain step.

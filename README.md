@@ -66,57 +66,80 @@ same run (`signoff run signoff/frost_drive.toml`):
 
 | Row of the specification | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.05 MHz, ss_hot | extracted | met |
-| Phase margin, 200 pF | at least 55 deg | 77.8 deg, ff_hot | extracted | met |
+| Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.02 MHz, ss_hot | extracted | met |
+| Phase margin, 200 pF | at least 55 deg | 77.4 deg, ff_hot | extracted | met |
 | DC open-loop gain | at least 85 dB | 120.1 dB, ff_hot | extracted | met |
-| Settling to 1%, rising 0.5 V step | at most 800 ns | 260 ns, ss_hot | extracted | met |
-| Settling to 1%, falling 0.5 V step | at most 800 ns | 444 ns, ss_hot | extracted | met |
-| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 4.96 mV | schematic | met |
+| Settling to 1%, rising 0.5 V step | at most 800 ns | 263 ns, ss_hot | extracted | met |
+| Settling to 1%, falling 0.5 V step | at most 800 ns | 455 ns, ss_hot | extracted | met |
+| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 4.61 mV | schematic | met |
 | Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA, ff | extracted | met |
 | Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | extracted | met |
 | Output error after power-up (hold) | at most 5 mV | 0.21 mV, ss_hot | extracted | met |
-| Model unity frequency against the transistors | at most 15% | 0.46%, ss_hot | model against extracted | met |
+| Model unity frequency against the transistors | at most 15% | 1.12%, ff_hot | model against extracted | met |
 | Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz, tt | schematic | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 111 dB, tt | extracted | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 131 dB, tt | extracted | met |
 
 The power-down rows are the project's own rows for the first later mode of the specification,
 from the same run. Every bench drives pd through 1 kOhm with 10 ns edges into the 200 pF load.
 
 | Power-down row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0035 uA, ff_hot | extracted | met |
-| Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.60 mV, ss_hot | extracted | met |
+| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0053 uA, ff_hot | extracted | met |
+| Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.58 mV, ss_hot | extracted | met |
 | Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.9 mV, ss_hot | extracted | met |
-| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 483 ns, ss_hot | extracted | met |
-| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 37.8 mV, ss_hot | extracted | met |
+| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 494 ns, ss_hot | extracted | met |
+| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 38.5 mV, ss_hot | extracted | met |
 | Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.21 mV, ss_hot | extracted | met |
-| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 197 ns, ss_hot | extracted | met |
+| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 198 ns, ss_hot | extracted | met |
 | Drop across M10's source switch at 2 mA (m10_switch_drop, a design row) | at most 50 mV | 36.9 mV, ss_hot | schematic | met |
 
 The rows of the defined start are the project's own too, from the same run.
 
 | Defined-start row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 39.5 mV, ff_hot | extracted | met |
-| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 562 ns, ff_hot | extracted | met |
-| Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 5.2 mV, ff_hot | extracted | met |
-| Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.03 mV, ff_hot | extracted | met |
-| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 688 ns, ss_hot | extracted | met |
-| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.23 mV, ff_hot | extracted | met |
-| Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.03 mV, ss_cold | extracted | met |
+| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 45.0 mV, ff_hot | extracted | met |
+| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 592 ns, ff_hot | extracted | met |
+| Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 5.4 mV, ff_hot | extracted | met |
+| Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.04 mV, ff_hot | extracted | met |
+| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 707 ns, ss_hot | extracted | met |
+| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.21 mV, ss_hot | extracted | met |
+| Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.02 mV, ss_cold | extracted | met |
 | Supply at which run rises on the 100 us ramp (ready_threshold) | at most 2.95 V | 2.68 V, ss_cold | extracted | met |
 
 The 20 ms excursion counts how far the output moves beyond the span from where the sleep left it
 to its held value. The drift over the sleep itself is the leakage of the output devices, up to
-61 mV at ff_hot, and the wake_long bench prints it. When run rises, n1 stands 2.1 to 15.4 mV
+72 mV at ff_hot, and the wake_long bench prints it. The drains of M9b and M10b added to that
+leakage (61 mV before), and the 20 ms excursion at ff_hot rose with it from 39.5 to 45.0 mV,
+since the output then comes down from further above. When run rises, n1 stands 2.6 to 15.4 mV
 above its rest in every wake and power-up bench at every corner. The bound's margin above the
 rest, which the long sleep and the moved load need, raised the 100 us wake-up's excursion from
-21.9 to 37.8 mV.
+21.9 to 38.5 mV.
 
-The falling edge undershoots by 65 to 96 mV, a property of this topology that stays as it is.
+The rows of the 500 pF range are the project's own as well, from the same run, with load_range
+high and driven through 1 kOhm with 10 ns edges.
+
+| 500 pF range row | Limit | Worst, corner | Netlist | Status |
+|---|---|---|---|---|
+| Unity frequency at 400, 500 and 600 pF (range_ugf) | at least 2.5 MHz | 3.90 MHz, ss_hot, 600 pF | extracted | met |
+| Phase margin at 400, 500 and 600 pF (range_phase_margin) | at least 55 deg | 66.6 deg, ff_hot, 600 pF | extracted | met |
+| Gain margin at 400, 500 and 600 pF (range_gain_margin) | at least 10 dB | 13.9 dB, ff_cold, 400 pF | extracted | met |
+| DC gain at 500 pF (range_dc_gain) | at least 85 dB | 120.0 dB, ff_hot | extracted | met |
+| Settling to 1%, rising 0.5 V step, 500 pF (range_settle_rise) | at most 800 ns | 260 ns, ss_hot | extracted | met |
+| Settling to 1%, falling 0.5 V step, 500 pF (range_settle_fall) | at most 800 ns | 489 ns, ss_hot | extracted | met |
+| Supply current at 3.3 V, 27 C (range_supply_current) | at most 500 uA | 338 uA, ff | extracted | met |
+| Output excursion as load_range changes either way, 1.25 V held on 200 and 500 pF (range_switch_excursion) | at most 20 mV | 5.0 mV, ff_hot | extracted | met |
+| That switch-over to within 1 mV (range_switch_time) | at most 2 us | 59 ns, ff_hot | extracted | met |
+| Mirror pole (range_mirror_pole) | at least 80 MHz | 108 MHz, ff_hot | schematic | met |
+| C(n2) (range_n2_capacitance) | at most 100 fF | 93.6 fF, ff_cold | schematic | met |
+| Model unity frequency against the transistors at 500 pF (range_model_ugf) | at most 15% | 1.30%, ss_cold | model against extracted | met |
+| Wake-up after 100 us of power-down on 500 pF: excursion (range_wake_excursion) | at most 50 mV | 34.8 mV, ss_hot | extracted | met |
+| That wake-up to within 1 mV (range_wake_time) | at most 2 us | 497 ns, ss_hot | extracted | met |
+| Drop across the source switch of M9b or M10b, 2 mA shared with M9 or M10 (section_switch_drop, a design row) | at most 50 mV | 43.1 mV, ss_hot | schematic | met |
+
+The falling edge undershoots by 68 to 100 mV, a property of this topology that stays as it is.
 When the output slews down, M10 needs n1 about 0.18 V above rest to sink the slewing current,
 that rise drives M5 hard, n2 falls to ground and M9 turns off, and the loop runs as two
-integrators until n1 comes back through CC1. Settling to 1% still holds with at least 356 ns to
+integrators until n1 comes back through CC1. Settling to 1% still holds with at least 345 ns to
 spare. The power-up overshoot that the same mode once caused is gone, since run now waits for the
 supply-ready detector. Both are described in doc/failures.md and named in the datasheet.
 
@@ -138,7 +161,7 @@ its charge too and nothing is dumped into the load when pd rises.
 
 When pd falls the bias comes back first. The control cell's delay (a quarter pMOS unit charging
 a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are up,
-260 to 310 ns after pd falls on the extracted core, and only then are g8, the two source switches
+270 to 320 ns after pd falls on the extracted core, and only then are g8, the two source switches
 and the pair's tail released. In that delay the
 follower recovers and a bound holds n1 about 10 mV above its rest, so the loop resumes almost
 where it stopped.
@@ -232,12 +255,14 @@ puts on the schematic (offset and noise) and for the operating bench, which read
 
 ![frost_drive layout](doc/layout.png)
 
-The core is 231 x 59 um (13,618 um2, the bounding box of the drawn cell). The two cap_cmim plates
-take the right 75 um, CC1 3,329 um2 and CC2 199 um2 of MIM, about a quarter of the core. The left
-155 um holds the transistors, whose active area is about 2,000 um2, with their routing channel and
-wells. The power-down devices added 23 um to that width, for M10's 112 um source switch and M7's
-switch in the nMOS row, while the control group fills the space above the vdd rail on the left,
-so the height is unchanged. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) in
+The core is 303.5 x 58.9 um (17,876 um2, the bounding box of the drawn cell). The two cap_cmim
+plates take the right 75 um, CC1 3,329 um2 and CC2 199 um2 of MIM, about a fifth of the core. The
+left 228 um holds the transistors, whose active area is about 3,000 um2, with their routing
+channel and wells. The power-down devices added 23 um to that width, for M10's 112 um source
+switch and M7's switch in the nMOS row, and the 500 pF range added 72 um more, for M10b and its
+switch beside M10's. M9b and its switch fill the empty stretch of the pMOS row beside the g8
+clamp, and the range gate sits at the right end of the control group, so the height is
+unchanged. layout/frost_drive.py places the kit's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) in
 two rows around a routing channel and draws its own straight wires: Metal2 buses along each
 block, Metal3 risers, and Metal4 tracks in the channel. The nMOS row sits on the vss rail with its
 substrate ties, and the pMOS row hangs from the vdd rail. `make gds` writes
@@ -252,6 +277,8 @@ it with the datasheet plots, and `python3 layout/plot_layout.py` draws it alone.
 | M5 and M10 | side by side, on the same 7 um finger |
 | pMOS sources | MB3, M11, M14 on 5 um fingers in the vdd row |
 | M10 and its source switch | side by side on the vss rail, joined by a 2.4 um Metal2 bus (s10) for the slewing current |
+| M10b and its source switch | the same, mirrored beside them, with M10's 7 um fingers (s10b) |
+| M9b and its source switch | in the pMOS row with M9's 10 um fingers, on a 2.4 um bus (s9b); M9b's gate bus lies level with M9's and passes under the g8 clamp |
 
 D is a dummy with every terminal on the rail, which LVS drops. M6 sits over M5 and M13 beside M6,
 in a well of its own on fol, so that n2 is two Metal2 buses joined by one riser. The capacitors
@@ -264,21 +291,33 @@ source and switches, then the follower beside its level shift, and the replica o
 copy in one two-unit block), and the detector, whose copy of a pair device sits in an n-well of
 its own on its source. The tail switch stands beside M11 in the main pMOS row. The g8 clamp
 stands beside M8:M9. The defined-start devices fit in the space above the vdd rail that the
-control group left free, so the core keeps its size. pd, run, g8,
-n1, n2 and fol are labelled in the top cell for the benches' probes.
+control group left free. The range gate's pMOS stand right of the detector's copy, clear of its
+well, and its nMOS follow the detector's. Its two outputs run on band levels that they share with
+nets further left: range_onb straight down to XMS9B, and range_on down through both rows and the
+channel to XMS10B. XCR stands over the empty end of the pMOS row, its bottom plate on range_on's
+riser and its top plate taken over the channel to n1's track on TopMetal1. load_range is
+labelled on its band track, and pd, run, g8, n1, n2 and fol are labelled in the top cell for the
+benches' probes.
+
+`make gds` also writes a LEF abstract of the core, build/gds/frost_drive.lef, beside the GDS
+(layout/lef.py), so that a digital flow can place frost_drive as a CLASS BLOCK macro. It holds
+the core's size and one pin for each port of the frost_drive subcircuit, on that net's own metal
+under its label (vdd and vss on Metal1, the others on Metal4), and all other metal from Metal1 to
+TopMetal1 as obstruction. The core sign-off (signoff/frost_drive_core.toml) judges it in its lef
+check. Neither file is committed.
 
 Wiring capacitance of the extracted core against the estimates that the schematic twin carries
 (wiring bench, `signoff run signoff/frost_drive.toml`, extracted layout):
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| n1 | 30 fF | 138.1 fF |
+| n1 | 30 fF | 211.9 fF |
 | n2 | 15 fF | 14.2 fF |
-| out | 60 fF | 55.1 fF |
-| fol | 20 fF | 35.0 fF |
+| out | 60 fF | 103.3 fF |
+| fol | 20 fF | 50.0 fF |
 
-n1 carries the long Metal4 track to the capacitors and the TopMetal1 bridge, which is large
-against the estimate but small beside CC1's 5 pF. The n2 figure is held to 15 fF by a row.
+n1 carries the long Metal4 track to the capacitors, M10b's gate bus and the TopMetal1 bridges,
+which is large against the estimate but small beside CC1's 5 pF. The n2 figure is held to 15 fF by a row.
 
 ## Model
 
@@ -337,14 +376,14 @@ configurations:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the seven blocks listed without layout so that LVS finds their subcircuits; the core's loop at tt and two extremes; the rule figures; the layout fault |
-| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the four circuit faults |
+| signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the seven blocks listed without layout so that LVS finds their subcircuits; the LEF abstract against the layout; the core's loop at tt and two extremes; the rule figures; the layout fault |
+| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the five circuit faults |
 
 Both configurations end SIGNOFF PASS. Every row of the specification is built and met, and so
-are the power-down and defined-start rows. signoff/pending lists what is not built yet, the 500 pF range
-(load_range) and its fault, and CI prints that list after every run.
+are the rows of the power-down, the defined start and the 500 pF range. signoff/pending is empty,
+since every part of the specification is built, and CI prints it after every run.
 
-Five planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
+Six planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
 signoff applies to a copy of the project:
 
 | Fault | Caught by |
@@ -354,6 +393,7 @@ signoff applies to a copy of the project:
 | the input pair drawn in the well of M11, on vdd (pair_well_on_vdd) | LVS, which finds tail shorted to vdd |
 | M10's source switch left at one minimum finger (m10_switch_minimum_width) | m10_switch_drop, 1.8 to 2.5 V at 2 mA against 50 mV |
 | the bound's reference source at a tenth of its width, in the schematic and the layout, so that the bound sits below n1's rest (bound_replica_tenth_density) | wake_excursion on the extracted core, 298 mV at tt and 355 mV at ff_hot against 50 mV |
+| the range gate's second input on load_range in place of run, in the schematic and the layout, so that M10b stays on in power-down with load_range high (range_gate_without_run) | range_wake_excursion on the extracted core, 222 to 344 mV over the corners against 50 mV |
 
 ## Running
 
@@ -382,7 +422,7 @@ machine, most of it the two sign-off runs.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top cell and its schematic twin |
-| layout/ | the layout script, the rule figures (check_rules.py) and the picture's generator |
+| layout/ | the layout script, the LEF writer it calls (lef.py), the rule figures (check_rules.py) and the picture's generator |
 | benches/ | plain ngspice decks, one a bench, crossings.toml (the corners of `make crossings`), budgets.toml and spread.toml (the runs of `make budgets` and `make spread`) |
 | frostdrive/ | measurement code used by the benches' post scripts, the loop model with its bench and budgets (model/), and the generators of the load sweep, crossings, settling spread, plots and datasheet |
 | tests/ | tests of the measurement code, the wiring sums, the rule figures, the loop model, the budgets, and the readers of the plots and the datasheet; small inputs in tests/cases/, planted faults in tests/faults/ |

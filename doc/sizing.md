@@ -75,10 +75,10 @@ the switch, pd and wake benches (`signoff sim`, schematic, every corner).
 | XMS7, M7's source switch | 20/0.45 um | about 20 Ohm against 1/gm7 of 2.7 kOhm, so gm3 loses under 1% |
 | XMC3, g8 clamp | 4/0.45 um pMOS | holds g8 at vdd against the keeper while the bias returns, about 5 fF on g8 |
 | XMC1, vbn clamp | 2/0.45 um | sinks the 10 uA reference with vbn a few mV above vss |
-| XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises 262 to 309 ns after pd falls (extracted, every corner). The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
+| XMD1 and XMD3, release delay | 2.5 uA into 100 um2 of gate | run rises 272 to 318 ns after pd falls (extracted, every corner). The follower needs about 100 ns to recover on M14's 10 uA, and n1 follows it |
 
 The release delay comes from the bias current and a gate capacitance, so it moves little over the
-corners: the wake bench reads 262 to 309 ns from pd falling to run (`signoff run`, extracted),
+corners: the wake bench reads 272 to 318 ns from pd falling to run (`signoff run`, extracted),
 which includes the detector's own settling as the bias returns.
 
 ## Defined-start devices
@@ -104,3 +104,19 @@ The detector holds run low until the supply reaches 2.44 to 2.68 V on a 100 us r
 fall again 0.14 to 0.20 V lower (powerup_slow, schematic); the extracted figures are in the
 datasheet.
 
+
+## 500 pF range devices
+
+The sections copy M9 and M10, so their sizes follow from those devices. The switches were sized
+for the slewing current and then checked with the switch bench, and XCR with the range bench
+(`signoff sim`, schematic first, then the extracted core, every corner).
+
+| Device | Size | Reason |
+|---|---|---|
+| M9b | 80/0.5 um pMOS, eight fingers, gate on g8 | a copy of M9, so pull-up and pull-down double together and n1 and n2 keep their rest levels. Its gate is on g8 in both ranges and lowers the mirror pole from about 190 to 130 MHz at ss_hot |
+| M10b | 280/1 um nMOS, 40 fingers, gate on n1 | a copy of M10. Its gate adds about 1.4 pF to n1 in both ranges |
+| XMS9B | 160/0.45 um pMOS, 16 fingers | 43 mV at ss_hot with 2 mA drawn from out, shared with M9, which has no switch. At 120 um it gave 54.5 mV against the design row of 50 mV |
+| XMS10B | 112/0.45 um nMOS, 16 fingers | M10's switch again, 18.5 mV at ss_hot with 2 mA shared with M10 |
+| XCR | 3.1 x 3.1 um cap_cmim, 15 fF, from range_on to n1 | gives back the 70 fC that M10b's channel takes from n1 when XMS10B closes, 15 fF times the supply. 15 fF left 3.9 mV at tt, where 25 and 35 fF overcorrected to 13 and 27 mV (range bench, schematic) |
+| XMR1 to XMR4, range gate | 4/0.45 um | NAND of run and load_range, so the sections are off in power-down. Its output range_onb drives XMS9B's 0.3 pF of gate within a few ns |
+| XMR5 and XMR6, inverter | 8/0.45 um pMOS, 4/0.45 um nMOS | range_on for XMS10B and XCR. The layout draws the pMOS as two 4 um fingers in parallel, which LVS merges, to keep its gate bus under the inp line |
