@@ -57,6 +57,8 @@ XC6W d6w g6 0 0 sg13_hv_pmos w=25.1u l=1u ng=4
 * The supply-ready detector's hysteresis leaves gmin and source stepping no path to
 * the operating point, so it comes from 10 us of transient from rest, as at power-up.
 * Steps over 1 ns in its first moments overflow the models at some corners.
+* The copies' currents are the devices' own, since the sources' currents at the end of
+* that transient still carry charging current.
 .control
 optran 0 0 0 1n 10u 0
 op
@@ -145,9 +147,9 @@ alter vd6l dc = -m6_vds
 alter vd6w dc = -m6_vds
 op
 
-let m1_copy_id = abs(i(vd1))
-let m1_longer_id = abs(i(vd1l))
-let m1_wider_id = abs(i(vd1w))
+let m1_copy_id = abs(@n.xc1.nsg13_hv_pmos[ids])
+let m1_longer_id = abs(@n.xc1l.nsg13_hv_pmos[ids])
+let m1_wider_id = abs(@n.xc1w.nsg13_hv_pmos[ids])
 let m1_copy_w = @n.xc1.nsg13_hv_pmos[w]
 let m1_copy_l = @n.xc1.nsg13_hv_pmos[l]
 let m1_copy_ng = @n.xc1.nsg13_hv_pmos[nf]
@@ -155,9 +157,9 @@ let m1_longer_l = @n.xc1l.nsg13_hv_pmos[l]
 let m1_wider_w = @n.xc1w.nsg13_hv_pmos[w]
 print m1_copy_id m1_longer_id m1_wider_id m1_copy_w m1_copy_l m1_copy_ng m1_longer_l m1_wider_w
 
-let m3_copy_id = abs(i(vd3))
-let m3_longer_id = abs(i(vd3l))
-let m3_wider_id = abs(i(vd3w))
+let m3_copy_id = abs(@n.xc3.nsg13_hv_nmos[ids])
+let m3_longer_id = abs(@n.xc3l.nsg13_hv_nmos[ids])
+let m3_wider_id = abs(@n.xc3w.nsg13_hv_nmos[ids])
 let m3_copy_w = @n.xc3.nsg13_hv_nmos[w]
 let m3_copy_l = @n.xc3.nsg13_hv_nmos[l]
 let m3_copy_ng = @n.xc3.nsg13_hv_nmos[nf]
@@ -165,9 +167,9 @@ let m3_longer_l = @n.xc3l.nsg13_hv_nmos[l]
 let m3_wider_w = @n.xc3w.nsg13_hv_nmos[w]
 print m3_copy_id m3_longer_id m3_wider_id m3_copy_w m3_copy_l m3_copy_ng m3_longer_l m3_wider_w
 
-let m5_copy_id = abs(i(vd5))
-let m5_longer_id = abs(i(vd5l))
-let m5_wider_id = abs(i(vd5w))
+let m5_copy_id = abs(@n.xc5.nsg13_hv_nmos[ids])
+let m5_longer_id = abs(@n.xc5l.nsg13_hv_nmos[ids])
+let m5_wider_id = abs(@n.xc5w.nsg13_hv_nmos[ids])
 let m5_copy_w = @n.xc5.nsg13_hv_nmos[w]
 let m5_copy_l = @n.xc5.nsg13_hv_nmos[l]
 let m5_copy_ng = @n.xc5.nsg13_hv_nmos[nf]
@@ -175,9 +177,9 @@ let m5_longer_l = @n.xc5l.nsg13_hv_nmos[l]
 let m5_wider_w = @n.xc5w.nsg13_hv_nmos[w]
 print m5_copy_id m5_longer_id m5_wider_id m5_copy_w m5_copy_l m5_copy_ng m5_longer_l m5_wider_w
 
-let m6_copy_id = abs(i(vd6))
-let m6_longer_id = abs(i(vd6l))
-let m6_wider_id = abs(i(vd6w))
+let m6_copy_id = abs(@n.xc6.nsg13_hv_pmos[ids])
+let m6_longer_id = abs(@n.xc6l.nsg13_hv_pmos[ids])
+let m6_wider_id = abs(@n.xc6w.nsg13_hv_pmos[ids])
 let m6_copy_w = @n.xc6.nsg13_hv_pmos[w]
 let m6_copy_l = @n.xc6.nsg13_hv_pmos[l]
 let m6_copy_ng = @n.xc6.nsg13_hv_pmos[nf]

@@ -135,20 +135,39 @@ def span_text(found):
 
 
 class Grid:
-    """Figures of the runs at the nominal input, by range, bench, corner and load."""
+    """Figures of the runs at the nominal input, by range, bench, corner and load. A run that
+    gave no figures reads as None, with signoff's reason in voids."""
 
     def __init__(self, log):
-        self.figures = {}
-        for run, figures in log.figures.items():
-            if run.param("vin") is None:
-                self.figures[(range_of(run), run.bench, run.corner, load_of(run))] = figures
+        self.figures, self.voids = {}, {}
+        for runs, into in ((log.figures, self.figures), (log.voids, self.voids)):
+            for run, value in runs.items():
+                if run.param("vin") is None:
+                    into[(range_of(run), run.bench, run.corner, load_of(run))] = value
 
     def __call__(self, level, bench, corner, value):
-        figures = self.figures.get((level, bench, corner, value))
+        key = (level, bench, corner, value)
+        if key in self.voids:
+            return None
+        figures = self.figures.get(key)
         if figures is None:
             raise SimLogError(f"the log has no {bench} run in the {RANGE_NAMES[level]} at "
                               f"{corner} and {picofarads(value)}")
         return figures
+
+    def known(self, level, bench, corner, value):
+        figures = self(level, bench, corner, value)
+        if figures is None:
+            raise SimLogError(f"the {bench} run in the {RANGE_NAMES[level]} at {corner} and "
+                              f"{picofarads(value)} gave no figures: "
+                              f"{self.voids[(level, bench, corner, value)]}")
+        return figures
+
+
+def short_reason(reason):
+    """signoff's reason for a run with no figures, without the bench name and log path."""
+    text = reason.split("; see ")[0]
+    return text.rsplit(": ", 1)[-1] if ": " in text else text
 
 
 def advice(log, grid, rows, corners, load_values):
@@ -174,6 +193,8 @@ def advice(log, grid, rows, corners, load_values):
         level = range_of(run)
         if run.bench == "loop" and any(row.outside(figures[row.figure]) for row in judged[level]):
             holds[level][load_of(run)] = False
+    for run in log.voids:
+        holds[range_of(run)][load_of(run)] = False
     holding = {level: spans(load_values, holds[level]) for level in RANGES}
 
     if limits[0] == limits[1]:
@@ -185,8 +206,8 @@ def advice(log, grid, rows, corners, load_values):
         "## Choosing the range",
         "",
         f"{held_to} At every corner of this sweep, and at every input that it runs, the "
-        f"{RANGE_NAMES[0]} holds all three {span_text(holding[0])}, and the {RANGE_NAMES[1]} "
-        f"{span_text(holding[1])}.",
+        f"{RANGE_NAMES[0]} holds all three, with every run giving its figures, "
+        f"{span_text(holding[0])}, and the {RANGE_NAMES[1]} {span_text(holding[1])}.",
     ]
     both = [(max(a[0], b[0]), min(a[1], b[1])) for a in holding[0] for b in holding[1]
             if max(a[0], b[0]) <= min(a[1], b[1])]
@@ -243,10 +264,11 @@ def write(log, configuration, netlists, folder, corners, loads, command):
                   "choice is:", "", f"| Figure, {where} | Worst corner | Value |", "|---|---|---|"]
         for name, pick in WORST:
             bench = next((bench for bench in BENCHES
-                          if name in grid(level, bench, corners[0], nominal_load)), None)
+                          if name in grid.known(level, bench, corners[0], nominal_load)), None)
             if bench is None:
                 raise SimLogError(f"neither bench prints {name}")
-            values = {corner: grid(level, bench, corner, nominal_load)[name] for corner in corners}
+            values = {corner: grid.known(level, bench, corner, nominal_load)[name]
+                      for corner in corners}
             corner = pick(values, key=values.get)
             title, unit = TITLES[name]
             lines.append(f"| {title} | {corner} | {number(values[corner])} {unit} |")
@@ -288,7 +310,11 @@ def write(log, configuration, netlists, folder, corners, loads, command):
                 for value in load_values:
                     cells = []
                     for corner in corners:
-                        figure = grid(level, bench, corner, value)[name]
+                        figures = grid(level, bench, corner, value)
+                        if figures is None:
+                            cells.append("no value")
+                            continue
+                        figure = figures[name]
                         text = number(figure)
                         if row is not None and row.outside(figure):
                             text += " (outside)"
@@ -305,7 +331,7 @@ def write(log, configuration, netlists, folder, corners, loads, command):
         for run in level_runs:
             level = range_of(run)
             figures = log.figures[run]
-            base = grid(level, run.bench, run.corner, load_of(run))
+            base = grid.known(level, run.bench, run.corner, load_of(run))
             for name in figures:
                 shift[name] = max(shift.get(name, 0.0), abs(figures[name] - base[name]))
                 row = rows[level].get((run.bench, name))
@@ -327,6 +353,19 @@ def write(log, configuration, netlists, folder, corners, loads, command):
         ]
 
     lines += advice(log, grid, rows, corners, load_values)
+
+    # Runs with no figures
+    if log.voids:
+        lines += ["## Runs that gave no figures", "",
+                  "These runs printed no figures, so their cells above read \"no value\". Each "
+                  "counts as outside every limit of its range.", "",
+                  "| Bench | Range | Load | Input | Corner | Reason |", "|---|---|---|---|---|---|"]
+        for run, reason in sorted(log.voids.items(), key=lambda item: (
+                range_of(item[0]), item[0].bench, load_of(item[0]), item[0].corner)):
+            lines.append(f"| {run.bench} | {RANGE_NAMES[range_of(run)]} | "
+                         f"{picofarads(load_of(run))} | {run.param('vin') or NOMINAL_INPUT} V | "
+                         f"{run.corner} | {short_reason(reason)} |")
+        lines.append("")
 
     # Misses
     lines += ["## Outside the limits", ""]
@@ -361,7 +400,7 @@ def main(argv=None):
     loads = options.loads.split(",")
     try:
         log, configuration, netlists = load(options.log, options.runs, options.config,
-                                            BENCHES, corners, {"cload": loads})
+                                            BENCHES, corners, {"cload": loads}, allow_void=True)
         text, misses = write(log, configuration, netlists, options.runs, corners, loads,
                              options.command)
     except SimLogError as error:
@@ -369,8 +408,8 @@ def main(argv=None):
         return 1
 
     Path(options.out).write_text(text)
-    print(f"load_sweep: wrote {options.out}, {len(log.figures)} runs, "
-          f"{len(misses)} values outside their range's limits")
+    print(f"load_sweep: wrote {options.out}, {len(log.figures)} runs with figures and "
+          f"{len(log.voids)} without, {len(misses)} values outside their range's limits")
     return 0
 
 

@@ -17,6 +17,9 @@ RUN_LINE = re.compile(r"(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*)"
 FIGURE = re.compile(rf"(?P<name>[A-Za-z_]\w*)=(?P<value>{NUMBER})")
 VERDICT = re.compile(r"row (?P<name>\w+), (?P<status>met|missed|not measured)\b(?P<rest>.*)")
 OUTSIDE = re.compile(r", (\d+) outside$")
+NO_VALUE = re.compile(r": (\d+) of \d+ runs gave no value")
+# How signoff words a run that printed no figures: its post script or ngspice failed
+VOID = re.compile(r"(the post of bench \w+ exited with \d+|ngspice): .*")
 FOOTER = "Not a sign-off."
 
 
@@ -56,12 +59,14 @@ class Verdict:
     name: str
     status: str
     outside: int
+    missing: int = 0
 
 
 @dataclass
 class SimLog:
     figures: dict = field(default_factory=dict)
     verdicts: dict = field(default_factory=dict)
+    voids: dict = field(default_factory=dict)
 
 
 def parse_figures(label, body):
@@ -77,12 +82,15 @@ def parse_figures(label, body):
     return figures
 
 
-def parse_verdict(line):
+def parse_verdict(line, allow_void=False):
     found = VERDICT.fullmatch(line)
     if found is None:
         raise SimLogError(f"unparsed row line: {line}")
     if found["status"] == "not measured":
-        raise SimLogError(line)
+        missing = NO_VALUE.match(found["rest"])
+        if not allow_void or missing is None:
+            raise SimLogError(line)
+        return Verdict(found["name"], found["status"], None, int(missing.group(1)))
     count = OUTSIDE.search(found["rest"])
     if count:
         outside = int(count.group(1))
@@ -91,8 +99,9 @@ def parse_verdict(line):
     return Verdict(found["name"], found["status"], outside)
 
 
-def parse_log(text, benches):
-    """Runs and row verdicts from the standard output of one `signoff sim`."""
+def parse_log(text, benches, allow_void=False):
+    """Runs and row verdicts from the standard output of one `signoff sim`. With allow_void, a
+    run that printed no figures is kept with signoff's reason in voids."""
     log = SimLog()
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -100,7 +109,7 @@ def parse_log(text, benches):
         if not line:
             continue
         if line.startswith("row "):
-            verdict = parse_verdict(line)
+            verdict = parse_verdict(line, allow_void)
             log.verdicts[verdict.name] = verdict
             continue
         if line.startswith(FOOTER):
@@ -112,9 +121,12 @@ def parse_log(text, benches):
             raise SimLogError(f"line {number} is not a figure, row or footer line: {line}")
         params = tuple(tuple(item.split("=", 1)) for item in found["params"].split())
         run = Run(found["bench"], found["corner"], params)
-        if run in log.figures:
+        if run in log.figures or run in log.voids:
             raise SimLogError(f"{run.label} is printed twice")
-        log.figures[run] = parse_figures(run.label, found["body"])
+        if allow_void and VOID.fullmatch(found["body"]):
+            log.voids[run] = found["body"]
+        else:
+            log.figures[run] = parse_figures(run.label, found["body"])
 
     # signoff ends with its footer; a log without one was cut short.
     if not ended:
@@ -223,8 +235,10 @@ def check_runs(log, configuration, benches, corners, swept):
         wanted = {(corner, params) for corner in corners
                   for params in expected_params(rows, swept)}
         runs = [run for run in log.figures if run.bench == bench]
+        if not runs:
+            raise SimLogError(f"no run of {bench} printed figures")
         found = {(run.corner, tuple(sorted((k, spice_value(v)) for k, v in run.params)))
-                 for run in runs}
+                 for run in runs + [run for run in log.voids if run.bench == bench]}
         missing = wanted - found
         extra = found - wanted
         if missing:
@@ -261,6 +275,12 @@ def check_verdicts(log, configuration, benches, swept):
         verdict = log.verdicts.get(row.name)
         if verdict is None:
             raise SimLogError(f"signoff printed no verdict for row {row.name}")
+        voids = sum(applies(row, run, swept) for run in log.voids)
+        if voids != verdict.missing:
+            raise SimLogError(f"row {row.name}: signoff counts {verdict.missing} runs with no "
+                              f"value, the log has {voids}")
+        if verdict.outside is None:
+            continue
         outside = sum(row.outside(value) for value in values)
         if outside != verdict.outside:
             raise SimLogError(f"row {row.name}: signoff counts {verdict.outside} values outside, "
@@ -290,7 +310,8 @@ def read_netlists(folder, configuration, benches):
     return {bench: ", ".join(sorted(kinds)) for bench, kinds in netlists.items()}
 
 
-def load(log_path, folder, configuration_path, benches, corners, swept=None, root="."):
+def load(log_path, folder, configuration_path, benches, corners, swept=None, root=".",
+         allow_void=False):
     """Read and cross-check one sim log; return the log, configuration and netlists."""
     swept = swept or {}
     try:
@@ -301,7 +322,7 @@ def load(log_path, folder, configuration_path, benches, corners, swept=None, roo
     unknown = [corner for corner in corners if corner not in configuration.corners]
     if unknown:
         raise SimLogError(f"{configuration_path} has no corner {unknown[0]}")
-    log = parse_log(text, benches)
+    log = parse_log(text, benches, allow_void)
     check_runs(log, configuration, benches, corners, swept)
     check_verdicts(log, configuration, benches, swept)
     netlists = read_netlists(folder, configuration, benches)

@@ -202,7 +202,8 @@ def test_load_sweep_file(tmp_path):
             "at least 55 deg |") in text
     assert ("| Gain margin | 500 pF range | 50 pF | 1.25 V | ff_cold | 8.122 dB | "
             "at least 10 dB |") in text
-    assert ("the 200 pF range holds all three only at 200 pF, and the 500 pF range from "
+    assert ("the 200 pF range holds all three, with every run giving its figures, only at "
+            "200 pF, and the 500 pF range from "
             "200 to 500 pF. Either range will do only at 200 pF.") in text
 
 
@@ -258,11 +259,60 @@ def test_load_sweep_fails_without_range_rows(tmp_path, capsys):
     assert "no run of the 500 pF range" in refused_sweep(folder, capsys)
 
 
-def test_load_sweep_fails_on_a_void_run(tmp_path, capsys):
+VOID_STEP = ("step ff_cold cload=50p range_high=1: the post of bench step exited with 1: post: "
+             "step: the output has not settled; see build/step/post.log")
+VOID_VERDICT = ("row range_settle_fall, not measured: 1 of 6 runs gave no value: at ff_cold "
+                "cload=50p range_high=1, the post of bench step exited with 1")
+
+
+def void_case(tmp_path):
+    """The sweep case with one step run of the 500 pF range that gave no figures."""
     folder = copy_case(SWEEP, tmp_path / "case")
-    replace_line(folder / "sim.log", "loop tt cload=200p:",
-                 "loop tt cload=200p: the post of bench loop exited with 1")
-    assert "exited with 1" in refused_sweep(folder, capsys)
+    replace_line(folder / "sim.log", "step ff_cold cload=50p range_high=1:", VOID_STEP)
+    replace_line(folder / "sim.log", "row range_settle_fall,", VOID_VERDICT)
+    return folder
+
+
+def test_verdict_not_measured_counts_runs():
+    verdict = parse_verdict(VOID_VERDICT, allow_void=True)
+    assert (verdict.status, verdict.outside, verdict.missing) == ("not measured", None, 1)
+    with pytest.raises(SimLogError, match="not measured"):
+        parse_verdict("row ugf, not measured: the bench is missing", allow_void=True)
+
+
+def test_load_keeps_a_void_run_only_when_allowed(tmp_path):
+    folder = void_case(tmp_path)
+    args = (folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
+            ["tt", "ff_cold"], {"cload": SWEEP_LOADS})
+    with pytest.raises(SimLogError):
+        load(*args)
+    log, _, _ = load(*args, allow_void=True)
+    assert [run.label for run in log.voids] == ["step ff_cold cload=50p range_high=1"]
+
+
+def test_load_refuses_a_void_count_that_disagrees(tmp_path):
+    folder = void_case(tmp_path)
+    replace_line(folder / "sim.log", "row range_settle_fall,", VOID_VERDICT.replace("1 of 6", "2 of 6"))
+    with pytest.raises(SimLogError, match="2 runs with no value, the log has 1"):
+        load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
+             ["tt", "ff_cold"], {"cload": SWEEP_LOADS}, allow_void=True)
+
+
+def test_load_sweep_records_a_void_run(tmp_path):
+    folder = void_case(tmp_path)
+    out = tmp_path / "load_sweep.md"
+    assert load_sweep.main(sweep_args(folder, out)) == 0
+    text = out.read_text()
+    assert "| 50 pF | 231.2 | no value |" in text
+    assert ("| step | 500 pF range | 50 pF | 1.25 V | ff_cold | the output has not settled |"
+            in text)
+    assert "the 500 pF range from 200 to 500 pF" in text
+
+
+def test_load_sweep_fails_on_a_garbled_run(tmp_path, capsys):
+    folder = copy_case(SWEEP, tmp_path / "case")
+    replace_line(folder / "sim.log", "loop tt cload=200p:", "loop tt cload=200p: the loop failed")
+    assert "the loop failed" in refused_sweep(folder, capsys)
 
 
 def test_crossings_file(tmp_path):

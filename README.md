@@ -144,8 +144,9 @@ spare. The power-up overshoot that the same mode once caused is gone, since run 
 supply-ready detector. Both are described in doc/failures.md and named in the datasheet.
 
 The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
-the extracted core, in both load ranges). At 50 pF the gain margin falls to 4.6 dB at ff_cold (6.6 dB at tt), under
-the 10 dB that the 200 pF row asks, while 500 pF keeps 55.3 degrees of phase margin. The
+the extracted core, in both load ranges). In the 200 pF range the gain margin falls to 2.1 dB at
+50 pF (ff_cold, 3.8 dB at tt), under the 10 dB that the 200 pF row asks, and the phase margin to
+54.6 degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. The
 crossings of the specification's ranges that the locked corners do not pair are in
 doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
 power-down and defined-start rows among them.
@@ -216,8 +217,12 @@ edge, and takes it back on the falling edge, so the switch-over now moves the ou
 millivolts (doc/failures.md has the story).
 
 The compensation is the same in both ranges, with no switch in it, since a switch there would be
-a new resistance in the zeros. We recommend load_range low for loads of 150 to 300 pF and high
-for 300 to 600 pF. The load sweep of both ranges is in doc/load_sweep.md.
+a new resistance in the zeros. The load sweep of both ranges (doc/load_sweep.md) finds every
+loop figure within its limits at every corner from 200 to 400 pF in the 200 pF range and from 300
+to 600 pF in the 500 pF range. We recommend load_range low for loads of 160 to 350 pF and high for
+350 to 600 pF. The 500 pF range must not drive a small load: at 200 pF its gain margin is 8.3 dB
+at ff_cold, at 100 pF the loop is unstable there (gain margin -14 dB), and at 50 pF the step never
+settles at four corners.
 
 ## Ports
 

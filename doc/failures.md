@@ -293,3 +293,24 @@ The library writes its preprocessed modules under fixed names in the temporary f
 deletes each after loading it, so the second build lost the file that the first had just
 deleted. Fix: layout/frost_drive.py gives each build a temporary folder of its own before it
 loads the library.
+
+## Budget decks without an operating point
+
+With the range's devices in the twin, the budget_op deck's plain op fell back to a transient and
+stopped with "timestep too small", because the supply-ready detector's hysteresis leaves gmin and
+source stepping no path, as on every other bench. With the operating point from 10 us of
+transient from rest (optran), as the other benches take it, the check that each copy of a
+budgeted device carries its device's current then failed: the copy of M3 read 10.62 uA against
+M3's 10.66 uA. The copies' currents were read from their drain sources, which at the end of that
+transient still carry some charging current, while the copy itself carried M3's current to six
+digits (the device's own ids). Fix: both budget decks take optran, and the copies' currents are
+read from the devices.
+
+## 500 pF range on a small load
+
+The load sweep in both ranges (doc/load_sweep.md) shows that the 500 pF range must not drive a
+small load. At 100 pF its gain margin is -14 dB at ff_cold, so the loop oscillates there, and at
+50 pF the step bench finds the output not settled at four corners. This is the expected price of
+twice the output stage's transconductance, and the datasheet and README say which range to pick
+for which load. Nothing in the design was changed for it, since the range is specified from 400
+to 600 pF.
