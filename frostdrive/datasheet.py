@@ -513,8 +513,9 @@ def range_section(run, folder):
 
 def figures_section(run, folder, figures):
     benches = list(dict.fromkeys(file.partition("/")[0] for file, *_ in figures))
-    lines = [f"From the {', '.join(benches[:-1])} and {benches[-1]} benches of `{run.command}`, "
-             "over the five corners:", "",
+    named = (f"the {benches[0]} bench" if len(benches) == 1
+             else f"the {', '.join(benches[:-1])} and {benches[-1]} benches")
+    lines = [f"From {named} of `{run.command}`, over the five corners:", "",
              "| Figure | Least | Typical (tt) | Greatest | Bench | Netlist |",
              "|---|---|---|---|---|---|"]
     for file, name, about, unit in figures:
