@@ -52,7 +52,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Keeper beside M7, M14 at 10 uA, falling edge budgeted on its own.
      - Partly covered. The step bench probes n1, n2 and the follower on the extracted core and
        prints overshoot_mv, undershoot_mv and n2_low_ns at every corner (81 mV and 239 ns at
-       tt, 100 mV at ff_hot, 99.9 mV at the crossing of slow hot transistors with
+       tt, 100 mV at ff_hot, 104.6 mV at the crossing of slow hot transistors with
        best-case passives in doc/crossings.md). The power-up overshoot that the same mode caused
        is gone since the supply-ready detector holds run until the pair has its headroom:
        powerup_overshoot is 0.11 to 0.21 mV (see W3), and 0.11 to 0.21 mV with pd held high
@@ -70,8 +70,8 @@ cover, and where a cover is partial, the entry says what is left out.
        100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 353 uA/V at ss_hot), and
        the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
        extracted core the loop holds 77.4 degrees and 15.4 dB at the worst locked corners, and
-       at the crossing of slow hot transistors with best-case passives 77.5 degrees and
-       19.6 dB, and at fast transistors, 3.0 V and 105 C 77.6 degrees and 19.2 dB, recorded in
+       at the crossing of slow hot transistors with best-case passives 77.1 degrees and
+       17.9 dB, and at fast transistors, 3.0 V and 105 C 77.2 degrees and 17.6 dB, recorded in
        doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
        as a corner of CI.
    * - R5
@@ -195,7 +195,7 @@ cover, and where a cover is partial, the entry says what is left out.
        5.0 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
        n1, which falls by 60 to 79 mV as pd rises. That fall is CC2 carrying the follower's drop,
        not a clamp, and the release delay of M2 takes it back. At the crossings the entry is
-       4.7 mV at worst (doc/crossings.md).
+       4.6 mV at worst (doc/crossings.md).
    * - M2
      - Released from ground, n1 is owed 4.8 pC, and the output moves by about dV(n1) (CC1 + C(n1)
        + CC2) / CC1 when M9 and M10 return. fol falls through CC2 while M14 is off.
@@ -222,7 +222,9 @@ cover, and where a cover is partial, the entry says what is left out.
        n1 has moved by 0.02 mV and n2 by 1.7 mV at tt (range bench, extracted). The range bench
        switches load_range both ways with 1.25 V held on 200 and on 500 pF, and the output moves
        by 3.5 to 5.0 mV over the corners (row range_switch_excursion, at most 20 mV), back within
-       1 mV in 45 to 59 ns (range_switch_time, at most 2 us). Closing M10b's source switch still
+       1 mV in 45 to 59 ns (range_switch_time, at most 2 us), and by up to 7.9 mV at the
+       crossings (fast transistors at 3.0 V, where XCR's charge, 15 fF times the supply, falls
+       short; doc/crossings.md). Closing M10b's source switch still
        draws about 70 fC from n1, which gave about 30 mV before XCR, 15 fF from range_on to n1,
        gave it back (doc/failures.md). The fault range_gate_without_run, the range gate without
        run, is caught by range_wake_excursion (222 to 344 mV over the corners against 50 mV).

@@ -21,6 +21,9 @@ NO_VALUE = re.compile(r": (\d+) of \d+ runs gave no value")
 # How signoff words a run that printed no figures: its post script or ngspice failed
 VOID = re.compile(r"(the post of bench \w+ exited with \d+|ngspice): .*")
 FOOTER = "Not a sign-off."
+# signoff prints the first 30 figures of a run and counts the rest
+MORE = re.compile(r"(?P<head>.*) and (?P<more>\d+) more")
+PRINTED = re.compile(rf"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>{NUMBER})\s*$", re.MULTILINE)
 
 
 class SimLogError(Exception):
@@ -67,6 +70,7 @@ class SimLog:
     figures: dict = field(default_factory=dict)
     verdicts: dict = field(default_factory=dict)
     voids: dict = field(default_factory=dict)
+    more: dict = field(default_factory=dict)
 
 
 def parse_figures(label, body):
@@ -123,10 +127,15 @@ def parse_log(text, benches, allow_void=False):
         run = Run(found["bench"], found["corner"], params)
         if run in log.figures or run in log.voids:
             raise SimLogError(f"{run.label} is printed twice")
-        if allow_void and VOID.fullmatch(found["body"]):
-            log.voids[run] = found["body"]
-        else:
-            log.figures[run] = parse_figures(run.label, found["body"])
+        body = found["body"]
+        if allow_void and VOID.fullmatch(body):
+            log.voids[run] = body
+            continue
+        cut = MORE.fullmatch(body)
+        if cut:
+            body = cut["head"]
+            log.more[run] = int(cut["more"])
+        log.figures[run] = parse_figures(run.label, body)
 
     # signoff ends with its footer; a log without one was cut short.
     if not ended:
@@ -310,6 +319,37 @@ def read_netlists(folder, configuration, benches):
     return {bench: ", ".join(sorted(kinds)) for bench, kinds in netlists.items()}
 
 
+def run_folder(folder, run):
+    """The folder that signoff sim gives a run, such as loop/tt_cload_160p."""
+    name = "_".join([run.corner] + [f"{key}_{value}" for key, value in run.params])
+    return Path(folder) / "spec" / run.bench / name
+
+
+def complete(log, folder):
+    """Figures that the log counts but does not print, from each run's own logs."""
+    for run, count in log.more.items():
+        path = run_folder(folder, run)
+        found = {}
+        for name in ("run.log", "post.log"):
+            try:
+                text = (path / name).read_text()
+            except FileNotFoundError:
+                continue
+            except OSError as error:
+                raise SimLogError(f"{path / name}: {error}") from None
+            found.update({hit["name"]: float(hit["value"]) for hit in PRINTED.finditer(text)})
+        figures = log.figures[run]
+        for name, value in figures.items():
+            if name not in found or not math.isclose(found[name], value, rel_tol=1e-4, abs_tol=1e-12):
+                raise SimLogError(f"{run.label}: the log prints {name}={value:g}, {path} "
+                                  f"gives {found.get(name)}")
+        extra = {name: value for name, value in found.items() if name not in figures}
+        if len(extra) != count:
+            raise SimLogError(f"{run.label}: the log counts {count} more figures, {path} "
+                              f"holds {len(extra)}")
+        figures.update(extra)
+
+
 def load(log_path, folder, configuration_path, benches, corners, swept=None, root=".",
          allow_void=False):
     """Read and cross-check one sim log; return the log, configuration and netlists."""
@@ -323,6 +363,7 @@ def load(log_path, folder, configuration_path, benches, corners, swept=None, roo
     if unknown:
         raise SimLogError(f"{configuration_path} has no corner {unknown[0]}")
     log = parse_log(text, benches, allow_void)
+    complete(log, folder)
     check_runs(log, configuration, benches, corners, swept)
     check_verdicts(log, configuration, benches, swept)
     netlists = read_netlists(folder, configuration, benches)

@@ -348,3 +348,41 @@ def test_crossing_labels():
     variants = [(("vin", "1.0"),), high, (("cload", "240p"),), ()]
     assert sorted(variants, key=crossings.variant_order) == [
         (), (("cload", "240p"),), (("vin", "1.0"),), high]
+
+
+# Runs whose figures the log cuts short
+
+CUT_RUN = "loop tt cload=200p: gain_db=121.06, ugf_mhz=5.662, pm_deg=84.482 and 2 more"
+CUT_LOG = ("gain_db = 121.06\nugf_mhz = 5.662\npm_deg = 84.482\nf180_mhz = 33.098\n"
+           "gain_margin_db = 17.696\n")
+
+
+def cut_case(tmp_path, post):
+    folder = copy_case(SWEEP, tmp_path / "case")
+    replace_line(folder / "sim.log", "loop tt cload=200p:", CUT_RUN)
+    run = folder / "spec" / "loop" / "tt_cload_200p"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(post)
+    return folder
+
+
+def cut_load(folder):
+    return load(folder / "sim.log", folder, folder / "config.toml", ("loop", "step"),
+                ["tt", "ff_cold"], {"cload": SWEEP_LOADS})
+
+
+def test_load_completes_a_cut_run_from_its_folder(tmp_path):
+    log, _, _ = cut_load(cut_case(tmp_path, CUT_LOG))
+    figures = [figures for run, figures in log.figures.items() if run.label == "loop tt cload=200p"]
+    assert figures == [{"gain_db": 121.06, "ugf_mhz": 5.662, "pm_deg": 84.482, "f180_mhz": 33.098,
+                        "gain_margin_db": 17.696}]
+
+
+@pytest.mark.parametrize("post, message", [
+    (CUT_LOG.replace("ugf_mhz = 5.662", "ugf_mhz = 2.831"), "gives 2.831"),
+    (CUT_LOG.replace("gain_margin_db = 17.696\n", ""), "counts 2 more figures"),
+    ("", "gives None"),
+])
+def test_load_refuses_a_cut_run_that_disagrees(tmp_path, post, message):
+    with pytest.raises(SimLogError, match=message):
+        cut_load(cut_case(tmp_path, post))

@@ -149,7 +149,9 @@ the extracted core, in both load ranges). In the 200 pF range the gain margin fa
 54.6 degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. The
 crossings of the specification's ranges that the locked corners do not pair are in
 doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
-power-down and defined-start rows among them.
+rows of the power-down, the defined start and the 500 pF range among them. The switch-over moves
+the output most at fast transistors with a 3.0 V supply, 7.9 mV, since XCR's charge scales with
+the supply while M10b's does not.
 
 ## Power-down
 

@@ -314,3 +314,10 @@ small load. At 100 pF its gain margin is -14 dB at ff_cold, so the loop oscillat
 twice the output stage's transconductance, and the datasheet and README say which range to pick
 for which load. Nothing in the design was changed for it, since the range is specified from 400
 to 600 pF.
+
+## Crossings report cut short by the log
+
+The range bench prints 38 figures, and signoff sim prints the first 30 of a run and counts the
+rest ("and 8 more"), so the crossings generator stopped on the range runs. Fix: frostdrive/simlog.py
+takes a run whose figures are cut short, reads the rest from the run's own logs, and refuses the
+run if the printed figures disagree with those logs or the count is wrong.
