@@ -65,7 +65,7 @@ XMB10 vgu run vss vss sg13_hv_nmos w=1u l=0.45u
 XMB11 vgu pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * 500 pF range: the output sections only with run and load_range both high
-* range_onb drives the pMOS source switch of M9b, about 0.25 pF of gate
+* range_onb drives XMS9B, M9b's pMOS source switch, about 0.3 pF of gate
 XMR1 range_onb load_range vdd vdd sg13_hv_pmos w=4u l=0.45u
 XMR2 range_onb run vdd vdd sg13_hv_pmos w=4u l=0.45u
 XMR3 range_onb run rstack vss sg13_hv_nmos w=4u l=0.45u

@@ -14,6 +14,7 @@ from pathlib import Path
 from frostdrive.measure.table import NUMBER
 from frostdrive.model import budgets, network, noise, offset
 from frostdrive.plots import PlotError, check_report, read_printed, read_text
+from frostdrive import simlog
 from frostdrive.simlog import SimLogError, read_configuration
 from layout.plot_layout import LayoutError, checkout
 
@@ -103,8 +104,10 @@ START = (
     ("powerup_slow/{corner}/post.log", "n1_release_high_mv", "The same, highest of three", "mV"),
 )
 
-# Both ranges side by side: bench, log, run folder in each range, figure, what it is, unit, places
-LOW_RANGE, HIGH_RANGE = "{corner}", "{corner}_cload_500p_range_high_1"
+# Both ranges side by side: bench, log, parameters of the run in each range, figure, what it
+# is, unit, places. The 200 pF range is at 200 pF and the 500 pF range at 500 pF.
+LOW_RANGE, HIGH_RANGE = {}, {"cload": "500p", "range_high": "1"}
+SUPPLY_AT = {"temp": "27", "vdd": "3.3"}
 RANGES = (
     ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "ugf_mhz", "Loop-gain unity frequency", "MHz", 2),
     ("loop", "post.log", LOW_RANGE, HIGH_RANGE, "pm_deg", "Phase margin", "deg", 1),
@@ -115,12 +118,10 @@ RANGES = (
     ("step", "post.log", LOW_RANGE, HIGH_RANGE, "slew_rise_v_us", "Slew rate, rising edge, 20% to 80%", "V/us", 2),
     ("step", "post.log", LOW_RANGE, HIGH_RANGE, "slew_fall_v_us", "Slew rate, falling edge, 20% to 80%", "V/us", 2),
     ("step", "post.log", LOW_RANGE, HIGH_RANGE, "undershoot_mv", "Undershoot, falling edge", "mV", 1),
-    ("supply", "post.log", "{corner}_temp_27_vdd_3.3", "{corner}_range_high_1_temp_27_vdd_3.3", "idd_ua",
+    ("supply", "post.log", SUPPLY_AT, {"range_high": "1", **SUPPLY_AT}, "idd_ua",
      "Supply current at 3.3 V and 27 C", "uA", 0),
-    ("stage3", "run.log", "{corner}", "{corner}_range_high_1", "gm3_ma_v", "Third-stage transconductance",
-     "mA/V", 2),
-    ("stage3", "run.log", "{corner}", "{corner}_range_high_1", "mirror_pole_mhz", "Mirror gate-node pole",
-     "MHz", 0),
+    ("stage3", "run.log", {}, {"range_high": "1"}, "gm3_ma_v", "Third-stage transconductance", "mA/V", 2),
+    ("stage3", "run.log", {}, {"range_high": "1"}, "mirror_pole_mhz", "Mirror gate-node pole", "MHz", 0),
     ("wake", "post.log", LOW_RANGE, HIGH_RANGE, "wake_excursion_mv",
      "Excursion of the wake-up after 100 us of power-down", "mV", 1),
     ("wake", "post.log", LOW_RANGE, HIGH_RANGE, "wake_time_ns", "That wake-up, pd falling to within 1 mV",
@@ -320,6 +321,13 @@ def read_model(folder):
     return data
 
 
+def run_folder(folder, bench, corner, params):
+    try:
+        return simlog.run_folder(folder, bench, corner, params)
+    except SimLogError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def printed(path, name):
     try:
         return read_printed(path, name)
@@ -501,8 +509,8 @@ def range_section(run, folder):
              "|---|---|---|---|---|---|"]
     for bench, log, low, high, name, about, unit, places in RANGES:
         cells = []
-        for pattern in (low, high):
-            found = {corner: printed(folder / bench / pattern.format(corner=corner) / log, name)
+        for params in (low, high):
+            found = {corner: printed(run_folder(folder, bench, corner, params) / log, name)
                      for corner in CORNERS}
             least, greatest = min(found.values()), max(found.values())
             cells.append(f"{number(least, places)} to {number(greatest, places)} "

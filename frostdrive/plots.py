@@ -22,12 +22,8 @@ from frostdrive.measure.loop import loop_curves  # noqa: E402
 from frostdrive.measure.step import window  # noqa: E402
 from frostdrive.measure.recover import HOLD_WINDOW, held_value  # noqa: E402
 from frostdrive.measure.table import NUMBER, WaveformError  # noqa: E402
-from frostdrive.simlog import (  # noqa: E402
-    SimLogError,
-    read_configuration,
-    read_netlists,
-    same_value,
-)
+from frostdrive import simlog  # noqa: E402
+from frostdrive.simlog import SimLogError, read_configuration, read_netlists  # noqa: E402
 from layout.plot_layout import LayoutError, checkout, draw_layout  # noqa: E402
 
 GENERATOR = "frostdrive/plots.py"
@@ -264,28 +260,10 @@ def read_corners(spec, bench, reader):
 
 
 def run_folder(spec, bench, corner, params):
-    """The one run folder of bench at corner with exactly these parameters, named as signoff
-    names them (tt_cload_500p_range_high_1)."""
-    keys = sorted(params)
-    pattern = re.compile(re.escape(corner) + "".join(rf"_{re.escape(key)}_([^_]+)" for key in keys))
-    folder = spec / bench
-    if not folder.is_dir():
-        raise PlotError(f"{folder}: no such folder")
-
-    found = []
-    for child in folder.iterdir():
-        match = pattern.fullmatch(child.name)
-        try:
-            if match and all(same_value(text, params[key])
-                             for text, key in zip(match.groups(), keys)):
-                found.append(child)
-        except SimLogError:
-            continue
-    if len(found) != 1:
-        wanted = " ".join(f"{key}={params[key]}" for key in keys)
-        raise PlotError(f"{folder}: {len(found)} run folders of {corner} {wanted}, "
-                        "one is expected")
-    return found[0]
+    try:
+        return simlog.run_folder(spec, bench, corner, params)
+    except SimLogError as error:
+        raise PlotError(str(error)) from None
 
 
 def deck_lines(path):

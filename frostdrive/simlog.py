@@ -319,16 +319,35 @@ def read_netlists(folder, configuration, benches):
     return {bench: ", ".join(sorted(kinds)) for bench, kinds in netlists.items()}
 
 
-def run_folder(folder, run):
-    """The folder that signoff sim gives a run, such as loop/tt_cload_160p."""
-    name = "_".join([run.corner] + [f"{key}_{value}" for key, value in run.params])
-    return Path(folder) / "spec" / run.bench / name
+def run_folder(spec, bench, corner, params):
+    """The one run folder of bench at corner with exactly these parameters, named as signoff
+    names them (tt_cload_500p_range_high_1), with values compared as numbers."""
+    keys = sorted(params)
+    pattern = re.compile(re.escape(corner) + "".join(rf"_{re.escape(key)}_([^_]+)" for key in keys))
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise SimLogError(f"{folder}: no such folder")
+
+    found = []
+    for child in folder.iterdir():
+        match = pattern.fullmatch(child.name)
+        try:
+            if match and all(same_value(text, params[key])
+                             for text, key in zip(match.groups(), keys)):
+                found.append(child)
+        except SimLogError:
+            continue
+    if len(found) != 1:
+        wanted = " ".join(f"{key}={params[key]}" for key in keys)
+        raise SimLogError(f"{folder}: {len(found)} run folders of {corner} {wanted}, "
+                          "one is expected")
+    return found[0]
 
 
 def complete(log, folder):
     """Figures that the log counts but does not print, from each run's own logs."""
     for run, count in log.more.items():
-        path = run_folder(folder, run)
+        path = run_folder(Path(folder) / "spec", run.bench, run.corner, dict(run.params))
         found = {}
         for name in ("run.log", "post.log"):
             try:

@@ -107,6 +107,12 @@ class Core:
         self.cut("via4", x, y)
         self.box("metal5", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via4t(self, x, y):
+        """Metal4 up to TopMetal1 in one place, the plate bridges' drop to n1's track."""
+        self.via45(x, y)
+        self.box("metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        self.cut("topvia1", x, y)
+
     def stack(self, x, y):
         """Metal1 to Metal4 in one place."""
         self.via12(x, y)
@@ -657,10 +663,7 @@ def build():
     core.via34(riser_x, cap_y + 1.55)
     core.box("metal4", riser_x - 0.15, cap_y + 1.3, riser_x + 0.15, cap_y + 1.8)
     core.box("topmetal1", cap_x + 0.35, track["n1"] - 1.25, cap_x + 2.75, cap_y + 2.81)
-    top_x = cap_x + 1.55
-    core.via45(top_x, track["n1"])
-    core.box("metal5", top_x - 0.31, track["n1"] - 0.31, top_x + 0.31, track["n1"] + 0.31)
-    core.cut("topvia1", top_x, track["n1"])
+    core.via4t(cap_x + 1.55, track["n1"])
 
     # XMB5's diode, and XMB6's drain down to the vdd rail
     ref = b["replica"].buses["ref"]
@@ -716,9 +719,7 @@ def build():
 
     # n1 to both top plates through one TopMetal1 bridge
     via_x = x + 12.8
-    core.via45(via_x, track["n1"])
-    core.box("metal5", via_x - 0.31, track["n1"] - 0.31, via_x + 0.31, track["n1"] + 0.31)
-    core.cut("topvia1", via_x, track["n1"])
+    core.via4t(via_x, track["n1"])
     core.box("topmetal1", x + 11.5, 9.0, x + 13.9, track["n1"] + 1.25)
     core.box("topmetal1", x + 11.5, track["n1"] - 1.25, cc1_x + 2.0, track["n1"] + 1.25)
     span["n1"] = (span["n1"][0], via_x + 0.3)

@@ -253,8 +253,9 @@ def range_run(folder):
     range reads twice the 200 pF range, plus the corner's number."""
     for bench, log, low, high, name, *_ in RANGES:
         for number, corner in enumerate(CORNERS):
-            for pattern, value in ((low, 10.0 + number), (high, 20.0 + 2 * number)):
-                path = folder / bench / pattern.format(corner=corner) / log
+            for params, value in ((low, 10.0 + number), (high, 20.0 + 2 * number)):
+                run = "_".join([corner] + [f"{key}_{params[key]}" for key in sorted(params)])
+                path = folder / bench / run / log
                 path.parent.mkdir(parents=True, exist_ok=True)
                 with path.open("a") as text:
                     text.write(f"{name} = {value:.10e}\n")
@@ -278,7 +279,7 @@ def test_range_case(tmp_path):
 def test_range_missing_run(tmp_path):
     run = range_run(tmp_path)
     shutil.rmtree(tmp_path / "wake" / "ff_cold_cload_500p_range_high_1")
-    with pytest.raises(DatasheetError, match="no such file"):
+    with pytest.raises(DatasheetError, match="0 run folders of ff_cold"):
         range_section(run, tmp_path)
 
 

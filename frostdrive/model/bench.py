@@ -137,7 +137,8 @@ def main(argv=None):
     parser.add_argument("--range-cload", default="500p",
                         help="load capacitance of the 500 pF range (default 500p)")
     parser.add_argument("--model-only", action="store_true",
-                        help="leave out the transistor loop and step, for the settling spread")
+                        help="the model of the 200 pF range alone, with no transistor loop and step, "
+                             "for the settling spread")
     options = parser.parse_args(argv)
 
     try:
@@ -153,11 +154,12 @@ def main(argv=None):
         # 200 pF range under the plain names, the 500 pF range in a folder of its own
         figures, record = range_figures(folder, header, netlist, vdd, options.cload, wiring, False,
                                         transistors_too)
-        high_folder = folder / RANGE_FOLDER
-        high_folder.mkdir(exist_ok=True)
-        high_figures, record[RANGE_FOLDER] = range_figures(high_folder, header, netlist, vdd, options.range_cload,
-                                                           wiring, True, transistors_too)
-        figures.update({f"{RANGE_PREFIX}{name}": value for name, value in high_figures.items()})
+        if transistors_too:
+            high_folder = folder / RANGE_FOLDER
+            high_folder.mkdir(exist_ok=True)
+            high_figures, record[RANGE_FOLDER] = range_figures(high_folder, header, netlist, vdd,
+                                                               options.range_cload, wiring, True, True)
+            figures.update({f"{RANGE_PREFIX}{name}": value for name, value in high_figures.items()})
         record["wiring"] = wiring
         record["figures"] = figures
         (folder / "model.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")

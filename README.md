@@ -213,8 +213,8 @@ the 200 pF range is M10b's 1.4 pF of gate on n1 and M9b's gate on g8, which lowe
 pole by about a third (to 130 MHz or more, row of at least 80 MHz).
 
 When XMS10B closes, M10b's source falls from the 0.36 V at which it floats and M10b's channel
-takes about 70 fC from n1 within a nanosecond, before RC lets CC1 share it. That kicked the output
-by about 30 mV. XCR, 15 fF of cap_cmim from range_on to n1, gives the charge back on the same
+takes about 70 fC from n1 within a nanosecond, before RC lets CC1 share it (exploratory runs of the
+range bench on the schematic). That kicked the output by 30.9 mV at tt on the extracted core. XCR, 15 fF of cap_cmim from range_on to n1, gives the charge back on the same
 edge, and takes it back on the falling edge, so the switch-over now moves the output by a few
 millivolts (doc/failures.md has the story).
 
