@@ -421,7 +421,7 @@ The measurement code in frostdrive/ reads the tables that the benches write with
 wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
 the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the
 plots need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
-PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 39 min 1 s in a fresh clone with an empty HOME on an 8-core
+PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 39 min 29 s in a fresh clone with an empty HOME on an 8-core
 machine, most of it the two sign-off runs. That is over the 30 minutes that CI aims at: the rows
 of the 500 pF range and its fault's five wake-up runs took it from 13 min 33 s.
 
