@@ -42,19 +42,18 @@ def variant_order(params):
     return (values.pop("range_high", 0.0), sorted(values.items()))
 
 
-def listing(items):
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
 def in_sentence(text):
     return text if text[:2].isupper() else text[:1].lower() + text[1:]
 
 
 def row_text(row):
-    text = f"{row.name}: {row.limit} {row.unit}"
     if row.corners:
-        text += ", at " + " and ".join(row.corners) + " only"
-    return text
+        return f"{row.name} (" + " and ".join(row.corners) + " only)"
+    return row.name
+
+
+def quoted(verdicts):
+    return [f"    {verdict.line}" for verdict in verdicts]
 
 
 def write(log, configuration, netlists, folder, configuration_path, benches, corners, command):
@@ -100,17 +99,17 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
         "Each bench prints every figure below. A figure whose label names a load range, load or "
         "input comes from the run at those settings, and a bare figure name from the bench as "
         "written, which holds load_range low except in the range bench. Where a row of the "
-        "sign-off judges a figure, its limit stands beside it, and a value outside is marked.",
+        "sign-off judges a figure, the row is named beside it. The verdicts below each table "
+        "are signoff's, as printed in its log of this run, and the figures stand as recorded.",
         "",
     ]
 
     # One table a bench, figures down and crossings across
-    misses, narrow = [], []
     for bench in benches:
         runs = [run for run in log.figures if run.bench == bench]
         variants = sorted({run.params for run in runs}, key=variant_order)
         lines += [f"## {bench.capitalize()} bench", "",
-                  "| Figure | " + " | ".join(corners) + " | Row and limit |",
+                  "| Figure | " + " | ".join(corners) + " | Rows |",
                   "|---|" + "---|" * (len(corners) + 1)]
         for params in variants:
             for name in log.figures[next(run for run in runs if run.params == params)]:
@@ -118,45 +117,34 @@ def write(log, configuration, netlists, folder, configuration_path, benches, cor
                 cells, judged = [], set()
                 for corner in corners:
                     run = next(run for run in runs if run.corner == corner and run.params == params)
-                    value = log.figures[run][name]
-                    rows = [row for row in configuration.rows
-                            if row.figure == name and applies(row, run, {})]
-                    text = number(value)
-                    for row in rows:
-                        judged.add(row)
-                        if row.outside(value):
-                            if row.corners and corner not in row.corners:
-                                text += " (outside, row at " + " and ".join(row.corners) + " only)"
-                                narrow.append((row, run, value))
-                            else:
-                                text += " (miss)"
-                                misses.append((row, run, value))
-                    cells.append(text)
-                rows_text = "; ".join(row_text(row) for row in sorted(judged, key=lambda r: r.name))
+                    cells.append(number(log.figures[run][name]))
+                    judged.update(row for row in configuration.rows
+                                  if row.figure == name and applies(row, run, {}))
+                rows_text = ", ".join(row_text(row) for row in sorted(judged, key=lambda r: r.name))
                 lines.append(f"| {label} | " + " | ".join(cells) + f" | {rows_text} |")
         lines.append("")
 
+        verdicts = [log.verdicts[row.name] for row in configuration.rows if row.bench == bench]
+        if verdicts:
+            lines += ["The verdicts on this bench's rows, as signoff printed them:", "",
+                      *quoted(verdicts), ""]
+
     # Summary
-    lines += ["## Misses", ""]
-    if misses:
-        lines += ["| Row | Crossing | Value | Limit |", "|---|---|---|---|"]
-        for row, run, value in misses:
-            where = run.corner + (f", {run_suffix(run.params)}" if run.params else "")
-            lines.append(f"| {row.name} | {where} | {number(value)} {row.unit} | "
-                         f"{row.limit} {row.unit} |")
-        lines.append("")
-    else:
-        lines += ["No row that holds at every corner is missed at any crossing.", ""]
-    for row in sorted({row for row, _, _ in narrow}, key=lambda r: r.name):
-        places = [(run.corner, value) for each, run, value in narrow if each is row]
-        lines += [
-            f"Row {row.name} ({in_sentence(row.about)}) holds at "
-            + " and ".join(row.corners) + " only. It reads "
-            + listing([f"{number(value)} {row.unit} at {corner}" for corner, value in places])
-            + f", outside its limit of {row.limit} {row.unit}.",
-            "",
-        ]
-    return "\n".join(lines), misses
+    missed = [log.verdicts[row.name] for row in configuration.rows
+              if row.bench in benches and log.verdicts[row.name].status == "missed"]
+    lines += ["## Missed rows", ""]
+    if not missed:
+        lines += ["Every verdict that signoff printed for these crossings is met.", ""]
+        return "\n".join(lines), missed
+    lines += ["The rows that signoff missed at these crossings:", "", *quoted(missed), ""]
+    rows = {row.name: row for row in configuration.rows}
+    for verdict in missed:
+        row = rows[verdict.name]
+        if row.corners:
+            lines += [f"Row {row.name} ({in_sentence(row.about)}) is judged at "
+                      + " and ".join(row.corners) + " only in the sign-off, so its miss here "
+                      "gates nothing.", ""]
+    return "\n".join(lines), missed
 
 
 def main(argv=None):
@@ -176,14 +164,14 @@ def main(argv=None):
     try:
         log, configuration, netlists = load(options.log, options.runs, options.config,
                                             benches, corners)
-        text, misses = write(log, configuration, netlists, options.runs, options.config,
+        text, missed = write(log, configuration, netlists, options.runs, options.config,
                              benches, corners, options.command)
     except SimLogError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
     Path(options.out).write_text(text)
-    print(f"crossings: wrote {options.out}, {len(log.figures)} runs, {len(misses)} misses")
+    print(f"crossings: wrote {options.out}, {len(log.figures)} runs, {len(missed)} rows missed")
     return 0
 
 

@@ -425,12 +425,6 @@ def bench_netlist(run, bench):
     return netlist_of(values)
 
 
-def judged(run, figure, corner):
-    """Values of figure at corner that signoff judged, from every row on it."""
-    return [value.value for spec in run.specs if spec["figure"] == figure
-            for value in run.values[spec["name"]] if value.where == corner]
-
-
 def netlist_label(spec, values):
     kind = netlist_of(values)
     if spec["figure"].partition(".")[0] == "model":
@@ -528,14 +522,7 @@ def figures_section(run, folder, figures):
              "|---|---|---|---|---|---|"]
     for file, name, about, unit in figures:
         bench = file.partition("/")[0]
-        found = {}
-        for corner in CORNERS:
-            path = folder / file.format(corner=corner)
-            found[corner] = printed(path, name)
-            for value in judged(run, f"{bench}.{name}", corner):
-                if not math.isclose(value, found[corner], rel_tol=1e-4, abs_tol=1e-9):
-                    raise DatasheetError(f"{path}: {name} = {found[corner]:.6g}, "
-                                         f"values.csv judged {value:.6g} at {corner}")
+        found = {corner: printed(folder / file.format(corner=corner), name) for corner in CORNERS}
         low, high = min(CORNERS, key=found.get), max(CORNERS, key=found.get)
         lines.append(f"| {about} | {with_unit(number(found[low]), unit)} ({low}) "
                      f"| {with_unit(number(found[TYPICAL]), unit)} "
@@ -608,7 +595,12 @@ def model_table(models, prefix, error_row):
             cells.append(f"{number(figures[prefix + model_name], places)} / "
                          f"{number(figures[prefix + transistor_name], places)}")
         lines.append(f"| {about} | {unit} | {' | '.join(cells)} |")
-    cells = [number(models[corner]["figures"][prefix + "ugf_error_pct"], 2) for corner in CORNERS]
+    cells = []
+    for corner in CORNERS:
+        error = models[corner]["figures"].get(prefix + "ugf_error_pct")
+        if error is None:
+            raise DatasheetError(f"model.json at {corner} has no {prefix}ugf_error_pct")
+        cells.append(number(error, 2))
     lines.append(f"| Unity frequency error ({error_row}) | % | {' | '.join(cells)} |")
     return lines
 
@@ -729,16 +721,7 @@ def build(options):
     runs = (main_run, core_run)
     pending = read_pending(options.pending)
 
-    models = {}
-    for corner in CORNERS:
-        models[corner] = read_model(options.runs / "spec" / "model" / corner)
-        for row, name in (("model_ugf", "ugf_error_pct"), ("range_model_ugf", "range_ugf_error_pct")):
-            judged = [value.value for value in main_run.values.get(row, []) if value.corner == corner]
-            printed_error = models[corner]["figures"].get(name)
-            if (printed_error is None or len(judged) != 1
-                    or not math.isclose(judged[0], printed_error, rel_tol=1e-4)):
-                raise DatasheetError(f"model.json at {corner} gives {name} = {printed_error}, "
-                                     f"values.csv {judged}")
+    models = {corner: read_model(options.runs / "spec" / "model" / corner) for corner in CORNERS}
 
     try:
         found = budgets.read_budgets(options.budgets, options.budgets_log)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from frostdrive.simlog import (
     SimLogError,
+    applies,
     describe_netlist,
     load,
     number,
@@ -48,7 +49,7 @@ CORNER_REASONS = {
 WORST = (("ugf_mhz", min), ("settle_rise_ns", max), ("settle_fall_ns", max),
          ("pm_deg", min), ("gain_margin_db", min))
 
-# The loop figures that the advice holds each range to
+# The loop figures that set which range a load needs
 STABILITY = ("ugf_mhz", "pm_deg", "gain_margin_db")
 
 
@@ -60,35 +61,6 @@ def range_of(run):
         if same_value(value, str(level)):
             return level
     raise SimLogError(f"{run.label}: range_high={value} is neither 0 nor 1")
-
-
-def high_range_row(row):
-    levels = row.at.get("range_high", [])
-    return (set(row.at) <= {"range_high", "cload"} and len(levels) == 1
-            and same_value(levels[0], "1"))
-
-
-def range_rows(configuration):
-    """The rows that give each range its limits, by bench and figure.
-
-    The 200 pF range takes the rows without parameters, and the 500 pF range the rows at
-    range_high = 1 that set nothing else but the load."""
-    rows = {level: {} for level in RANGES}
-    for row in configuration.rows:
-        if row.bench not in BENCHES:
-            continue
-        if not row.at:
-            level = 0
-        elif high_range_row(row):
-            level = 1
-        else:
-            continue
-        key = (row.bench, row.figure)
-        if key in rows[level]:
-            raise SimLogError(f"rows {rows[level][key].name} and {row.name} both give the "
-                              f"{RANGE_NAMES[level]} a limit on {row.bench}.{row.figure}")
-        rows[level][key] = row
-    return rows
 
 
 def load_of(run):
@@ -108,30 +80,6 @@ def judged_loads(row):
     """The loads at which the sign-off judges row, in words."""
     loads = sorted(spice_value(each) for each in row.at.get("cload", [BENCH_LOAD]))
     return listing([f"{value * 1e12:g}" for value in loads]) + " pF"
-
-
-def spans(loads, holds):
-    """Runs of neighbouring loads of the sweep at which holds is true, as (first, last)."""
-    found, start = [], None
-    for n, value in enumerate(loads):
-        if holds[value] and start is None:
-            start = value
-        if start is not None and (n + 1 == len(loads) or not holds[loads[n + 1]]):
-            found.append((start, value))
-            start = None
-    return found
-
-
-def span_text(found):
-    if not found:
-        return "at no load of the sweep"
-    parts = []
-    for first, last in found:
-        if first == last:
-            parts.append(f"only at {picofarads(first)}")
-        else:
-            parts.append(f"from {first * 1e12:g} to {picofarads(last)}")
-    return listing(parts)
 
 
 class Grid:
@@ -170,61 +118,58 @@ def short_reason(reason):
     return text.rsplit(": ", 1)[-1] if ": " in text else text
 
 
-def advice(log, grid, rows, corners, load_values):
-    """Where each range keeps every stability figure within its limits, at every corner and
-    every input of the sweep."""
-    judged, limits = {}, {}
-    for level in RANGES:
-        judged[level] = []
-        for name in STABILITY:
-            row = rows[level].get(("loop", name))
-            if row is None:
-                raise SimLogError(f"no row gives the {RANGE_NAMES[level]} a limit on "
-                                  f"loop.{name}")
-            judged[level].append(row)
-        limits[level] = listing([f"a {TITLES[row.figure][0].lower()} of {row.limit} {row.unit}"
-                                 for row in judged[level]])
-        for value in load_values:
-            for corner in corners:
-                grid(level, "loop", corner, value)
+def judging(configuration, runs, swept, name=None):
+    """Rows that signoff judged on any of these runs, on figure name if one is given."""
+    return [row for row in configuration.rows
+            if (name is None or row.figure == name)
+            and any(applies(row, run, swept) for run in runs)]
 
-    holds = {level: dict.fromkeys(load_values, True) for level in RANGES}
+
+def quoted(log, rows):
+    return [f"    {log.verdicts[row.name].line}" for row in rows]
+
+
+def choice(log, load_values):
+    """The lowest stability figures at each load of each range, over corners and inputs."""
+    lowest, voids = {}, set()
     for run, figures in log.figures.items():
-        level = range_of(run)
-        if run.bench == "loop" and any(row.outside(figures[row.figure]) for row in judged[level]):
-            holds[level][load_of(run)] = False
+        if run.bench == "loop":
+            for name in STABILITY:
+                key = (range_of(run), load_of(run), name)
+                lowest[key] = min(lowest.get(key, figures[name]), figures[name])
     for run in log.voids:
-        holds[range_of(run)][load_of(run)] = False
-    holding = {level: spans(load_values, holds[level]) for level in RANGES}
+        if run.bench == "loop":
+            voids.add((range_of(run), load_of(run)))
 
-    if limits[0] == limits[1]:
-        held_to = f"The rows of both ranges ask for {limits[0]}."
-    else:
-        held_to = (f"The rows of the {RANGE_NAMES[0]} ask for {limits[0]}, and those of the "
-                   f"{RANGE_NAMES[1]} for {limits[1]}.")
-    text = [
+    lines = [
         "## Choosing the range",
         "",
-        f"{held_to} At every corner of this sweep, and at every input that it runs, the "
-        f"{RANGE_NAMES[0]} holds all three, with every run giving its figures, "
-        f"{span_text(holding[0])}, and the {RANGE_NAMES[1]} {span_text(holding[1])}.",
+        "These are the lowest of the loop's stability figures at each load, over the corners "
+        "and inputs of this sweep, as recorded. A load where a loop run gave no figures reads "
+        "\"no value\".",
+        "",
     ]
-    both = [(max(a[0], b[0]), min(a[1], b[1])) for a in holding[0] for b in holding[1]
-            if max(a[0], b[0]) <= min(a[1], b[1])]
-    if both:
-        text[-1] += f" Either range will do {span_text(both)}."
-    text[-1] += (" The sweep runs only the loads listed, so a span may reach further, short of "
-                 "the next load of the sweep where there is one.")
-    return text + [""]
+    titles = [f"{TITLES[name][0]} ({TITLES[name][1]})" for name in STABILITY]
+    for level in RANGES:
+        lines += [f"{RANGE_NAMES[level]}.", "", "| Load | " + " | ".join(titles) + " |",
+                  "|---|" + "---|" * len(titles)]
+        for value in load_values:
+            if (level, value) in voids:
+                cells = ["no value"] * len(STABILITY)
+            else:
+                cells = [number(lowest[(level, value, name)]) for name in STABILITY]
+            lines.append(f"| {picofarads(value)} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
 
 
 def write(log, configuration, netlists, folder, corners, loads, command):
-    rows = range_rows(configuration)
+    swept = {"cload": loads}
     grid = Grid(log)
     load_values = sorted(spice_value(each) for each in loads)
     if not any(level == 1 for level, *_ in grid.figures):
         raise SimLogError("the log holds no run of the 500 pF range (range_high=1)")
-    misses = []
+    runs = list(log.figures) + list(log.voids)
 
     lines = [
         "# Load sweep",
@@ -274,21 +219,14 @@ def write(log, configuration, netlists, folder, corners, loads, command):
             lines.append(f"| {title} | {corner} | {number(values[corner])} {unit} |")
         lines.append("")
 
-    range_loads = sorted({spice_value(each) for row in rows[1].values()
-                          for each in row.at.get("cload", [])})
     lines += [
-        "The limits beside each table are those of its range's sign-off rows. The "
-        f"{RANGE_NAMES[0]} takes the rows without parameters, judged at "
-        f"{picofarads(spice_value(BENCH_LOAD))}, and the {RANGE_NAMES[1]} the rows at "
-        "range_high = 1",
+        "Above each table stand the rows that judge its figure, with the loads at which the "
+        "sign-off judges them, and each row's verdict as signoff printed it in the log of this "
+        "sweep. Here signoff judges each row at every load of the sweep, so a miss at a load "
+        "that the sign-off does not judge gates nothing. A table without a row shows a figure "
+        "that no row judges, as recorded and without a verdict.",
+        "",
     ]
-    if range_loads:
-        lines[-1] += (f", judged from {range_loads[0] * 1e12:g} to "
-                      f"{picofarads(range_loads[-1])}")
-    lines[-1] += (". Each table names the loads at which its row is judged. The specification "
-                  "names no limit at other loads, so a value outside is recorded here and gates "
-                  "nothing.")
-    lines.append("")
 
     # Two tables a figure, loads down and corners across
     for bench in BENCHES:
@@ -300,26 +238,22 @@ def write(log, configuration, netlists, folder, corners, loads, command):
             title, unit = TITLES.get(name, (name, ""))
             lines += [f"### {title} ({unit})" if unit else f"### {title}", ""]
             for level in RANGES:
-                row = rows[level].get((bench, name))
-                heading = RANGE_NAMES[level]
-                if row is not None:
-                    heading += (f", row {row.name}: {row.limit} {row.unit} at "
-                                f"{judged_loads(row)}")
-                lines += [f"{heading}.", "", "| Load | " + " | ".join(corners) + " |",
+                shown = [run for run in runs if run.bench == bench and range_of(run) == level
+                         and run.param("vin") is None]
+                rows = judging(configuration, shown, swept, name)
+                if rows:
+                    named = listing([f"row {row.name} at {judged_loads(row)}" for row in rows])
+                    lines += [f"{RANGE_NAMES[level]}. The sign-off judges {named}, and the log "
+                              "of this sweep reads:", "", *quoted(log, rows), ""]
+                else:
+                    lines += [f"{RANGE_NAMES[level]}.", ""]
+                lines += ["| Load | " + " | ".join(corners) + " |",
                           "|---|" + "---|" * len(corners)]
                 for value in load_values:
                     cells = []
                     for corner in corners:
                         figures = grid(level, bench, corner, value)
-                        if figures is None:
-                            cells.append("no value")
-                            continue
-                        figure = figures[name]
-                        text = number(figure)
-                        if row is not None and row.outside(figure):
-                            text += " (outside)"
-                            misses.append((row, level, corner, value, figure, None))
-                        cells.append(text)
+                        cells.append("no value" if figures is None else number(figures[name]))
                     lines.append(f"| {picofarads(value)} | " + " | ".join(cells) + " |")
                 lines.append("")
 
@@ -329,15 +263,10 @@ def write(log, configuration, netlists, folder, corners, loads, command):
         inputs = sorted({run.param("vin") for run in level_runs}, key=spice_value)
         shift = {}
         for run in level_runs:
-            level = range_of(run)
             figures = log.figures[run]
-            base = grid.known(level, run.bench, run.corner, load_of(run))
+            base = grid.known(range_of(run), run.bench, run.corner, load_of(run))
             for name in figures:
                 shift[name] = max(shift.get(name, 0.0), abs(figures[name] - base[name]))
-                row = rows[level].get((run.bench, name))
-                if row is not None and row.outside(figures[name]):
-                    misses.append((row, level, run.corner, load_of(run), figures[name],
-                                   run.param("vin")))
         in_ranges = listing(sorted(RANGE_NAMES[level] for level in
                                    {range_of(run) for run in level_runs}))
         lines += [
@@ -351,14 +280,19 @@ def write(log, configuration, netlists, folder, corners, loads, command):
             f"{number(shift['gain_margin_db'])} dB at any load and corner.",
             "",
         ]
+        rows = judging(configuration, [run for run in runs if run.param("vin") is not None],
+                       swept)
+        if rows:
+            named = listing([f"row {row.name}" for row in rows])
+            lines += [f"The sign-off judges {named} at these inputs, and the log of this sweep "
+                      "reads:", "", *quoted(log, rows), ""]
 
-    lines += advice(log, grid, rows, corners, load_values)
+    lines += choice(log, load_values)
 
     # Runs with no figures
     if log.voids:
         lines += ["## Runs that gave no figures", "",
-                  "These runs printed no figures, so their cells above read \"no value\". Each "
-                  "counts as outside every limit of its range.", "",
+                  "These runs printed no figures, so their cells above read \"no value\".", "",
                   "| Bench | Range | Load | Input | Corner | Reason |", "|---|---|---|---|---|---|"]
         for run, reason in sorted(log.voids.items(), key=lambda item: (
                 range_of(item[0]), item[0].bench, load_of(item[0]), item[0].corner)):
@@ -367,22 +301,8 @@ def write(log, configuration, netlists, folder, corners, loads, command):
                          f"{run.corner} | {short_reason(reason)} |")
         lines.append("")
 
-    # Misses
-    lines += ["## Outside the limits", ""]
-    if not misses:
-        lines += ["Every figure of the sweep is within the limits of its range's rows.", ""]
-    else:
-        lines += ["| Figure | Range | Load | Input | Corner | Value | Limit of the range |",
-                  "|---|---|---|---|---|---|---|"]
-        for row, level, corner, value, figure, vin in sorted(
-                misses, key=lambda m: (m[1], TITLES.get(m[0].figure, (m[0].figure,))[0], m[3],
-                                       m[2], spice_value(m[5] or NOMINAL_INPUT))):
-            title = TITLES.get(row.figure, (row.figure,))[0]
-            lines.append(f"| {title} | {RANGE_NAMES[level]} | {picofarads(value)} | "
-                         f"{vin or NOMINAL_INPUT} V | {corner} | {number(figure)} {row.unit} | "
-                         f"{row.limit} {row.unit} |")
-        lines.append("")
-    return "\n".join(lines), misses
+    missed = [verdict for verdict in log.verdicts.values() if verdict.status == "missed"]
+    return "\n".join(lines), missed
 
 
 def main(argv=None):
@@ -401,7 +321,7 @@ def main(argv=None):
     try:
         log, configuration, netlists = load(options.log, options.runs, options.config,
                                             BENCHES, corners, {"cload": loads}, allow_void=True)
-        text, misses = write(log, configuration, netlists, options.runs, corners, loads,
+        text, missed = write(log, configuration, netlists, options.runs, corners, loads,
                              options.command)
     except SimLogError as error:
         print(f"load_sweep: {error}", file=sys.stderr)
@@ -409,7 +329,7 @@ def main(argv=None):
 
     Path(options.out).write_text(text)
     print(f"load_sweep: wrote {options.out}, {len(log.figures)} runs with figures and "
-          f"{len(log.voids)} without, {len(misses)} values outside their range's limits")
+          f"{len(log.voids)} without, {len(missed)} of {len(log.verdicts)} rows missed")
     return 0
 
 

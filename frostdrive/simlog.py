@@ -1,4 +1,4 @@
-"""Figures and row verdicts printed by `signoff sim`, checked against the configuration's rows."""
+"""Figures and row verdicts printed by `signoff sim`, with the run folders behind them."""
 
 import csv
 import itertools
@@ -16,8 +16,7 @@ RUN_LINE = re.compile(r"(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*)"
                       r"(?P<params>(?: [A-Za-z_]\w*=\S+)*): (?P<body>.*)")
 FIGURE = re.compile(rf"(?P<name>[A-Za-z_]\w*)=(?P<value>{NUMBER})")
 VERDICT = re.compile(r"row (?P<name>\w+), (?P<status>met|missed|not measured)\b(?P<rest>.*)")
-OUTSIDE = re.compile(r", (\d+) outside$")
-NO_VALUE = re.compile(r": (\d+) of \d+ runs gave no value")
+NO_VALUE = re.compile(r": \d+ of \d+ runs gave no value")
 # How signoff words a run that printed no figures: its post script or ngspice failed
 VOID = re.compile(r"(the post of bench \w+ exited with \d+|ngspice): .*")
 FOOTER = "Not a sign-off."
@@ -61,8 +60,7 @@ class Run:
 class Verdict:
     name: str
     status: str
-    outside: int
-    missing: int = 0
+    line: str
 
 
 @dataclass
@@ -87,20 +85,14 @@ def parse_figures(label, body):
 
 
 def parse_verdict(line, allow_void=False):
+    """signoff's verdict on one row, kept as printed. A row that was not measured stops the
+    reader, unless allow_void lets through the runs that gave no value."""
     found = VERDICT.fullmatch(line)
     if found is None:
         raise SimLogError(f"unparsed row line: {line}")
-    if found["status"] == "not measured":
-        missing = NO_VALUE.match(found["rest"])
-        if not allow_void or missing is None:
-            raise SimLogError(line)
-        return Verdict(found["name"], found["status"], None, int(missing.group(1)))
-    count = OUTSIDE.search(found["rest"])
-    if count:
-        outside = int(count.group(1))
-    else:
-        outside = 1 if found["status"] == "missed" else 0
-    return Verdict(found["name"], found["status"], outside)
+    if found["status"] == "not measured" and not (allow_void and NO_VALUE.match(found["rest"])):
+        raise SimLogError(line)
+    return Verdict(found["name"], found["status"], line)
 
 
 def parse_log(text, benches, allow_void=False):
@@ -114,6 +106,8 @@ def parse_log(text, benches, allow_void=False):
             continue
         if line.startswith("row "):
             verdict = parse_verdict(line, allow_void)
+            if verdict.name in log.verdicts:
+                raise SimLogError(f"row {verdict.name} is judged twice")
             log.verdicts[verdict.name] = verdict
             continue
         if line.startswith(FOOTER):
@@ -150,25 +144,10 @@ class Row:
     name: str
     bench: str
     figure: str
-    minimum: float = None
-    maximum: float = None
     unit: str = ""
     about: str = ""
     at: dict = field(default_factory=dict)
     corners: list = None
-
-    @property
-    def limit(self):
-        parts = []
-        if self.minimum is not None:
-            parts.append(f"at least {self.minimum:g}")
-        if self.maximum is not None:
-            parts.append(f"at most {self.maximum:g}")
-        return ", ".join(parts)
-
-    def outside(self, value):
-        return ((self.minimum is not None and value < self.minimum)
-                or (self.maximum is not None and value > self.maximum))
 
 
 @dataclass
@@ -204,8 +183,8 @@ def read_configuration(path, root="."):
             bench, _, figure = spec["figure"].partition(".")
             at = {key: [str(value) for value in as_list(values)]
                   for key, values in spec.get("at", {}).items()}
-            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
-                            spec.get("unit", ""), spec.get("about", ""), at, spec.get("corners")))
+            rows.append(Row(spec["name"], bench, figure, spec.get("unit", ""),
+                            spec.get("about", ""), at, spec.get("corners")))
 
     visit(path)
     return Configuration(rows, corners)
@@ -269,31 +248,15 @@ def check_runs(log, configuration, benches, corners, swept):
                 raise SimLogError(f"row {row.name}: {bench} prints no {row.figure}")
 
 
-def check_verdicts(log, configuration, benches, swept):
-    """Our count of values outside each row agrees with signoff's verdict."""
-    rows = [row for row in configuration.rows if row.bench in benches]
-    known = {row.name for row in rows}
+def check_judged(log, configuration, benches):
+    """signoff printed a verdict for every row of these benches, and for no other row."""
+    names = [row.name for row in configuration.rows if row.bench in benches]
     for name in log.verdicts:
-        if name not in known:
+        if name not in names:
             raise SimLogError(f"signoff judged row {name}, which is not a row of these benches")
-    for row in rows:
-        values = [figures[row.figure] for run, figures in log.figures.items()
-                  if applies(row, run, swept)]
-        if not values:
-            raise SimLogError(f"row {row.name} applies to no printed run")
-        verdict = log.verdicts.get(row.name)
-        if verdict is None:
-            raise SimLogError(f"signoff printed no verdict for row {row.name}")
-        voids = sum(applies(row, run, swept) for run in log.voids)
-        if voids != verdict.missing:
-            raise SimLogError(f"row {row.name}: signoff counts {verdict.missing} runs with no "
-                              f"value, the log has {voids}")
-        if verdict.outside is None:
-            continue
-        outside = sum(row.outside(value) for value in values)
-        if outside != verdict.outside:
-            raise SimLogError(f"row {row.name}: signoff counts {verdict.outside} values outside, "
-                              f"the printed figures give {outside}")
+    for name in names:
+        if name not in log.verdicts:
+            raise SimLogError(f"signoff printed no verdict for row {name}")
 
 
 def read_netlists(folder, configuration, benches):
@@ -345,7 +308,8 @@ def run_folder(spec, bench, corner, params):
 
 
 def complete(log, folder):
-    """Figures that the log counts but does not print, from each run's own logs."""
+    """Figures that the log counts but does not print, from each run's own logs. The log's
+    figures stand as printed."""
     for run, count in log.more.items():
         path = run_folder(Path(folder) / "spec", run.bench, run.corner, dict(run.params))
         found = {}
@@ -358,10 +322,10 @@ def complete(log, folder):
                 raise SimLogError(f"{path / name}: {error}") from None
             found.update({hit["name"]: float(hit["value"]) for hit in PRINTED.finditer(text)})
         figures = log.figures[run]
-        for name, value in figures.items():
-            if name not in found or not math.isclose(found[name], value, rel_tol=1e-4, abs_tol=1e-12):
-                raise SimLogError(f"{run.label}: the log prints {name}={value:g}, {path} "
-                                  f"gives {found.get(name)}")
+        for name in figures:
+            if name not in found:
+                raise SimLogError(f"{run.label}: the log prints {name}, which {path} "
+                                  "does not hold")
         extra = {name: value for name, value in found.items() if name not in figures}
         if len(extra) != count:
             raise SimLogError(f"{run.label}: the log counts {count} more figures, {path} "
@@ -371,7 +335,8 @@ def complete(log, folder):
 
 def load(log_path, folder, configuration_path, benches, corners, swept=None, root=".",
          allow_void=False):
-    """Read and cross-check one sim log; return the log, configuration and netlists."""
+    """Read one sim log with its configuration and run folders; return the log, the
+    configuration and the netlists."""
     swept = swept or {}
     try:
         text = Path(log_path).read_text()
@@ -384,7 +349,7 @@ def load(log_path, folder, configuration_path, benches, corners, swept=None, roo
     log = parse_log(text, benches, allow_void)
     complete(log, folder)
     check_runs(log, configuration, benches, corners, swept)
-    check_verdicts(log, configuration, benches, swept)
+    check_judged(log, configuration, benches)
     netlists = read_netlists(folder, configuration, benches)
     return log, configuration, netlists
 

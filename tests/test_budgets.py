@@ -177,8 +177,7 @@ def write_samples(folder, values):
 def test_samples_read_in_volts(tmp_path):
     write_samples(tmp_path, [1.0, 2.0, 3.0])
     samples = offset.read_samples(tmp_path, 3)
-    assert samples.mean == pytest.approx(2e-3)
-    assert samples.sigma == pytest.approx(1e-3)
+    assert samples.values == pytest.approx([1e-3, 2e-3, 3e-3])
 
 
 def test_missing_sample_fails(tmp_path):

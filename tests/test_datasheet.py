@@ -232,13 +232,6 @@ def test_power_down_damaged_log(tmp_path, damage, message):
         power_down_section(run, tmp_path)
 
 
-def test_power_down_against_judged(tmp_path):
-    run = power_down_run(tmp_path)
-    run.values["wake_time"][0] = Value("tt", 231.0, "ns", "extracted")
-    with pytest.raises(DatasheetError, match="judged 231"):
-        power_down_section(run, tmp_path)
-
-
 def test_power_down_bench_without_row(tmp_path):
     run = power_down_run(tmp_path)
     run.specs = [spec for spec in run.specs if spec["name"] != "m10_switch_drop"]

@@ -269,6 +269,7 @@ def test_wake_png(tmp_path):
 # Made-up run folder
 
 OFFSETS = (-1.5, 2.0, 0.5)
+OFFSET_BOUNDS = ("-4.75", "5.08")
 SWEEP_CORNERS = ("tt", "ff_cold")
 NETLIST = "* The cells of bench loop\n.subckt frost_drive vdd vss\n.ends\n"
 
@@ -319,18 +320,17 @@ def write_run(runs, config, gds):
         copy_case(f"{bench}.txt", folder)
         (folder / "run.log").write_text(f"No. of Data Rows : 1\n{printed}\n")
 
-    # Offset samples and the 3 sigma rows that they give
+    # Offset samples and the 3 sigma row as signoff records it
     for number, value in enumerate(OFFSETS, 1):
         sample = spec / "offset" / f"tt_sample_{number}"
         sample.mkdir(parents=True)
         (sample / "run.log").write_text(f"vos_mv = {value!r}\n")
-    mean, sigma = np.mean(OFFSETS), np.std(OFFSETS, ddof=1)
     where = f"tt, 3sigma of {len(OFFSETS)} samples"
 
     rows = [("ugf", "tt", "5.0", "MHz", "configured"),
             ("settling", "tt", "400", "ns", "configured"),
-            ("offset", where, repr(float(mean - 3 * sigma)), "mV", "schematic"),
-            ("offset", where, repr(float(mean + 3 * sigma)), "mV", "schematic"),
+            ("offset", where, OFFSET_BOUNDS[1], "mV", "schematic"),
+            ("offset", where, OFFSET_BOUNDS[0], "mV", "schematic"),
             ("noise", "tt", "25.0", "nV/rtHz", "configured"),
             ("psrr", "tt", "100.0", "dB", "configured"),
             ("wake_time", "tt", "350", "ns", "configured"),
@@ -399,6 +399,17 @@ def test_gather(run):
     assert data["sources"]["wake_long"] == "extracted layout (capacitance only)"
     assert data["sources"]["wake_moved"] == "extracted layout (capacitance only)"
     assert data["labels"]["ff_cold"] == "ff_cold (3.6 V, -40 C)"
+    corner, offsets, low, high = data["offset"]
+    assert (corner, list(offsets)) == ("tt", list(OFFSETS))
+    assert (low, high) == (-4.75, 5.08)
+
+
+def test_gather_offset_not_a_number(run):
+    runs, _, _ = run
+    values = runs / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(OFFSET_BOUNDS[0], "low"))
+    with pytest.raises(PlotError, match="offset value is not a number"):
+        gather(*run)
 
 
 def test_gather_missing_corner(run):

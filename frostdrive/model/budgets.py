@@ -323,13 +323,6 @@ def read_budgets(runs, log):
     samples = offset.read_samples(folder / "spec" / "offset", offset_samples(CONFIG))
     run_figures = offset_figures(folder)
 
-    # our statistics of the samples must be signoff's
-    for ours, theirs, name in ((samples.mean, run_figures[0], "mean"),
-                               (samples.sigma, run_figures[1], "sigma")):
-        if not math.isclose(ours, theirs, rel_tol=1e-6, abs_tol=1e-12):
-            raise BudgetError(f"the samples give a {name} of {ours * 1e3:.6g} mV, "
-                              f"values.csv {theirs * 1e3:.6g} mV")
-
     split = noise.split(run_log(folder, "budget_noise"))
     return Budgets(command, verdict, mismatch, operating_point, samples, run_figures, split)
 

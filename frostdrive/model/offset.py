@@ -304,16 +304,6 @@ def total_sigma(contributions):
 class Samples:
     values: list
 
-    @property
-    def mean(self):
-        return sum(self.values) / len(self.values)
-
-    @property
-    def sigma(self):
-        mean = self.mean
-        return math.sqrt(sum((value - mean) ** 2 for value in self.values)
-                         / (len(self.values) - 1))
-
 
 def read_samples(folder, count, figure="vos_mv"):
     """The offset of every sample run under folder (V, from a figure in mV); exactly count runs."""
