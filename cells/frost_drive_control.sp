@@ -7,37 +7,44 @@ XMI2 pdb pd vss vss sg13_hv_nmos w=1u l=0.45u
 * supply ready: a quarter-scale tail and a dense copy of a pair device on inp
 * a tenth of M11's current at M11's density, so it leaves triode as M11 does
 XMV1 vrt vbp vdd vdd sg13_hv_pmos w=2.5u l=1u
-* twelve times the pair's density, so it needs about 0.2 V more than the pair
-XMV2 det inp vrt vrt sg13_hv_pmos w=1u l=0.7u
-* 1 uA sink, ready once the copy passes more
-XMV3 det vbn vss vss sg13_hv_nmos w=1u l=2u
-* another 1 uA while not ready, so the supply must fall further to drop ready again
-XMV4 vhy vbn vss vss sg13_hv_nmos w=1u l=2u
-XMV5 det nrdy vhy vss sg13_hv_nmos w=1u l=0.45u
-* not ready while pd is high, when the bias is off and det would float
-XMV6 det pd vss vss sg13_hv_nmos w=1u l=0.45u
-XMV7 nrdy det vdd vdd sg13_hv_pmos w=1u l=0.45u
-XMV8 nrdy det vss vss sg13_hv_nmos w=1u l=0.45u
+* forty times the pair's density with its well on vdd, so it releases with about
+* 0.2 V of margin for the pair; a well on vrt would load that 2.5 uA node with its
+* junctions and starve the copy in the simulator's continuation from large shunts
+XMV2 vcp inp vrt vdd sg13_hv_pmos w=1u l=2.1u
+XMV3 vcp vcp vss vss sg13_hv_nmos w=1u l=2u
+* short is high while the copy passes less than the 2 uA of XMV5, so the pair has
+* about 0.2 V of margin at release. A starved node reads as ready, so the simulator's
+* continuation from large shunts stays ready.
+XMV4 short vcp vss vss sg13_hv_nmos w=1u l=2u
+XMV5 short vbp vdd vdd sg13_hv_pmos w=1u l=1u
+* low while pd is high, when the bias is off and short would float
+XMV6 short pd vss vss sg13_hv_nmos w=1u l=0.45u
+XMV7 rdy short vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMV8 rdy short vss vss sg13_hv_nmos w=1u l=0.45u
 
-* release delay, from the bias and only once the supply is ready
-* a quarter pMOS unit, 2.5 uA
-XMD1 dly vbp vdd vdd sg13_hv_pmos w=2.5u l=1u
-* empty the delay in a few ns when pd rises or the supply drops, so the output stage stops first
-XMD2 dly pd vss vss sg13_hv_nmos w=1u l=0.45u
-XMD4 dly nrdy vss vss sg13_hv_nmos w=1u l=0.45u
-* 100 um2 of gate, about 0.45 pF: run rises near 180 ns after the bias and the supply are up
-XMD3 vss dly vss vss sg13_hv_nmos w=10u l=10u
+* release delay: dlyn held at vdd while pd is high or the supply is short, then
+* run follows 180 ns after it lets go. Done is dlyn low, again the starved state.
+* the copy's 2.5 uA, so the delay runs only while the supply is ready and never
+* below the pMOS bias at power-up
+XMD1 dlyn vcp vss vss sg13_hv_nmos w=1u l=2u
+* refill the delay in a few ns when pd rises or the supply drops, so the output stage stops first
+XMD2 dlyn pdb vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMD4 dlyn rdy vdd vdd sg13_hv_pmos w=1u l=0.45u
+* 100 um2 of gate to vdd, about 0.45 pF; it also lifts dlyn with vdd at power-up
+XMD3 vdd dlyn vdd vdd sg13_hv_pmos w=10u l=10u
 
-* two inverters square the slow delay ramp, so that runb opens the tail and the
-* bound's pull-down within a few ns of run rising, not over 20 ns before it
-XMS1 dlyb dly vdd vdd sg13_hv_pmos w=1u l=0.45u
-XMS2 dlyb dly vss vss sg13_hv_nmos w=1u l=0.45u
-XMS3 dlys dlyb vdd vdd sg13_hv_pmos w=1u l=0.45u
-XMS4 dlys dlyb vss vss sg13_hv_nmos w=1u l=0.45u
+* squares the slow delay ramp, so that runb opens the tail and the bound's
+* pull-down within a few ns of run rising
+XMS1 done dlyn vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMS2 done dlyn vss vss sg13_hv_nmos w=1u l=0.45u
+* 16 um2 of gate, about 40 fF, so that done switches in about a nanosecond as the slow
+* ramp crosses the threshold; without it run flips in picoseconds and the kit's step
+* control stops
+XMS3 vss done vss vss sg13_hv_nmos w=4u l=4u
 
 * run, high when the output stage and the pair's tail may drive
-XMI3 runb dlys vdd vdd sg13_hv_pmos w=1u l=0.45u
-XMI4 runb dlys vss vss sg13_hv_nmos w=1u l=0.45u
+XMI3 runb done vdd vdd sg13_hv_pmos w=1u l=0.45u
+XMI4 runb done vss vss sg13_hv_nmos w=1u l=0.45u
 * drives the 0.3 pF of M10's and M7's switches in a few ns
 XMI5 run runb vdd vdd sg13_hv_pmos w=8u l=0.45u
 XMI6 run runb vss vss sg13_hv_nmos w=4u l=0.45u

@@ -511,39 +511,43 @@ def build():
             x = b[name].x2 + 1.6
         return b[group[-1][0]].x2
 
+    # XMD3, the delay's gate capacitor, last and over the gap in the pMOS row by XMS7
     control_p = [
         ("mc2", (2, 0.45, 1), {"A": ("vbp", "pdb")}, {}),
         ("mi1", (2, 0.45, 1), {"A": ("pdb", "pd")}, {}),
-        ("md1", (2.5, 1, 1), {"A": ("dly", "vbp")}, {}),
-        ("ms1", (1, 0.45, 1), {"A": ("dlyb", "dly")}, {}),
-        ("ms3", (1, 0.45, 1), {"A": ("dlys", "dlyb")}, {}),
-        ("mi3", (1, 0.45, 1), {"A": ("runb", "dlys")}, {}),
+        ("md2", (1, 0.45, 1), {"A": ("dlyn", "pdb")}, {}),
+        ("md4", (1, 0.45, 1), {"A": ("dlyn", "rdy")}, {}),
+        ("ms1", (1, 0.45, 1), {"A": ("done", "dlyn")}, {}),
+        ("mi3", (1, 0.45, 1), {"A": ("runb", "done")}, {}),
         ("mi5", (8, 0.45, 1), {"A": ("run", "runb")}, {}),
+        ("md3", (10, 10, 1), {"A": (None, "dlyn")}, {}),
     ]
     place_p(control_p, b["mb3"].x1, left=-1.2)
 
-    # Band, one Metal4 track a level over XMI5, the tallest control pMOS. At 0.6 um a level the
-    # nine levels keep the control under the top of CC1, which sets the core's height. The
-    # delay's three nets stay on the left, so each shares a level with a net further right.
-    band_base = control_p_y + max(b[name].top for name, *_ in control_p)
-    band_level = {"vbp": 0, "load_range": 0, "pd": 1, "pdb": 2, "range_onb": 2, "dly": 3, "vgu": 3,
-                  "range_on": 3, "dlyb": 4, "det": 4, "dlys": 5, "nrdy": 5, "runb": 6, "run": 7, "vbn": 8}
+    # Band, one Metal4 track a level over XMI5. At 0.6 um a level the nine levels keep the
+    # control under the top of CC1, which sets the core's height. XMD3 stands taller, with its
+    # gate bus in the band, where no nMOS hangs over it. The delay's and the squarer's nets
+    # stay on the left, so each shares a level with a net further right.
+    band_base = control_p_y + b["mi5"].top
+    band_level = {"vbp": 0, "load_range": 0, "pd": 1, "pdb": 2, "range_onb": 2, "dlyn": 3, "vgu": 3,
+                  "range_on": 3, "done": 4, "short": 4, "rdy": 5, "runb": 6, "run": 7, "vcp": 8}
     band = {net: band_base + 0.6 * (index + 1) for net, index in band_level.items()}
 
-    # nMOS right of the risers that pass the gap in the pMOS row by XMS7. The 1 um devices
-    # hang with their gate buses level with the top track.
+    # nMOS right of XMD3: the release's, then the mirror of the copy's current with the diode
+    # XMV3 between XMD1 and XMV4. The 1 um devices hang with their gate buses level with the
+    # top track.
     run_x = b["ms7"].over(0)
     vss_x, pd_x = run_x - 1.2, run_x - 2.4
     control_n_y = max(band.values()) + 1.0 + 0.95
     control_n = [
         ("mi2", (1, 0.45, 1), "A", {"A": ("pdb", "pd")}, {}),
-        ("md2", (1, 0.45, 1), "A", {"A": ("dly", "pd")}, {}),
-        ("ms2", (1, 0.45, 1), "A", {"A": ("dlyb", "dly")}, {}),
-        ("ms4", (1, 0.45, 1), "A", {"A": ("dlys", "dlyb")}, {}),
-        ("mi4", (1, 0.45, 1), "A", {"A": ("runb", "dlys")}, {}),
+        ("ms2", (1, 0.45, 1), "A", {"A": ("done", "dlyn")}, {}),
+        ("ms3", (4, 4, 1), "A", {"A": (None, "done")}, {}),
+        ("mi4", (1, 0.45, 1), "A", {"A": ("runb", "done")}, {}),
         ("mi6", (4, 0.45, 1), "A", {"A": ("run", "runb")}, {}),
-        ("md3", (10, 10, 1), "A", {"A": (None, "dly")}, {}),
-        ("md4", (1, 0.45, 1), "A", {"A": ("dly", "nrdy")}, {}),
+        ("md1", (1, 2, 1), "A", {"A": ("dlyn", "vcp")}, {}),
+        ("mv3", (1, 2, 1), "A", {"A": ("vcp", "vcp")}, {}),
+        ("mv4", (1, 2, 1), "A", {"A": ("short", "vcp")}, {}),
     ]
 
     # Bound, the control's XMBn keyed boundn apart from the bias's mb1 to mb3: XMB3 to XMB2 in
@@ -565,19 +569,17 @@ def build():
         ("bound11", (1, 0.45, 1), "A", {"A": ("vgu", "pd")}, {}),
     ]
 
-    # Supply-ready detector: XMV7, XMV1 and the copy XMV2 right of the bound, its nMOS over M11
-    lift = 2.1  # XMV2 over the vdd wells, its own well 1.8 um clear of them (NW.b1)
+    # Supply-ready detector right of the bound: XMV7, XMV1 and the copy XMV2 in series, and
+    # XMV5 in the vdd well, then XMV6 and XMV8
     ready_p = [
-        ("mv7", (1, 0.45, 1), {"A": ("nrdy", "det")}, {}),
-        ("mv1", (2.5, 1, 1), {"A": ("vrt", "vbp")}, {"levels": {"vrt": lift - 0.4}}),
+        ("mv7", (1, 0.45, 1), {"A": ("rdy", "short")}, {}),
+        ("mv1", (2.5, 1, 1), {"A": ("vrt", "vbp")}, {"levels": {"vrt": 0.5}}),
+        ("mv2", (1, 2.1, 1), {"A": ("vcp", "inp")}, {"source": "vrt", "levels": {"vrt": 0.5, "vcp": -0.4}}),
+        ("mv5", (1, 1, 1), {"A": ("short", "vbp")}, {}),
     ]
-    copy = ("mv2", (1, 0.7, 1), {"A": ("det", "inp")}, {"source": "vrt", "levels": {"vrt": -0.4, "det": 0.5}})
     ready_n = [
-        ("mv3", (1, 2, 1), "A", {"A": ("det", "vbn")}, {}),
-        ("mv4", (1, 2, 1), "A", {"A": ("vhy", "vbn")}, {"levels": {"vhy": -0.4}}),
-        ("mv5", (1, 0.45, 1), "A", {"A": ("det", "nrdy")}, {"source": "vhy", "levels": {"vhy": -0.4, "det": 0.5}}),
-        ("mv6", (1, 0.45, 1), "A", {"A": ("det", "pd")}, {}),
-        ("mv8", (1, 0.45, 1), "A", {"A": ("nrdy", "det")}, {}),
+        ("mv6", (1, 0.45, 1), "A", {"A": ("short", "pd")}, {}),
+        ("mv8", (1, 0.45, 1), "A", {"A": ("rdy", "short")}, {}),
     ]
 
     # Range gate right of the detector: NAND of run and load_range, and its inverter. XMR5 has
@@ -595,34 +597,23 @@ def build():
     ]
 
     # Groups left to right
-    x = place_n(control_n, b["ms7"].x2 + 1.0)
+    x = place_n(control_n, b["md3"].x2 + 1.0)
     x = place_p(bound_p, x + 1.6)
     x = place_n(bound_n, x + 1.6)
-    place_p(ready_p, x + 1.6)
-
-    # XMV2 in a well of its own on vrt, tied beside it, its source bus level with XMV1's drain
-    name, size, nets, options = copy
-    tie_x = b["mv1"].x2 + 0.62 + 1.8 + 0.6
-    copy_x, copy_y = tie_x + 1.6, control_p_y + lift
-    b[name] = Block(core, "pmosHV", size, copy_x, copy_y, "A", nets, **options)
-    core.pcell("ntap1", {"w": "1u", "l": "1u"}, tie_x, copy_y)
-    core.box("metal1", tie_x + 0.5, copy_y + 0.35, copy_x + 0.23, copy_y + 0.65)
-    core.box("nwell", tie_x - 0.6, copy_y - 0.62, b[name].x2 + 0.62, copy_y + b[name].units[0].finger + 0.62)
-    place_n(ready_n, b[name].x2 + 1.6)
-
-    # The range gate's pMOS clear XMV2's well by 1.8 um, its nMOS follow the detector's
-    place_p(range_p, b[name].x2 + 0.62 + 1.8 + 0.62)
-    place_n(range_n, b["mv8"].x2 + 1.6)
+    x = place_p(ready_p, x + 1.6)
+    x = place_n(ready_n, x + 1.6)
+    x = place_p(range_p, x + 1.6)
+    place_n(range_n, x + 1.6)
     rail(core, vss_x - 0.6, b["range6"].x2 + 1.0, control_n_y + 0.8, control_n_y + 2.4, "ptap1")
 
     # Series joins
     for net, left, right in [("bsa", "bound3", "bound1"), ("bsb", "bound1", "bound2"), ("ref", "bound4", "replica"),
-                             ("bd", "replica", "bound9"), ("be", "bound9", "bound8"), ("vhy", "mv4", "mv5"),
-                             ("vrt", "mv1", "mv2"), ("rstack", "range4", "range3")]:
+                             ("bd", "replica", "bound9"), ("be", "bound9", "bound8"), ("vrt", "mv1", "mv2"),
+                             ("rstack", "range4", "range3")]:
         join(core, net, b[left], b[right])
 
     # Control risers, drain at the left of each device and gate at the right
-    singles = [(name, nets) for name, _, nets, _ in control_p + bound_p + ready_p + [copy] + range_p]
+    singles = [(name, nets) for name, _, nets, _ in control_p + bound_p + ready_p + range_p]
     singles += [(name, nets) for name, _, _, nets, _ in control_n + bound_n + ready_n + range_n]
     for name, nets in singles:
         drain, gate = nets["A"]
@@ -633,12 +624,10 @@ def build():
     low, high = b["mb3"].buses["vbp"][0], b["mc2"].buses["vbp"][0]
     core.riser("vbp", b["mc2"].x1 + 0.15, low, high, [low, high])
 
-    # pd, vss and XMS7's run through the gap in the pMOS row, and vbn up from XMK's riser
+    # pd, vss and XMS7's run through the gap in the pMOS row
     core.riser("pd", pd_x, track["pd"], band["pd"], [], [track["pd"], band["pd"]])
     rail_riser(core, "vss", vss_x, control_n_y + 1.6, track["vss"])
     b["ms7"].riser("run", run_x, band["run"])
-    vbn_x = b["mk"].x1 + 0.5
-    core.riser("vbn", vbn_x, track["vbn"], band["vbn"], [], [band["vbn"]])
 
     # run down through XMC3 to the channel, on to XMS10
     low, high = track["run"], band["run"]
