@@ -21,11 +21,7 @@ CL out 0 200p
 * start-up file or the header ever selects KLU.
 .option sparse
 
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 * gain from the source to the output
 ac lin 1 100k 100k
 let gain_100k = abs(v(out))

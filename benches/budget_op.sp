@@ -54,13 +54,9 @@ XC6 d6 g6 0 0 sg13_hv_pmos w=25u l=1u ng=4
 XC6L d6l g6 0 0 sg13_hv_pmos w=25u l=1.01u ng=4
 XC6W d6w g6 0 0 sg13_hv_pmos w=25.1u l=1u ng=4
 
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 * The copies' currents are the devices' own, since the sources' currents at the end of
 * that transient still carry charging current.
 .control
-optran 0 0 0 1n 10u 0
 op
 
 * systematic offset

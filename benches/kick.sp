@@ -23,13 +23,9 @@ IKICK out 0 pwl(0 0 10u 0 10.001u 0.5m 10.005u 0.5m 10.006u 0 20u 0 20.001u -0.5
 
 * the 0.1 mV band needs a tighter tolerance than the other benches
 .options method=gear reltol=1e-6
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 save v(out)
-tran 1n 30u
+tran 1n 30u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata kick.txt v(out)

@@ -26,11 +26,7 @@ CL out 0 {cload}
 * well under 1% of the 200 pF, so this reads the broken loop's return ratio
 VSTIM inn out dc 0 ac 1
 
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 save v(out) v(inn)
 ac dec 40 10m 10G
 

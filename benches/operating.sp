@@ -33,11 +33,7 @@ RRANGE3 rangesrc load_range3 1k
 XMID vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive_twin
 CL3 out3 0 200p
 
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 op
 
 * vds less vdsat, as magnitudes, for the tail, the pair and the follower source

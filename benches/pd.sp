@@ -21,16 +21,11 @@ RRANGE rangesrc load_range 1k
 XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 200p
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
+.options method=gear reltol=1e-4
 .control
-optran 0 0 0 1n 10u 0
 save i(vdd) i(vref) v(out) v(xdut.n1) v(xdut.g8)
-tran 50n 112u
+* nothing moves while asleep, so the step may grow to 1 us there
+tran 50n 112u 0 1u
 
 * largest move in the 2 us after pd rises
 meas tran held avg v(out) from=8u to=10u

@@ -32,12 +32,10 @@ RRANGE3 rangesrc load_range3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive
 CL3 out3 0 200p
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4
 .control
 save v(out1) v(out2) v(out3) v(xlow.n1) v(xlow.run) v(xmid.n1) v(xmid.run) v(xhigh.n1) v(xhigh.run)
-tran 10n 30u
+tran 10n 30u 0 0.2u
 
 * overshoot above the input, from the supply ramp to the end
 meas tran out1_peak max v(out1) from=0 to=30u

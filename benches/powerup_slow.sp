@@ -34,10 +34,10 @@ RRANGE3 rangesrc load_range3 1k
 XHIGH vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive
 CL3 out3 0 200p
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
+* The 100 us ramp crosses the detector's threshold so slowly that its inverters sit
+* in their high-gain region, where the kit's step control stops at three corners; the
+* tighter truncation-error factor and steps held to 0.2 us carry it through.
 .options method=gear reltol=1e-4 trtol=1
-* Steps of up to 0.5 us stalled on the detector's fall at ff_cold, so they are held to 0.2 us.
 .control
 save v(vdd) v(out1) v(xlow.n1) v(xlow.run) v(out2) v(xmid.n1) v(xmid.run) v(out3) v(xhigh.n1) v(xhigh.run)
 tran 20n 300u 0 0.2u

@@ -17,11 +17,7 @@ RRANGE rangesrc load_range 1k
 XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 200p
 
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 ac dec 20 100 10meg
 let rejection = -db(v(out))
 meas ac psrr_10k_db find rejection at=10k

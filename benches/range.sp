@@ -25,16 +25,10 @@ RRANGE2 rangesrc load_range2 1k
 X500P vdd 0 ibias2 inp2 out2 out2 pd2 load_range2 frost_drive
 CL2 out2 0 500p
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
+.options method=gear reltol=1e-4
 .control
-optran 0 0 0 1n 10u 0
 save v(load_range1) v(out1) v(x200p.n1) v(x200p.n2) v(x200p.g8) v(load_range2) v(out2) v(x500p.n1) v(x500p.n2) v(x500p.g8)
-tran 10n 15u 0 10n
+tran 10n 15u 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata range.txt v(load_range1) v(out1) v(x200p.n1) v(x200p.n2) v(x200p.g8) v(load_range2) v(out2) v(x500p.n1) v(x500p.n2) v(x500p.g8)

@@ -23,11 +23,7 @@ XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 {cload}
 
 .options method=gear reltol=1e-4
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
 .control
-optran 0 0 0 1n 10u 0
 save v(src) v(out) v(xdut.n1) v(xdut.n2) v(xdut.fol)
 tran 1n 5u
 set wr_singlescale

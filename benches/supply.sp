@@ -22,12 +22,10 @@ RRANGE rangesrc load_range 1k
 XDUT vdd 0 ibias inp out out pd load_range frost_drive
 CL out 0 {cload}
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4
 .control
 save i(vdd) v(out)
-tran 10n 30u
+tran 10n 30u 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt i(vdd)

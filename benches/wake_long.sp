@@ -19,14 +19,8 @@ CL out 0 200p
 
 * Nothing moves while asleep, so the step may grow to 2 us there; the edges
 * and the wake-up still get the short steps that they need.
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
+.options method=gear reltol=1e-4
 .control
-optran 0 0 0 1n 10u 0
 save v(pd) v(out) v(xdut.n1) v(xdut.n2) v(xdut.run)
 tran 50n 20.01m 0 2u
 set wr_singlescale

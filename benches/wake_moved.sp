@@ -36,14 +36,8 @@ RRANGE3 rangesrc load_range3 1k
 XPLAIN vdd 0 ibias3 inp3 out3 out3 pd3 load_range3 frost_drive
 CL3 out3 0 200p
 
-* Logic edges of the control cell flip in a few ps; the default truncation-error
-* factor lets the step outrun them at the cold corners.
-.options method=gear reltol=1e-4 trtol=1
-* The supply-ready detector's hysteresis leaves gmin and source stepping no path to
-* the operating point, so it comes from 10 us of transient from rest, as at power-up.
-* Steps over 1 ns in its first moments overflow the models at some corners.
+.options method=gear reltol=1e-4
 .control
-optran 0 0 0 1n 10u 0
 save v(pd1) v(out1) v(xfall.n1) v(xfall.n2) v(xfall.run) v(out2) v(xrise.n1) v(xrise.n2) v(xrise.run) v(out3)
 tran 10n 110u 0 1u
 set wr_singlescale

@@ -14,6 +14,7 @@ from frostdrive.measure import (  # noqa: E402
     MeasureError,
     measure_kick,
     measure_loop,
+    measure_plain,
     measure_powerup_slow,
     measure_range,
     measure_step,
@@ -28,6 +29,14 @@ from frostdrive.measure import (  # noqa: E402
 
 def loop(folder, options):
     return measure_loop(read_table(folder / "loop.txt", stop=options.stop))
+
+
+def plain(folder, options):
+    try:
+        text = (folder / "run.log").read_text()
+    except OSError as error:
+        raise MeasureError(f"{folder / 'run.log'}: {error}") from None
+    return measure_plain(text, read_table(folder / "loop.txt", stop=1e10))
 
 
 def step(folder, options):
@@ -74,6 +83,9 @@ def parser():
     bench.add_argument("--stop", type=float, default=1e10, metavar="HZ",
                        help="last frequency of the sweep (default 1e10)")
     bench.set_defaults(measure=loop)
+
+    bench = benches.add_parser("integration", help="operating point from run.log and loop gain from loop.txt")
+    bench.set_defaults(measure=plain)
 
     bench = benches.add_parser("step", help="settling from step.txt")
     bench.add_argument("--stop", type=float, required=True, metavar="SECONDS",

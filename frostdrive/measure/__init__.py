@@ -1,6 +1,7 @@
 """Figures measured from the bench waveform tables."""
 
 from .loop import measure_loop, phase_crossover, unity_gain
+from .plain import measure_plain, op_method
 from .range import measure_range
 from .recover import measure_kick, measure_wake
 from .start import measure_powerup_slow, measure_release, measure_wake_long, measure_wake_moved
@@ -15,6 +16,7 @@ __all__ = [
     "find_edges",
     "measure_kick",
     "measure_loop",
+    "measure_plain",
     "measure_powerup_slow",
     "measure_range",
     "measure_release",
@@ -23,6 +25,7 @@ __all__ = [
     "measure_wake",
     "measure_wake_long",
     "measure_wake_moved",
+    "op_method",
     "phase_crossover",
     "read_table",
     "settling",

@@ -1,0 +1,63 @@
+"""The operating point of the integrator's plain deck, from ngspice's log of the run."""
+
+import re
+
+from .loop import measure_loop
+from .table import MeasureError
+
+# Which of ngspice's methods found the point. A log that took none of the notes
+# converged by Newton iteration from the start.
+NEWTON, GMIN, SOURCE, TRANSIENT = 0, 1, 2, 3
+FALLBACK = "Transient op started"
+GMIN_DONE = re.compile(r"(Dynamic|True|spice3) gmin stepping completed")
+SOURCE_DONE = "Source stepping completed"
+STARTED = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping")
+PRINTED = re.compile(r"^(op_\w+) = (\S+)$", re.M)
+NAMES = ("op_out_v", "op_in_v", "op_pd_v", "op_vdd_v", "op_idd_ua")
+
+
+def op_method(text):
+    if FALLBACK in text:
+        return TRANSIENT
+    if SOURCE_DONE in text:
+        return SOURCE
+    if GMIN_DONE.search(text):
+        return GMIN
+    if STARTED.search(text):
+        raise MeasureError("the log starts a stepping method that neither completes nor falls back")
+    return NEWTON
+
+
+def op_values(text):
+    found = {}
+    for name, value in PRINTED.findall(text):
+        if name in found:
+            raise MeasureError(f"the log prints {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} = {value} is not a number") from None
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise MeasureError(f"the log prints no {', '.join(missing)}; the operating point did not run")
+    return found
+
+
+def measure_plain(text, loop_table):
+    """Figures of the plain deck: none of the rows' figures when the point needs the fallback."""
+    values = op_values(text)
+    method = op_method(text)
+    figures = {"op_method": method}
+    if method == TRANSIENT:
+        return figures
+
+    # pd high: the leakage equilibrium, judged by its supply current alone
+    if values["op_pd_v"] > values["op_vdd_v"] / 2:
+        figures["plain_op_pd_ua"] = abs(values["op_idd_ua"])
+        return figures
+
+    figures["plain_op_mv"] = 1e3 * abs(values["op_out_v"] - values["op_in_v"])
+    loop = measure_loop(loop_table)
+    figures["plain_ugf_mhz"] = loop["ugf_mhz"]
+    figures["plain_pm_deg"] = loop["pm_deg"]
+    return figures
