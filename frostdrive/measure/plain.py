@@ -3,7 +3,7 @@
 import re
 
 from .loop import measure_loop
-from .table import MeasureError
+from .table import MeasureError, printed_values
 
 # Which of ngspice's methods found the point. A log that took none of the notes
 # converged by Newton iteration from the start.
@@ -12,7 +12,6 @@ FALLBACK = "Transient op started"
 GMIN_DONE = re.compile(r"(Dynamic|True|spice3) gmin stepping completed")
 SOURCE_DONE = "Source stepping completed"
 STARTED = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping")
-PRINTED = re.compile(r"^(op_\w+) = (\S+)$", re.M)
 NAMES = ("op_out_v", "op_in_v", "op_pd_v", "op_vdd_v", "op_idd_ua")
 
 
@@ -29,18 +28,10 @@ def op_method(text):
 
 
 def op_values(text):
-    found = {}
-    for name, value in PRINTED.findall(text):
-        if name in found:
-            raise MeasureError(f"the log prints {name} twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{name} = {value} is not a number") from None
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise MeasureError(f"the log prints no {', '.join(missing)}; the operating point did not run")
-    return found
+    try:
+        return printed_values(text, NAMES)
+    except MeasureError as error:
+        raise MeasureError(f"{error}; the operating point did not run") from None
 
 
 def measure_plain(text, loop_table):

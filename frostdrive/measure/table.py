@@ -10,6 +10,7 @@ MIN_ROWS = 4
 EXTENT_TOLERANCE = 1e-6
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -139,3 +140,20 @@ def read_table(path, stop=None):
     if stop is not None:
         table.require_stop(stop)
     return table
+
+
+def printed_values(text, names):
+    """Values that ngspice printed as "name = number" in a log, one for each of names."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} printed as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the log has no value for {', '.join(missing)}")
+    return found
+

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from frostdrive.measure import read_table
+from frostdrive.measure import MeasureError, read_table
+from frostdrive.measure.table import printed_values
 from frostdrive.model.network import NODES
 from frostdrive.wiring import WiringError, subcircuit, value_of
 
@@ -48,7 +49,6 @@ OPERATING = {
     "m14": "abs(@n.xfollower.xm14.nsg13_hv_pmos[ids])",
 }
 
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|fatal|aborted|too small|not converge|singular", re.I)
 
 
@@ -72,18 +72,10 @@ def run(deck_path):
 
 
 def printed(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BlockError(f"{match.group(1)} printed as {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BlockError(f"the log has no value for {', '.join(missing)}")
-    return found
+    try:
+        return printed_values(text, names)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def header_lines(header, netlist, title, high):

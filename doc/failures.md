@@ -319,5 +319,94 @@ to 600 pF.
 
 The range bench prints 38 figures, and signoff sim prints the first 30 of a run and counts the
 rest ("and 8 more"), so the crossings generator stopped on the range runs. Fix: frostdrive/simlog.py
-takes a run whose figures are cut short, reads the rest from the run's own logs, and refuses the
-run if the printed figures disagree with those logs or the count is wrong.
+takes a run whose figures are cut short and reads the rest from the run's own logs. It refuses the
+run if the count is wrong or a counted figure is missing there. The figures that the log prints
+stand as printed.
+
+## Plain operating point lost where run is low
+
+An integrator's follower deck with the kit's options alone (no optran) found no point by gmin or
+source stepping at any corner, and none at all at ff_cold (extracted core of the previous control
+cell). The cause was not the detector's latch alone. ngspice's dynamic gmin stepping starts with a
+large shunt on every node, internal nodes of the devices included, and the control's uA nodes
+stay near 0 V until the shunt falls below about 1e-6 S. In the previous cell those starved levels
+meant "not ready" and "delay not done", so the continuation passed through a state with run low
+and the output stage off, and then had to jump to run high. With `set ngdebug` the stepping stopped
+at 1.8e-7 S, just where the detector flipped to ready (schematic, tt).
+
+Three tries did not cure it, each on a copy of the schematic at the five corners:
+
+- The latch (XMV4, XMV5) tied off. The detector is then continuous, but run still jumps.
+- The latch off, the delay's reset through a device on vbn, and a stronger pull-up beside the
+  delay's source. run then stays high in a continuation with shunts on the external nodes only,
+  but ngspice's stepping, which also loads the internal nodes, still found "not ready" and
+  stopped at 2.3e-7 S.
+- A 1 MOhm to 10 kOhm path from out to the input while run is low. out was not the problem.
+
+A copy with run, or the delay node alone, driven by an ideal source converged at every corner,
+which pointed at the control's own states. Fix: the control cell was rebuilt so that every
+starved node reads as ready and done. The detector's flag short is pulled up by a 1 uA reference
+and down by a mirror of the copy, so it is high only while the copy passes less than that, and the
+delay node dlyn is held at vdd while pd is high or the supply is short and released low by a
+mirror of the copy's 2.5 uA. A starved continuation now sees ready, done and run high from its
+first steps. The static latch is gone. The delay restarts on every not-ready moment, so the
+hysteresis is in time. On the schematic, the copy's well on its own source still starved vrt
+through the well's internal nodes, and the stepping failed at most corners. With the well on vdd
+and the copy 2.1 um long, so that it still releases about 0.2 V above the pair's need (2.54 to
+2.70 V for a 1.5 V input, schematic), gmin stepping converges at the five corners with pd low in
+both ranges. The extracted core converges with either well (exploratory runs of edited extracted
+netlists). A mirror of the copy as the delay's sink, rather than a source on vbn, also keeps run
+low at power-up below the pMOS bias, where the previous attempt let it follow vdd up to 0.86 V.
+
+## Operating point with pd high at the cold corners
+
+With pd high every current source is off, and at -40 C about twenty nodes of the core (out, n1, n2,
+fol, the cut sources s7, s10, s9b and s10b, the pair's tail and the internal nodes of the bound
+and the detector) are held only by leakage of the order of 1e-15 A. ngspice's dynamic gmin
+stepping reaches its end at 1e-12 S, but the last solve without the shunt is singular, and the
+point comes from the transient fallback at ss_cold and ff_cold (tt and both hot corners converge
+by gmin). Three tries, with 1 TOhm resistors as stand-ins for any DC path:
+
+- The rebuilt control cell of the previous entry alone: ss_cold and ff_cold still fall back.
+- Paths on the internal nodes of the control and the input stage: ss_cold converges in both
+  ranges, ff_cold does not.
+- Paths on the cut sources as well: both cold corners converge, but a path from s10 or s10b to a
+  rail turns M10 or M10b on, or swings its source by volts when its switch closes, and out and n1
+  must keep their charge by leakage alone, as pd_droop and the wake rows need.
+
+No path of the kit's devices gives a picoampere at -40 C without tens of nanoamperes at 105 C.
+The row plain_op_pd therefore stays open at ss_cold and ff_cold, with its figure at the other
+corners, and signoff/pending lists it.
+
+## Plain transients stopped on the delay's flip
+
+With the control rebuilt, a plain wake-up from the pd-high operating point stopped with "timestep
+too small" at tt and ff_cold as the delay node crossed the threshold of the inverter after it
+(schematic, the kit's options alone). The inverter's output flipped in picoseconds. Fix: XMS3, 16
+um2 of nMOS gate (about 40 fF) on done, so that it switches in about a nanosecond. The integration
+transient then runs at every corner on the schematic and on the extracted core, where the wiring
+alone also carried it. The 100 us ramp of powerup_slow still stops at three corners without
+trtol=1, because the ramp crosses the detector's threshold so slowly that its inverter sits in its
+high-gain region, and a 40 fF capacitor on rdy did not help. That bench keeps trtol=1 and steps
+of at most 0.2 us, and every other bench runs without optran or trtol.
+
+## Wake-up dip at run
+
+The 100 us wake-up dips about 33 mV at tt and the 20 ms wake-up about 45 mV at ff_hot (schematic),
+against a goal of 20 mV. When run rises, the tail switch first lifts n1 by about 14 mV, M10's
+source switch then takes its channel charge from n1 (about 64 mV down in a nanosecond), and the
+inner loop brings n1 back about 20 mV above its rest, where M10 pulls the output down for about
+60 ns. Three tries on the schematic at tt, ff_hot and ss_cold:
+
+- The bound at 1.04 times M5's density instead of 1.12 (n1 about 8 mV above its rest at
+  release instead of 13): 30.0 mV and 43.7 mV at worst.
+- A capacitor from run to n1, to give back M10's charge as XCR does for M10b: 50 fF made it
+  45 mV, so the net charge at run is the other way.
+- A capacitor from runb to n1: 15 fF gave 27.5 mV, 50 fF 22.6 to 23.5 mV (the 20 ms wake-up still
+  42.4 mV at ff_hot, which is the long sleep's own drift), and 100 fF overshot to 93 to 116 mV,
+  with n1 below its rest.
+
+None was kept. The best lies within a factor of two of a cliff where n1 ends below its rest, and
+mismatch or the extraction would move it. Both goals stay in signoff/pending with the figures of
+the sign-off run.
+
