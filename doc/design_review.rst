@@ -6,7 +6,9 @@ first cut was reviewed from its netlists and waveforms (F1 to F3), and the layou
 reviewed before the core was drawn (L1 to L6). The plan of the two later modes, power-down and
 the 500 pF range, was reviewed by reading and hand calculation before their circuits (M1 to M5).
 The power-down as built was reviewed from its netlists and review runs on the extracted core (W1
-to W5), and the plan of its defined start by reading and hand calculation (D1 to D5).
+to W5), and the plan of its defined start by reading and hand calculation (D1 to D5). The defined
+start and the 500 pF range as built were reviewed from their netlists, waveforms and review runs
+in decks of an integrator's kind (P1 to P6), and the plan of the drop-in work by reading (S3).
 Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures are from ``signoff run`` of both configurations on the extracted core, or
 on the schematic or from the model where the entry says so. Every finding on what is built has a
@@ -342,3 +344,54 @@ cover, and where a cover is partial, the entry says what is left out.
      - The row is the undershoot less that of a plain step of a second buffer in the same deck.
      - Covered. wake_moved_fall as in W2: the moved fall undershoots 70.2 to 106.5 mV against 68.0
        to 101.1 mV for the plain step.
+   * - P1
+     - An integrator's follower deck with the kit's options alone found its operating point only
+       by ngspice's transient fallback at tt, and none at ff_cold.
+     - Serious
+     - The control cell was rebuilt so that every node that a large shunt starves reads as ready
+       and done, and the static latch went. The cause and the tries are in doc/failures.md.
+     - Covered on the extracted core by the integration bench at the five corners:
+       plain_op 0.11 to 0.20 mV in both ranges, every point by gmin stepping, and plain_ugf
+       4.02 to 7.80 MHz, equal to the loop bench. With pd high the point falls back at ss_cold
+       and ff_cold, so plain_op_pd stays open there (signoff/pending, three attempts in
+       doc/failures.md). The fault refill_on_pd is caught by plain_op.
+   * - P2
+     - Plain transients stopped with "timestep too small" at the control cell's edges.
+     - Serious
+     - XMS3 gives done about 40 fF of its own. Every bench runs without optran and trtol, except
+       powerup_slow, which keeps trtol=1 for the detector's slow crossing.
+     - Covered. plain_tran 0.11 to 0.20 mV at the five corners on the extracted core: a 1 ms
+       supply ramp, pd pulses of 1 us and 100 ns, a wake-up after 100 us and one from the
+       operating point with pd high, and load_range changed awake and asleep.
+   * - P3
+     - CI took 33 to 39.5 minutes.
+     - Serious
+     - The mode benches step up to 1 us while nothing moves, the benches start from op instead
+       of 10 us of transient, and the faults of the modes rerun the faster wake bench.
+     - Covered. The README gives the time of a whole .ci/run in a fresh clone.
+   * - P4
+     - The wake-up's dip rose with the bound, to 45 mV after 20 ms at ff_hot.
+     - Minor
+     - None kept. Three tries on the bound's level and on charge given back at run are in
+       doc/failures.md; the best sat next to a cliff where n1 ends below its rest.
+     - Open as goals of 20 mV in signoff/pending: wake_excursion 39.7 mV (ss_hot) and
+       wake_long_excursion 43.4 mV (ff_hot) against rows of 50 mV, which are met.
+   * - P5
+     - The falling edge's undershoot is the floor of every large move.
+     - Minor
+     - Later work (the falling edge). F1 stands.
+     - Not covered yet. The step bench prints the undershoot at every corner.
+   * - P6
+     - Project code recounted and cross-checked signoff's verdicts and figures.
+     - Serious
+     - The recounts left frostdrive/simlog.py, crossings.py, load_sweep.py, plots.py, datasheet.py
+       and the budgets. The crossings and the load sweep quote signoff's verdicts as printed.
+     - Covered. doc/crossings.md and doc/load_sweep.md regenerated from signoff's logs.
+   * - S3
+     - gmin and source stepping cannot cross the detector's fold, and a DC path on a cut source
+       breaks the switch-over.
+     - Serious
+     - As P1. No path was added on any cut source, and the sources keep their floating level.
+     - Covered as P1. The range bench now starts from the DC point, where s10b sits at its
+       leakage level, and the switch-over moves the output 5.4 to 17.7 mV (row of 20 mV).
+

@@ -410,3 +410,15 @@ None was kept. The best lies within a factor of two of a cliff where n1 ends bel
 mismatch or the extraction would move it. Both goals stay in signoff/pending with the figures of
 the sign-off run.
 
+
+## Switch-over kick from a source at its leakage level
+
+Once the range bench took its point from op instead of 10 us of transient from rest, the
+switch-over moved the output 8.1 mV at tt and 17.7 mV at ss_cold (extracted core, row of 20 mV),
+where it had read 3.5 to 5.0 mV. With the same bench and the new control cell, a start from
+optran gave 3.7 and 4.0 mV again, so the difference is the state of s10b when the switch closes.
+After 10 us of transient s10b is still near where the start left it, while the DC point puts it at
+its leakage level, which a buffer left running with load_range low reaches in time. XCR was sized
+for the first. Nothing was changed: the row holds at every corner, and a path on s10b would turn
+M10b on or swing its source by volts. The range bench keeps the DC start, since it is the state
+that the integrator meets.
