@@ -29,8 +29,8 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - 1:4 mirror at L = 0.5 um, pole at least ten times the unity frequency. Stage 3 takes its
        gain from M10's length.
-     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (150 MHz at tt, 130 MHz at
-       worst, with the g8 clamp of power-down and M9b's gate on the node, 108 MHz at worst with
+     - Covered. The stage3 bench holds out and prints mirror_pole_mhz (149 MHz at tt, 129 MHz at
+       worst, with the g8 clamp of power-down and M9b's gate on the node, 107 MHz at worst with
        load_range high) against a project row of at least 80 MHz at every corner. The loop bench prints
        gain_margin_db (row of at least 10 dB) and f180_mhz at every corner. The smallstep bench
        prints the overshoot on a 10 mV step (row of at most 5%), which is 0% at every corner.
@@ -42,7 +42,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Covered. The model (frostdrive/model/) solves the six-node network by nodal analysis with
        values from block simulations of the leaf cells (schematic) and the extracted wiring. The
        model bench runs the extracted transistors' loop beside it, and model_ugf is met at every
-       corner: the model's unity frequency is 0.99 to 1.12% from the transistors' (``signoff
+       corner: the model's unity frequency is 0.96 to 1.09% from the transistors' (``signoff
        run`` of the models configuration). tests/test_model.py holds the solver to ngspice .ac
        of the same network of ideal elements for five sets of values, one with a doublet under
        the unity frequency, within 1% and 1 degree, catches a doubled capacitance and a swapped
@@ -57,7 +57,7 @@ cover, and where a cover is partial, the entry says what is left out.
        tt, 100 mV at ff_hot, 104.6 mV at the crossing of slow hot transistors with
        best-case passives in doc/crossings.md). The power-up overshoot that the same mode caused
        is gone since the supply-ready detector holds run until the pair has its headroom:
-       powerup_overshoot is 0.11 to 0.21 mV (see W3), and 0.11 to 0.21 mV with pd held high
+       powerup_overshoot is 0.37 to 0.59 mV (see W3), and 0.35 to 0.52 mV with pd held high
        while the supply ramps (powerup_pd_overshoot, see M2).
        The fix did not remove the undershoot, whose cause is in doc/failures.md (see F1).
        Settling still holds at every corner and crossing. The datasheet names the undershoot and
@@ -69,22 +69,22 @@ cover, and where a cover is partial, the entry says what is left out.
      - C(n2) at most 100 fF, gm2 at least 400 uA/V at tt, loop judged by gain margin and the
        -180 degree frequency.
      - Covered. The stage3 bench prints cn2_ff (89 to 94 fF on the schematic, row of at most
-       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 353 uA/V at ss_hot), and
+       100 fF at every corner) and gm2_ua_v (432 uA/V at tt, row at tt, 354 uA/V at ss_hot), and
        the wiring bench holds the extracted wiring of n2 to 15 fF (14.2 fF, see L1). On the
-       extracted core the loop holds 77.4 degrees and 15.4 dB at the worst locked corners, and
-       at the crossing of slow hot transistors with best-case passives 77.1 degrees and
-       17.9 dB, and at fast transistors, 3.0 V and 105 C 77.2 degrees and 17.6 dB, recorded in
-       doc/crossings.md (``make crossings``). Every row holds at the crossings, so none is kept
-       as a corner of CI.
+       extracted core the loop holds 77.5 degrees and 15.3 dB at the worst locked corners, and
+       at the crossing of slow hot transistors with best-case passives 77.2 degrees and
+       17.8 dB, and at fast transistors, 3.0 V and 105 C 77.3 degrees and 17.4 dB, recorded in
+       doc/crossings.md (``make crossings``). Every row judged at every corner holds at the
+       crossings, so none is kept as a corner of CI.
    * - R5
      - The mirror adds more offset than budgeted, 3 sigma of 5.1 to 5.3 mV.
      - Minor
      - 80 um2 mirror devices, budget of 6 mV for mean plus 3 sigma.
-     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 4.61 mV for mean plus
+     - Covered. M3 and M4 are 82 um2, and the 50-sample offset bench gives 5.44 mV for mean plus
        3 sigma (schematic). The model's offset budget (``make budgets``, doc/budgets.md) splits
        the sigma device by device from the kit's mismatch constants: the pair gives 53% of the
-       variance and the mirror 47%, and the budget's 1.62 mV sigma is 1.6% under the samples'
-       1.64 mV, within the 10% standard error of a sigma from 50 samples. No run turns mismatch off in one block, since no cell carries such a switch;
+       variance and the mirror 47%, and the budget's 1.62 mV sigma is 5.1% under the samples'
+       1.71 mV, within the 10% standard error of a sigma from 50 samples. No run turns mismatch off in one block, since no cell carries such a switch;
        the budget stands in for split runs.
    * - R6
      - At ss_cold with -40 C thresholds and the pair's well on vdd, the common-mode ceiling drops
@@ -105,7 +105,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Minor
      - Condition (4) and the zeros given apart, gain margin and f180 budgeted.
      - Covered. The loop bench prints gain_margin_db and f180_mhz at every corner (gain margin
-       15.4 to 19.3 dB at 200 pF, 13.8 dB at worst at 160 and 240 pF). The model bench prints
+       15.3 to 19.1 dB at 200 pF, 13.7 dB at worst at 160 and 240 pF). The model bench prints
        the network's poles and zeros at every corner
        beside the transistors' gain margin and f180: at tt the intermediate poles are a pair at
        18.0 MHz and the compensation zeros sit at 14.9 and 21.6 MHz. At every corner the zeros
@@ -136,15 +136,15 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - Loop rows at 160 and 240 pF at every corner, and a recorded load sweep from 50 to 500 pF.
      - Covered. The rows ugf_load, phase_margin_load and gain_margin_load hold at every corner on
-       the extracted core (15.5 dB at worst). doc/load_sweep.md records 4.6 dB at ff_cold and
-       50 pF on the extracted core, under the 10 dB of the 200 pF row, as it is. It gates nothing,
+       the extracted core (13.7 dB at worst, 160 pF at ff_cold). doc/load_sweep.md records
+       1.7 dB at ff_cold and 50 pF on the extracted core, under the 10 dB of the 200 pF row, as it is. It gates nothing,
        since the specification names 200 pF.
    * - F3
      - The loop was judged at one input level.
      - Minor
      - The loop rows run at inputs of 1.0 and 1.5 V too.
      - Covered. The rows ugf_input, phase_margin_input and gain_margin_input hold at every corner
-       on the extracted core (77.0 degrees and 15.3 dB at worst).
+       on the extracted core (77.1 degrees and 15.2 dB at worst).
    * - L1
      - The n2 budget was spent, and the stage3 bench, built from block schematics, could not see
        the drawn wiring of n2.
@@ -191,13 +191,13 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - n1 is never clamped. The bias is clamped off, g8 is clamped to vdd, and M7 and M10 are cut
        by switches in series with their sources, so n1 and CC1 keep their charge.
-     - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 3.6 to 4.9 mV over the
-       corners (row of at most 10 mV), and pd_droop, 0.35 to 0.58 mV in 100 us (row of at most
+     - Covered. The pd bench holds 1.25 V on 200 pF and gives pd_entry, 4.3 to 6.1 mV over the
+       corners (row of at most 10 mV), and pd_droop, 0.34 to 0.54 mV in 100 us (row of at most
        2 mV). The wake bench prints the entry excursion of buffers holding 1.0, 1.25 and 1.5 V,
-       5.0 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
-       n1, which falls by 60 to 79 mV as pd rises. That fall is CC2 carrying the follower's drop,
+       6.2 mV at worst (ss_hot). The pd bench probes g8, which sits at vdd at every corner, and
+       n1, which falls by 61 to 80 mV as pd rises. That fall is CC2 carrying the follower's drop,
        not a clamp, and the release delay of M2 takes it back. At the crossings the entry is
-       4.6 mV at worst (doc/crossings.md).
+       6.0 mV at worst (doc/crossings.md).
    * - M2
      - Released from ground, n1 is owed 4.8 pC, and the output moves by about dV(n1) (CC1 + C(n1)
        + CC2) / CC1 when M9 and M10 return. fol falls through CC2 while M14 is off.
@@ -207,12 +207,12 @@ cover, and where a cover is partial, the entry says what is left out.
        of M7 and M10 and the pair's tail about 180 ns later. The bound of W1 holds n1 in the
        delay.
      - Covered. The wake bench wakes buffers holding 1.0, 1.25 and 1.5 V after 100 us of
-       power-down and probes n1 and run. n1 is 10.6 to 15.4 mV above its rest when run rises,
-       wake_time is 446 to 494 ns (row of at most 2 us) and wake_excursion 30.2 to 38.5 mV (row
+       power-down and probes n1 and run. n1 is 10.6 to 15.3 mV above its rest when run rises,
+       wake_time is 471 to 557 ns (row of at most 2 us) and wake_excursion 31.4 to 39.8 mV (row
        of at most 50 mV) over the corners. Before the bound, the inner Miller loop brought n1 to
        within 2.1 mV of its rest and the excursion was 21.9 mV at worst; the bound's margin above
        the rest, which W1 and W2 need, costs the difference. The powerup bench ramps the supply
-       with pd high and gives powerup_pd_overshoot, 0.11 to 0.21 mV (row of at most 20 mV). The
+       with pd high and gives powerup_pd_overshoot, 0.35 to 0.52 mV (row of at most 20 mV). The
        releases that failed on the way are in doc/failures.md.
    * - M3
      - A switched source beside M6 for the 500 pF range moves n1's rest by about 45 mV and
@@ -223,13 +223,13 @@ cover, and where a cover is partial, the entry says what is left out.
      - Covered. n1 and n2 keep their rest levels in both ranges: after the switch-over settles,
        n1 has moved by 0.02 mV and n2 by 1.7 mV at tt (range bench, extracted). The range bench
        switches load_range both ways with 1.25 V held on 200 and on 500 pF, and the output moves
-       by 3.5 to 5.0 mV over the corners (row range_switch_excursion, at most 20 mV), back within
-       1 mV in 45 to 59 ns (range_switch_time, at most 2 us), and by up to 7.9 mV at the
-       crossings (fast transistors at 3.0 V, where XCR's charge, 15 fF times the supply, falls
-       short; doc/crossings.md). Closing M10b's source switch still
-       draws about 70 fC from n1, which gave about 30 mV before XCR, 15 fF from range_on to n1,
-       gave it back (doc/failures.md). The fault range_gate_without_run, the range gate without
-       run, is caught by range_wake_excursion (222 to 344 mV over the corners against 50 mV).
+       by 5.4 to 17.8 mV over the corners (row range_switch_excursion, at most 20 mV, worst at
+       ss_cold, from the operating point where s10b sits at its leakage level; see S3), back
+       within 1 mV in 51 to 76 ns (range_switch_time, at most 2 us), and by up to 18.7 mV at the
+       crossings (typical transistors at -40 C and 3.0 V; doc/crossings.md). Closing M10b's
+       source switch still draws about 70 fC from n1, which gave about 30 mV before XCR, 15 fF
+       from range_on to n1, gave it back (doc/failures.md). The fault range_gate_without_run, the range gate without
+       run, is caught by range_wake_excursion (227 to 362 mV over the corners against 50 mV).
    * - M4
      - A switched copy of M6 on n2 takes C(n2) to 103 fF against the 100 fF row.
      - Serious
@@ -245,7 +245,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Minor
      - The pd bench feeds the reference from its own source and prints its current beside the
        vdd current.
-     - Covered. pd_supply is 0.00001 to 0.0053 uA over the corners (row of at most 1 uA), and
+     - Covered. pd_supply is 0.00001 to 0.0052 uA over the corners (row of at most 1 uA), and
        pd_ibias_ua is 10.0 uA at every corner. The README and the datasheet say that this
        current goes to vss in power-down and that the user switches the reference off to save
        it.
@@ -255,14 +255,14 @@ cover, and where a cover is partial, the entry says what is left out.
        the output jumps by up to 410 mV (ff_hot).
      - Serious
      - A bound on n1 while the bias is up and run is low, set about 10 mV above the rest by a
-       replica of M5 at M5's own density fed from vbp, with a follower that pulls n1 up and a
+       replica of M5 at 1.12 times M5's density fed from vbp, with a follower that pulls n1 up and a
        copy of the replica that pulls it down. It replaces the pre-charge, is off in power-down
        and once run rises, and carries 10 uA only in the delay.
      - Covered. The wake_long bench wakes one buffer holding 1.25 V after 20 ms of power-down.
-       wake_long_excursion is 27.7 to 45.0 mV (row of at most 50 mV) and wake_long_time 455 to
-       592 ns (row of at most 2 us) over the corners. n1 has leaked 80 to 539 mV by then and
-       stands 10.0 to 14.6 mV above its rest when run rises. The output's own drift over the
-       sleep, the leakage of the output devices, is printed beside them (up to 72 mV at ff_hot, 61 mV before the drains of M9b and M10b came in)
+       wake_long_excursion is 28.1 to 43.3 mV (row of at most 50 mV) and wake_long_time 454 to
+       638 ns (row of at most 2 us) over the corners. n1 has leaked 82 to 539 mV by then and
+       stands 10.7 to 15.2 mV above its rest when run rises. The output's own drift over the
+       sleep, the leakage of the output devices, is printed beside them (up to 71 mV at ff_hot, 61 mV before the drains of M9b and M10b came in)
        and is not part of the excursion, which counts how far the output moves beyond the span
        from where the sleep left it to its held value.
    * - W2
@@ -274,21 +274,22 @@ cover, and where a cover is partial, the entry says what is left out.
        carries only n1's leakage.
      - Covered. The wake_moved bench moves the input of one buffer from 1.5 to 1.0 V and of a
        second from 1.0 to 1.5 V during 100 us of power-down, beside a third that takes a plain
-       1.5 to 1.0 V step. wake_moved_fall is 2.2 to 5.4 mV (row of at most 20 mV),
-       wake_moved_rise at most 0.04 mV (row of at most 20 mV) and wake_moved_time 603 to 707 ns
-       (row of at most 2 us). n1 stands 10.7 to 15.4 mV above its rest when run rises.
+       1.5 to 1.0 V step. wake_moved_fall is 1.8 to 4.7 mV (row of at most 20 mV),
+       wake_moved_rise at most 0.02 mV (row of at most 20 mV) and wake_moved_time 639 to 737 ns
+       (row of at most 2 us). n1 stands 10.7 to 15.3 mV above its rest when run rises.
    * - W3
      - With pd tied low, run follows the bias, which is up long before the pair and the follower
        have headroom, and the output overshoots by 179 to 282 mV on a 1 us supply ramp. No row
        held it.
      - Serious
      - A supply-ready detector of transistors holds run low, and the bound active, until the pair
-       has its headroom. It has hysteresis and is off while pd is high.
-     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.11 to 0.21 mV, and
-       powerup_slow_overshoot, on a 100 us ramp, 0.003 to 0.018 mV (rows of at most 20 mV). run
-       rises at 2.45 to 2.68 V of supply for the 1.5 V buffer (ready_threshold, row of at most
-       2.95 V) and 1.95 to 2.18 V for the 1.0 V buffer, and falls again 0.19 to 0.22 V lower on
-       the falling ramp.
+       has its headroom. It is off while pd is high. Its static latch went with P1: its
+       hysteresis is now in time, since every not-ready moment refills the release delay.
+     - Covered. powerup_overshoot, on the hold bench's 1 us ramp, is 0.37 to 0.59 mV, and
+       powerup_slow_overshoot, on a 100 us ramp, 0.002 to 0.016 mV (rows of at most 20 mV). run
+       rises at 2.56 to 2.71 V of supply for the 1.5 V buffer (ready_threshold, row of at most
+       2.95 V) and 2.06 to 2.20 V for the 1.0 V buffer, and falls again at least 38 to 49 mV
+       lower on the falling ramp.
    * - W4
      - The datasheet and every plot named a commit "with local changes", so the named run could
        not be rebuilt.
@@ -305,7 +306,10 @@ cover, and where a cover is partial, the entry says what is left out.
        supply. Those benches now take their point from 10 us of transient from rest, and the
        loop bench injects its signal in series at inn so that its loop is closed at DC.
      - Covered. The note in doc/failures.md gives the cause, what was tried and the check of the
-       new loop bench against the old one (0.04% in unity frequency at tt, schematic).
+       new loop bench against the old one (0.04% in unity frequency at tt, schematic). Since P1
+       and P2 the benches take their point from op again, with no optran, except powerup_slow,
+       which starts from a dead supply; signoff notes the fallback only on the integration
+       decks' pd-high points at ss_cold and ff_cold. The loop bench keeps its series injection.
    * - D1
      - A small output section that closes the loop first cannot be weak enough for a long sleep
        and stable at once.
@@ -313,14 +317,14 @@ cover, and where a cover is partial, the entry says what is left out.
      - No small section. The output stage returns at full strength when run rises, with n1
        already at the bound.
      - Covered. The wake_long rows above, and the loop rows, which see the same output stage as
-       before: phase margin 77.4 degrees and gain margin 15.4 dB at worst.
+       before: phase margin 77.5 degrees and gain margin 15.3 dB at worst.
    * - D2
      - Any current limit on the output stage winds n1 up on a moved load, and the window for a
        bound is one-sided: a level below the rest gives over 100 mV after a long sleep.
      - Serious
      - The bound sits above the rest, never below, and the tail is cut until run.
      - Covered. n1's distance above its rest when run rises is printed by every wake and power-up
-       bench: 2.6 to 15.4 mV over the wake, wake_long, wake_moved, hold, powerup and
+       bench: 3.6 to 15.8 mV over the wake, wake_long, wake_moved, hold, powerup and
        powerup_slow benches at every corner. The tuning that brought it there is in
        doc/failures.md.
    * - D3
@@ -329,7 +333,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - No slow switch. Every switch of the output stage turns fully on with run, whose edge two
        more inverters square.
-     - Covered. The wake rows at five corners, and kick_recovery, 126 to 198 ns (row of at most
+     - Covered. The wake rows at five corners, and kick_recovery, 126 to 197 ns (row of at most
        300 ns), which needs the switches at full strength.
    * - D4
      - The release was timed from the bias, not the supply, so a slow ramp released the output
@@ -342,17 +346,20 @@ cover, and where a cover is partial, the entry says what is left out.
        94 mV, so a fixed target for the moved fall sat below the physics.
      - Serious
      - The row is the undershoot less that of a plain step of a second buffer in the same deck.
-     - Covered. wake_moved_fall as in W2: the moved fall undershoots 70.2 to 106.5 mV against 68.0
-       to 101.1 mV for the plain step.
+     - Covered. wake_moved_fall as in W2: the moved fall undershoots 70.4 to 106.9 mV against 68.6
+       to 102.2 mV for the plain step.
    * - P1
      - An integrator's follower deck with the kit's options alone found its operating point only
        by ngspice's transient fallback at tt, and none at ff_cold.
      - Serious
      - The control cell was rebuilt so that every node that a large shunt starves reads as ready
-       and done, and the static latch went. The cause and the tries are in doc/failures.md.
+       and done, and the static latch went. ``make crossings`` then found no point for the
+       schematic at tt and -40 C, where s9b was held by leakage alone: XMT9B now feeds it about
+       0.5 uA from vdd while the section is out, a copy of M8 gated by g8. The causes and the
+       tries are in doc/failures.md.
      - Covered on the extracted core by the integration bench at the five corners:
        plain_op 0.11 to 0.20 mV in both ranges, every point by gmin stepping, and plain_ugf
-       4.02 to 7.80 MHz, equal to the loop bench. With pd high the point falls back at ss_cold
+       4.02 to 7.81 MHz, equal to the loop bench. With pd high the point falls back at ss_cold
        and ff_cold, so plain_op_pd stays open there (signoff/pending, three attempts in
        doc/failures.md). The fault refill_on_pd is caught by plain_op.
    * - P2
@@ -374,8 +381,8 @@ cover, and where a cover is partial, the entry says what is left out.
      - Minor
      - None kept. Three tries on the bound's level and on charge given back at run are in
        doc/failures.md; the best sat next to a cliff where n1 ends below its rest.
-     - Open as goals of 20 mV in signoff/pending: wake_excursion 39.7 mV (ss_hot) and
-       wake_long_excursion 43.4 mV (ff_hot) against rows of 50 mV, which are met.
+     - Open as goals of 20 mV in signoff/pending: wake_excursion 39.8 mV (ss_hot) and
+       wake_long_excursion 43.3 mV (ff_hot) against rows of 50 mV, which are met.
    * - P5
      - The falling edge's undershoot is the floor of every large move.
      - Minor
@@ -393,5 +400,5 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - As P1. No path was added on any cut source, and the sources keep their floating level.
      - Covered as P1. The range bench now starts from the DC point, where s10b sits at its
-       leakage level, and the switch-over moves the output 5.4 to 17.7 mV (row of 20 mV).
+       leakage level, and the switch-over moves the output 5.4 to 17.8 mV (row of 20 mV).
 

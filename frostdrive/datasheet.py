@@ -290,12 +290,12 @@ def read_run(runs, config, gds):
 
 
 def read_pending(path):
-    """Keys of signoff/pending and their reasons."""
+    """Keys of signoff/pending and their reasons, a row's key ('top:spec:row') by its row's name."""
     pending = {}
     for line in read_text(path).splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.strip().partition(" ")
-            pending[key] = reason.strip()
+            pending[key.partition(":spec:")[2] or key] = reason.strip()
     return pending
 
 
@@ -430,6 +430,16 @@ def netlist_label(spec, values):
     if spec["figure"].partition(".")[0] == "model":
         return f"model ({kind} blocks, extracted wiring) against the extracted core"
     return kind
+
+
+def open_section(path):
+    """signoff/pending as a table, each item under its key as written there."""
+    lines = [line.strip().partition(" ") for line in read_text(path).splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        return ["None: signoff/pending is empty."]
+    return (["| Item | Why it is open |", "|---|---|"]
+            + [f"| {key} | {reason.strip()} |" for key, _, reason in lines])
 
 
 def row_table(run, specs, pending):
@@ -751,6 +761,7 @@ def build(options):
         "sources": sources_section(runs),
         "specification": row_table(main_run, locked, pending),
         "design": design_lines,
+        "open": open_section(options.pending),
         "characteristics": characteristics_section(main_run, options.runs / "spec"),
         "power_down": power_down_section(main_run, options.runs / "spec"),
         "start": start_section(main_run, options.runs / "spec"),

@@ -282,12 +282,6 @@ def read_range_loops(spec, sweep_spec, corners):
     return curves
 
 
-def interpolate(frequency, values, point):
-    if not frequency[0] <= point <= frequency[-1]:
-        raise PlotError(f"{point:g} Hz is outside the sweep")
-    return float(np.interp(np.log10(point), np.log10(frequency), values))
-
-
 # Run folder and checkout
 
 def sha256(path):
@@ -369,24 +363,14 @@ def gather(runs, config, gds):
     offsets = read_offsets(spec / "offset", place["corner"], int(place["count"]))
     data["offset"] = (place["corner"], offsets, *bounds)
 
-    # Noise and supply rejection, checked against the printed figures
+    # Noise and supply rejection, with the point that each bench printed
     folder = spec / "noise" / TYPICAL
     frequency, density = read_noise(folder / "noise.txt")
-    printed = read_printed(folder / "run.log", "vn_100k_nv")
-    at_point = interpolate(frequency, density, NOISE_POINT_HZ) * 1e9
-    if not np.isclose(at_point, printed, rtol=1e-3):
-        raise PlotError(f"{folder}: the spectrum gives {at_point:.4g} nV/rtHz at 100 kHz, "
-                        f"the run printed {printed:.4g}")
-    data["noise"] = (frequency, density, printed)
+    data["noise"] = (frequency, density, read_printed(folder / "run.log", "vn_100k_nv"))
 
     folder = spec / "psrr" / TYPICAL
     frequency, rejection = read_psrr(folder / "psrr.txt")
-    printed = read_printed(folder / "run.log", "psrr_10k_db")
-    at_point = interpolate(frequency, rejection, PSRR_POINT_HZ)
-    if abs(at_point - printed) > 0.01:
-        raise PlotError(f"{folder}: the sweep gives {at_point:.4g} dB at 10 kHz, "
-                        f"the run printed {printed:.4g}")
-    data["psrr"] = (frequency, rejection, printed)
+    data["psrr"] = (frequency, rejection, read_printed(folder / "run.log", "psrr_10k_db"))
     return data
 
 

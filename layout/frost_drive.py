@@ -423,6 +423,15 @@ def build():
     blocks["ms9b"] = Block(core, "pmosHV", (160, 0.45, 16), blocks["m9b"].x2 + 1.0, row_p, "A",
                            {"A": ("s9b", "range_onb")}, flip=True, levels={"s9b": 2.5}, wide=SLEW)
     join(core, "s9b", blocks["m9b"], blocks["ms9b"], SLEW["s9b"])
+
+    # XMT9B after XMS9B on the vdd rail, its drain bus taken up to the s9b bus by a riser in the
+    # gap between them
+    blocks["mt9b"] = Block(core, "pmosHV", (1, 1, 1), blocks["ms9b"].x2 + 1.0, row_p, "A",
+                           {"A": ("s9b", "g8")}, flip=True)
+    join(core, "s9b", blocks["ms9b"], blocks["mt9b"])
+    low, high = blocks["ms9b"].buses["s9b"][0], blocks["mt9b"].buses["s9b"][0]
+    core.riser("s9b", blocks["mt9b"].x1 - 0.5, low, high, [low, high])
+    core.box("metal2", blocks["mt9b"].x1 - 0.5, high - WIRE / 2, blocks["mt9b"].x1, high + WIRE / 2)
     gate_y = blocks["m9b"].buses["g8"][0]
     core.box("metal2", blocks["m89"].x2, gate_y - WIRE / 2, blocks["m9b"].x1, gate_y + WIRE / 2)
     pair_x = blocks["mirror"].x1 - 1.0
@@ -641,6 +650,9 @@ def build():
     for name, net, x in (("ms9b", "range_onb", b["ms9b"].x1 + 0.15), ("ms10b", "range_on", b["ms10b"].x2 - 0.15)):
         gate_y = b[name].buses[net][0]
         core.riser(net, x, gate_y, band[net], [gate_y], [band[net]])
+
+    # XMT9B's gate down to g8's channel track
+    b["mt9b"].riser("g8", b["mt9b"].x2 - 0.15, track["g8"])
 
     # XCR over the empty end of the pMOS row: its bottom plate on range_on's riser, its top
     # plate down over the channel to n1's track on TopMetal1

@@ -21,6 +21,7 @@ from frostdrive.datasheet import (
     power_down_section,
     range_section,
     read_model,
+    open_section,
     read_pending,
     read_specs,
     read_values,
@@ -28,6 +29,7 @@ from frostdrive.datasheet import (
     span,
 )
 from frostdrive.model import network
+from frostdrive.plots import PlotError
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -158,10 +160,23 @@ def test_stretch_note():
     assert STRETCH_NOTE.match("frost_drive_twin: simulated from the SPICE netlist") is None
 
 
+def test_open_items(tmp_path):
+    lines = open_section(CASES / "pending")
+    assert lines[0] == "| Item | Why it is open |"
+    assert lines[2] == "| frost_drive:spec:ugf_load | the load rows wait for the wider sweep |"
+    assert len(lines) == 5
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    assert open_section(empty) == ["None: signoff/pending is empty."]
+    with pytest.raises(PlotError):
+        open_section(tmp_path / "missing")
+
+
 def test_pending():
     pending = read_pending(CASES / "pending")
     assert pending == {"ugf_load": "the load rows wait for the wider sweep",
-                       "datasheet": "the sheet is not built yet"}
+                       "datasheet": "the sheet is not built yet",
+                       "frost_drive:goals:spec.wake_excursion": "goal of 20 mV missed"}
 
 
 # Power-down and wake-up figures

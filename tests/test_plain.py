@@ -58,6 +58,13 @@ def test_pd_low_figures(tmp_path):
     assert "plain_op_pd_ua" not in figures
 
 
+def test_loop_without_unity_keeps_the_op_figure(tmp_path):
+    # an output stage that never starts: the loop gain never reaches unity
+    figures = measure_plain(case("gmin_pd_low.log"), three_pole_loop(tmp_path / "loop.txt", dc_gain=0.5))
+    assert figures["plain_op_mv"] == pytest.approx(0.1499954, rel=1e-5)
+    assert "plain_ugf_mhz" not in figures and "plain_pm_deg" not in figures
+
+
 def test_pd_high_figures(tmp_path):
     figures = measure_plain(case("gmin_pd_high.log"), three_pole_loop(tmp_path / "loop.txt"))
     assert figures["plain_op_pd_ua"] == pytest.approx(4.0391747604e-3)

@@ -16,7 +16,6 @@ from frostdrive.plots import (
     CORNERS,
     PlotError,
     gather,
-    interpolate,
     main,
     plot_noise,
     plot_wake,
@@ -79,7 +78,7 @@ def test_step_case():
 
 def test_noise_case():
     frequency, density = read_noise(CASES / "noise.txt")
-    assert interpolate(frequency, density, 1e5) == pytest.approx(2.5e-8)
+    assert np.interp(1e5, frequency, density) == pytest.approx(2.5e-8)
     assert density[-1] == pytest.approx(7e-8)
 
 

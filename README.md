@@ -23,6 +23,9 @@ while the buffer slept. A second pin, load_range, switches the output stage to t
 for a 500 pF load, with the same margins there that the 200 pF range gives on 200 pF. The pins'
 control, a supply-ready detector and a bound on n1 are a few transistors in a cell of their own,
 with no clock and no synthesised logic, so there is no logic bench, digital flow or logic fault.
+The core drops into an integrator's deck as it is: with the kit's models and options alone,
+ngspice finds its operating point with pd low and runs its transients at every corner (see "In an
+integrator's deck").
 
 ## Block diagram
 
@@ -67,53 +70,54 @@ same run (`signoff run signoff/frost_drive.toml`):
 | Row of the specification | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
 | Loop-gain unity frequency, 200 pF | at least 2.5 MHz | 4.02 MHz, ss_hot | extracted | met |
-| Phase margin, 200 pF | at least 55 deg | 77.4 deg, ff_hot | extracted | met |
+| Phase margin, 200 pF | at least 55 deg | 77.5 deg, ff_hot | extracted | met |
 | DC open-loop gain | at least 85 dB | 120.1 dB, ff_hot | extracted | met |
 | Settling to 1%, rising 0.5 V step | at most 800 ns | 263 ns, ss_hot | extracted | met |
 | Settling to 1%, falling 0.5 V step | at most 800 ns | 455 ns, ss_hot | extracted | met |
-| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 4.61 mV | schematic | met |
-| Supply current at 3.3 V, 27 C | at most 500 uA | 223 uA, ff | extracted | met |
+| Input offset, mean and 3 sigma, 50 samples at tt | within 15 mV | 5.44 mV | schematic | met |
+| Supply current at 3.3 V, 27 C | at most 500 uA | 226 uA, ff | extracted | met |
 | Output error after power-up, typical (hold_tt) | at most 5 mV | 0.15 mV | extracted | met |
 | Output error after power-up (hold) | at most 5 mV | 0.21 mV, ss_hot | extracted | met |
-| Model unity frequency against the transistors | at most 15% | 1.12%, ff_hot | model against extracted | met |
+| Model unity frequency against the transistors | at most 15% | 1.09%, ff_hot | model against extracted | met |
 | Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 22.7 nV/rtHz, tt | schematic | met |
-| PSRR at 10 kHz (stretch) | at least 40 dB | 131 dB, tt | extracted | met |
+| PSRR at 10 kHz (stretch) | at least 40 dB | 133 dB, tt | extracted | met |
 
 The power-down rows are the project's own rows for the first later mode of the specification,
 from the same run. Every bench drives pd through 1 kOhm with 10 ns edges into the 200 pF load.
 
 | Power-down row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0053 uA, ff_hot | extracted | met |
-| Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.58 mV, ss_hot | extracted | met |
-| Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 4.9 mV, ss_hot | extracted | met |
-| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 494 ns, ss_hot | extracted | met |
-| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 38.5 mV, ss_hot | extracted | met |
-| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.21 mV, ss_hot | extracted | met |
-| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 198 ns, ss_hot | extracted | met |
+| vdd current with pd high, reference from its own source (pd_supply) | at most 1 uA | 0.0052 uA, ff_hot | extracted | met |
+| Output change over 100 us of power-down, 1.25 V held (pd_droop) | at most 2 mV | 0.54 mV, ff_hot | extracted | met |
+| Output excursion in the 2 us after pd rises (pd_entry) | at most 10 mV | 6.1 mV, ss_hot | extracted | met |
+| Wake-up to within 1 mV, inputs of 1.0, 1.25 and 1.5 V (wake_time) | at most 2 us | 557 ns, ss_hot | extracted | met |
+| Output excursion during the wake-up (wake_excursion) | at most 50 mV | 39.8 mV, ss_hot | extracted | met |
+| Overshoot, supply ramped with pd high, pd falling 10 us later (powerup_pd_overshoot) | at most 20 mV | 0.52 mV, ff_hot | extracted | met |
+| Recovery to 0.1 mV from a 2.5 pC kick, worse sign (kick_recovery) | at most 300 ns | 197 ns, ss_hot | extracted | met |
 | Drop across M10's source switch at 2 mA (m10_switch_drop, a design row) | at most 50 mV | 36.9 mV, ss_hot | schematic | met |
 
 The rows of the defined start are the project's own too, from the same run.
 
 | Defined-start row | Limit | Worst, corner | Netlist | Status |
 |---|---|---|---|---|
-| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 45.0 mV, ff_hot | extracted | met |
-| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 592 ns, ff_hot | extracted | met |
-| Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 5.4 mV, ff_hot | extracted | met |
-| Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.04 mV, ff_hot | extracted | met |
-| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 707 ns, ss_hot | extracted | met |
-| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.21 mV, ss_hot | extracted | met |
+| Output excursion from pd falling after 20 ms of power-down, 1.25 V held (wake_long_excursion) | at most 50 mV | 43.3 mV, ff_hot | extracted | met |
+| pd falling to the output within 1 mV of its held value after those 20 ms (wake_long_time) | at most 2 us | 638 ns, ff_hot | extracted | met |
+| Input moved from 1.5 to 1.0 V while asleep: undershoot less that of a plain step (wake_moved_fall) | at most 20 mV | 4.7 mV, ff_hot | extracted | met |
+| Input moved from 1.0 to 1.5 V while asleep: overshoot (wake_moved_rise) | at most 20 mV | 0.02 mV, ss_hot | extracted | met |
+| pd falling to the output within 5 mV of the moved input (wake_moved_time) | at most 2 us | 737 ns, ss_hot | extracted | met |
+| Overshoot, supply ramped in 1 us with pd low (powerup_overshoot) | at most 20 mV | 0.59 mV, ff_hot | extracted | met |
 | Overshoot, supply ramped in 100 us with pd low (powerup_slow_overshoot) | at most 20 mV | 0.02 mV, ss_cold | extracted | met |
-| Supply at which run rises on the 100 us ramp (ready_threshold) | at most 2.95 V | 2.68 V, ss_cold | extracted | met |
+| Supply at which run rises on the 100 us ramp (ready_threshold) | at most 2.95 V | 2.71 V, ss_cold | extracted | met |
 
 The 20 ms excursion counts how far the output moves beyond the span from where the sleep left it
 to its held value. The drift over the sleep itself is the leakage of the output devices, up to
-72 mV at ff_hot, and the wake_long bench prints it. The drains of M9b and M10b added to that
-leakage (61 mV before), and the 20 ms excursion at ff_hot rose with it from 39.5 to 45.0 mV,
-since the output then comes down from further above. When run rises, n1 stands 2.6 to 15.4 mV
+71 mV at ff_hot, and the wake_long bench prints it. When run rises, n1 stands 3.6 to 15.8 mV
 above its rest in every wake and power-up bench at every corner. The bound's margin above the
-rest, which the long sleep and the moved load need, raised the 100 us wake-up's excursion from
-21.9 to 38.5 mV.
+rest, which the long sleep and the moved load need, is what the output gives back as its dip when
+run closes the switches: 31 to 40 mV after 100 us and 28 to 43 mV after 20 ms. The design aims at
+20 mV on both wake-ups, as two goals of the sign-off beside their rows of 50 mV. Three recorded
+attempts missed them (doc/failures.md, "Wake-up dip at run"), so both stay open in
+signoff/pending with their best figures, 39.8 mV (ss_hot) and 43.3 mV (ff_hot).
 
 The rows of the 500 pF range are the project's own as well, from the same run, with load_range
 high and driven through 1 kOhm with 10 ns edges.
@@ -122,19 +126,38 @@ high and driven through 1 kOhm with 10 ns edges.
 |---|---|---|---|---|
 | Unity frequency at 400, 500 and 600 pF (range_ugf) | at least 2.5 MHz | 3.90 MHz, ss_hot, 600 pF | extracted | met |
 | Phase margin at 400, 500 and 600 pF (range_phase_margin) | at least 55 deg | 66.6 deg, ff_hot, 600 pF | extracted | met |
-| Gain margin at 400, 500 and 600 pF (range_gain_margin) | at least 10 dB | 13.9 dB, ff_cold, 400 pF | extracted | met |
+| Gain margin at 400, 500 and 600 pF (range_gain_margin) | at least 10 dB | 13.7 dB, ff_cold, 400 pF | extracted | met |
 | DC gain at 500 pF (range_dc_gain) | at least 85 dB | 120.0 dB, ff_hot | extracted | met |
 | Settling to 1%, rising 0.5 V step, 500 pF (range_settle_rise) | at most 800 ns | 260 ns, ss_hot | extracted | met |
 | Settling to 1%, falling 0.5 V step, 500 pF (range_settle_fall) | at most 800 ns | 489 ns, ss_hot | extracted | met |
-| Supply current at 3.3 V, 27 C (range_supply_current) | at most 500 uA | 338 uA, ff | extracted | met |
-| Output excursion as load_range changes either way, 1.25 V held on 200 and 500 pF (range_switch_excursion) | at most 20 mV | 5.0 mV, ff_hot | extracted | met |
-| That switch-over to within 1 mV (range_switch_time) | at most 2 us | 59 ns, ff_hot | extracted | met |
-| Mirror pole (range_mirror_pole) | at least 80 MHz | 108 MHz, ff_hot | schematic | met |
+| Supply current at 3.3 V, 27 C (range_supply_current) | at most 500 uA | 341 uA, ff | extracted | met |
+| Output excursion as load_range changes either way, 1.25 V held on 200 and 500 pF (range_switch_excursion) | at most 20 mV | 17.8 mV, ss_cold | extracted | met |
+| That switch-over to within 1 mV (range_switch_time) | at most 2 us | 76 ns, ss_cold | extracted | met |
+| Mirror pole (range_mirror_pole) | at least 80 MHz | 107 MHz, ff_hot | schematic | met |
 | C(n2) (range_n2_capacitance) | at most 100 fF | 93.6 fF, ff_cold | schematic | met |
 | Model unity frequency against the transistors at 500 pF (range_model_ugf) | at most 15% | 1.30%, ss_cold | model against extracted | met |
-| Wake-up after 100 us of power-down on 500 pF: excursion (range_wake_excursion) | at most 50 mV | 34.8 mV, ss_hot | extracted | met |
-| That wake-up to within 1 mV (range_wake_time) | at most 2 us | 497 ns, ss_hot | extracted | met |
-| Drop across the source switch of M9b or M10b, 2 mA shared with M9 or M10 (section_switch_drop, a design row) | at most 50 mV | 43.1 mV, ss_hot | schematic | met |
+| Wake-up after 100 us of power-down on 500 pF: excursion (range_wake_excursion) | at most 50 mV | 36.0 mV, ss_hot | extracted | met |
+| That wake-up to within 1 mV (range_wake_time) | at most 2 us | 561 ns, ss_hot | extracted | met |
+| Drop across the source switch of M9b or M10b, 2 mA shared with M9 or M10 (section_switch_drop, a design row) | at most 50 mV | 43.0 mV, ss_hot | schematic | met |
+
+The integration rows are the project's own as well, from the same run. Their benches,
+benches/integration.sp and benches/integration_tran.sp, are decks of an integrator's kind: the
+kit's model libraries and `.options method=gear reltol=1e-4`, with no optran, trtol, nodeset or
+.ic (see "In an integrator's deck" below).
+
+| Integration row | Limit | Worst, corner | Netlist | Status |
+|---|---|---|---|---|
+| Output error of the operating point with pd low, both ranges (plain_op) | at most 1 mV | 0.20 mV, ss_hot | extracted | met |
+| vdd current of the operating point with pd high, reference from its own source, both ranges (plain_op_pd) | at most 1 uA | 0.0040 uA, ff_hot; no figure at ss_cold and ff_cold | extracted | open |
+| Loop unity frequency from a plain ac on that point (plain_ugf) | at least 2.5 MHz | 4.02 MHz, ss_hot | extracted | met |
+| Largest output error 10 us after each case of a plain transient (plain_tran) | at most 1 mV | 0.20 mV, ss_hot | extracted | met |
+
+plain_op_pd has no figure at ss_cold and ff_cold, because the operating point with pd high is
+found there only by ngspice's transient fallback, and a row gives no figure on the fallback. About
+twenty nodes of the powered-down core are held only by leakage near 1e-15 A at -40 C. Three
+recorded attempts (doc/failures.md, "Operating point with pd high at the cold corners") showed that
+only DC paths on out, n1 and the cut sources remove the fallback there, and the power-down rows
+forbid each of them, so the row stays open in signoff/pending with its best figure.
 
 The falling edge undershoots by 68 to 100 mV, a property of this topology that stays as it is.
 When the output slews down, M10 needs n1 about 0.18 V above rest to sink the slewing current,
@@ -143,15 +166,15 @@ integrators until n1 comes back through CC1. Settling to 1% still holds with at 
 spare. The power-up overshoot that the same mode once caused is gone, since run now waits for the
 supply-ready detector. Both are described in doc/failures.md and named in the datasheet.
 
-The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on
-the extracted core, in both load ranges). In the 200 pF range the gain margin falls to 2.1 dB at
-50 pF (ff_cold, 3.8 dB at tt), under the 10 dB that the 200 pF row asks, and the phase margin to
-54.6 degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. The
-crossings of the specification's ranges that the locked corners do not pair are in
-doc/crossings.md (`make crossings`). Every row that holds at every corner holds there too, the
-rows of the power-down, the defined start and the 500 pF range among them. The switch-over moves
-the output most at fast transistors with a 3.0 V supply, 7.9 mV, since XCR's charge scales with
-the supply while M10b's does not.
+The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on the
+extracted core, in both load ranges). In the 200 pF range the gain margin falls to 1.7 dB at 50 pF
+(ff_cold, 3.5 dB at tt), under the 10 dB that the 200 pF row asks, and the phase margin to 54.7
+degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. The crossings of the
+specification's ranges that the locked corners do not pair are in doc/crossings.md (`make
+crossings`). Every row that holds at every corner holds there too, the rows of the power-down, the
+defined start and the 500 pF range among them; second_stage_gm, a row judged at tt only, reads 354
+uA/V at slow hot transistors there, as at ss_hot. The switch-over moves the output most at typical
+transistors, -40 C and 3.0 V, 18.7 mV against the row's 20 mV.
 
 ## Power-down
 
@@ -162,12 +185,11 @@ high impedance and the 200 pF load keeps its charge, apart from the leakage of t
 n1 is never clamped. It keeps its level on its own capacitance, about 6 pF with CC1, so CC1 keeps
 its charge too and nothing is dumped into the load when pd rises.
 
-When pd falls the bias comes back first. The control cell's delay (a quarter pMOS unit charging
-a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are up,
-270 to 320 ns after pd falls on the extracted core, and only then are g8, the two source switches
-and the pair's tail released. In that delay the
-follower recovers and a bound holds n1 about 10 mV above its rest, so the loop resumes almost
-where it stopped.
+When pd falls the bias comes back first. The control cell's delay (the detector copy's 2.5 uA
+emptying a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are
+up, 303 to 372 ns after pd falls (wake bench, extracted core, five corners), and only then are g8,
+the two source switches and the pair's tail released. In that delay the follower recovers and a
+bound holds n1 about 10 mV above its rest, so the loop resumes almost where it stopped.
 
 pd is a CMOS level on vdd and must be driven. To save the 10 uA of the reference in power-down,
 the user switches the reference source off as well.
@@ -177,24 +199,27 @@ the user switches the reference source off as well.
 The buffer starts the same way from every state it can be left in, and at any supply ramp rate.
 
 - A supply-ready detector holds run low until the supply gives the input pair and the follower
-  their headroom. It is a copy of a pair device at twelve times the pair's current density on inp
-  against a 1 uA sink, so it releases when the pair has about 0.2 V of margin, and a second sink
-  while not ready gives it hysteresis. It draws nothing while pd is high.
+  their headroom. It is a copy of a pair device at forty times the pair's current density on inp
+  against a 2 uA reference, so it releases when the pair has about 0.2 V of margin. Its
+  hysteresis is in time, not in voltage: every moment of not-ready refills the release delay, so
+  run rises only once the supply has stayed ready for the whole delay. No static latch holds a
+  state, so every node that a simulator's large shunts starve reads as ready and done, and the
+  operating point of a plain deck is continuous. It draws nothing while pd is high.
 - A bound holds n1 about 10 mV above its rest from the return of the bias until run rises: a
-  follower and a diode onto n1, set by a replica of M5 at M5's own current density fed from vbp
-  as M6 is. It pulls n1 up after a long sleep has let it leak toward vss, and down when the
+  follower and a diode onto n1, set by a replica of M5 at 1.12 times M5's current density fed
+  from vbp as M6 is. It pulls n1 up after a long sleep has let it leak toward vss, and down when the
   input stage has pushed it up.
 - The pair's tail is cut until run, so a load that moved while the buffer slept cannot wind n1
   up through the delay.
 
 At power-up with pd low, run rises shortly after the supply passes the detector's release point,
-2.45 to 2.68 V for a 1.5 V input and 1.95 to 2.18 V for a 1.0 V input, and falls again 0.19 to
-0.22 V lower (powerup_slow, extracted, five corners). The output then comes to its input without
-overshoot. After a sleep of any length the output leaves the level where the sleep left it by a
-few tens of millivolts at most and settles within a microsecond. The drift of the load while
-asleep is the leakage of the output devices. Into a
-moved load the output steps to its input as a plain step does. pd may toggle at any rate: when
-pd rises the delay is emptied in a few nanoseconds and the output stage stops at once, and each
+2.56 to 2.71 V for a 1.5 V input and 2.06 to 2.20 V for a 1.0 V input, and falls again at least 38
+to 49 mV lower on the falling ramp (powerup_slow, extracted, five corners). The output then
+comes to its input without overshoot. After a sleep of any length the output leaves the level
+where the sleep left it by a few tens of millivolts at most and settles within a microsecond.
+The drift of the load while asleep is the leakage of the output devices. Into a moved load the
+output steps to its input as a plain step does. pd may toggle at any rate: when pd rises the
+delay node is refilled in a few nanoseconds and the output stage stops at once, and each
 fall of pd starts over. A supply that sags below the detector's fall point with pd low stops the
 output stage the same way, and the start repeats when the supply returns. The datasheet gives
 the figures and a plot of the 20 ms and moved-load wake-ups.
@@ -212,19 +237,24 @@ off in power-down and come back with the rest of the output stage when run rises
 the 200 pF range is M10b's 1.4 pF of gate on n1 and M9b's gate on g8, which lowers the mirror
 pole by about a third (to 130 MHz or more, row of at least 80 MHz).
 
-When XMS10B closes, M10b's source falls from the 0.36 V at which it floats and M10b's channel
-takes about 70 fC from n1 within a nanosecond, before RC lets CC1 share it (exploratory runs of the
-range bench on the schematic). That kicked the output by 30.9 mV at tt on the extracted core. XCR, 15 fF of cap_cmim from range_on to n1, gives the charge back on the same
-edge, and takes it back on the falling edge, so the switch-over now moves the output by a few
-millivolts (doc/failures.md has the story).
+When XMS10B closes, M10b's source falls from the 0.36 V at which it floats and M10b's channel takes
+about 70 fC from n1 within a nanosecond, before RC lets CC1 share it (exploratory runs of the range
+bench on the schematic). That kicked the output by 30.9 mV at tt on the extracted core. XCR, 15 fF
+of cap_cmim from range_on to n1, gives the charge back on the same edge, and takes it back on the
+falling edge. XCR was sized with s10b at the level that a start from rest leaves it. From the
+operating point, where s10b sits at its leakage level, as in a buffer left running with load_range
+low, the switch-over moves the output by 5.4 to 17.8 mV (range bench, extracted core, five corners,
+worst at ss_cold), within the row of 20 mV, and it is back within 1 mV in 51 to 76 ns
+(doc/failures.md has both stories).
 
-The compensation is the same in both ranges, with no switch in it, since a switch there would be
-a new resistance in the zeros. The load sweep of both ranges (doc/load_sweep.md) finds every
-loop figure within its limits at every corner from 200 to 400 pF in the 200 pF range and from 300
-to 600 pF in the 500 pF range. We recommend load_range low for loads of 160 to 350 pF and high for
-350 to 600 pF. The 500 pF range must not drive a small load: at 200 pF its gain margin is 8.3 dB
-at ff_cold, at 100 pF the loop is unstable there (gain margin -14 dB), and at 50 pF the step never
-settles at four corners.
+The compensation is the same in both ranges, with no switch in it, since a switch there would be a
+new resistance in the zeros. The load sweep of both ranges (doc/load_sweep.md) finds every loop
+figure within its limits at every corner of the sweep from 200 to 400 pF in the 200 pF range (9.8 dB
+of gain margin at 100 pF, ff_cold) and from 300 to 600 pF in the 500 pF range. We recommend
+load_range low for loads of 160 to 350 pF and high for 350 to 600 pF. The 500 pF range must not
+drive a small load: at 200 pF its gain margin is 8.2 dB at ff_cold, at 100 pF the loop is unstable
+there (gain margin -1.1 dB, and the step does not settle), and at 50 pF the step never settles at
+any of the four corners.
 
 ## Ports
 
@@ -239,6 +269,39 @@ settles at four corners.
 | pd | input | high: power-down. A CMOS level on vdd that must be driven, never left floating |
 | load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven, and may change at any time |
 
+## In an integrator's deck
+
+The core is one subcircuit, frost_drive, with its ports in the order `vdd vss ibias inp inn out pd
+load_range`, and it needs 10 uA into ibias from a source on the same vdd. Its extracted netlist is
+build/signoff/frost_drive_core/netlists/frost_drive.spice, written by `signoff run
+signoff/frost_drive_core.toml` from the drawn core. The schematic is cells/frost_drive.sp with the
+seven block files beside it. Either needs the kit's model libraries (the corner's .lib sections of
+sg13g2 MOS, cap_cmim and rppd) and its compiled device models, and nothing else: no options of
+ours, no nodeset or .ic. benches/integration.sp and benches/integration_tran.sp are such decks,
+with at most `.options method=gear reltol=1e-4`, and the integration rows above hold them at the
+five corners on the extracted core.
+
+- With pd low, ngspice finds the operating point by gmin stepping at every corner, in both
+  ranges, and the output sits within 0.20 mV of its input. An ac analysis on that point gives the
+  loop of the loop bench: the same unity frequency at every corner.
+- With pd high the point is the leakage equilibrium, since the mode holds the load by leakage
+  alone. The output ends near a rail, not at the input: 3.28 V at tt, 2.98 V at ss_hot and
+  3.57 V at ff_hot, with supplies of 3.3, 3.0 and 3.6 V. ngspice finds it by gmin stepping at
+  those corners, and only by its transient fallback at ss_cold and ff_cold, where the fallback
+  leaves the output within 10 mV of vss. A wake-up from that point is one of the cases of the
+  plain transient, and it settles like any other.
+- A transient with the kit's options alone runs at every corner through a 1 ms supply ramp with
+  pd low, pd pulses of 1 us and 100 ns, a wake-up after 100 us and one from the pd-high point, and
+  load_range changed awake and asleep, and the output is within 0.20 mV of its input 10 us after
+  each.
+
+The integration bench tells how ngspice found each point from the notes in its log
+(frostdrive/measure/plain.py): "Transient op started" is the fallback, "gmin stepping completed"
+is gmin stepping, "Source stepping completed" is source stepping, and a log with none of them is
+Newton's first try. A log that starts a stepping and neither completes it nor falls back raises an
+error, and a point from the fallback gives no figure. tests/test_plain.py holds this reader to
+logs of each kind in tests/cases/.
+
 ## Blocks
 
 | Cell | Devices | Current at tt |
@@ -246,10 +309,10 @@ settles at four corners.
 | frost_drive_bias | nMOS reference diode, nMOS to pMOS branch, vbn and vbp clamps | 10 uA + 10 uA |
 | frost_drive_input | M11 tail and its switch, M1/M2 pMOS pair with wells on the common source, M3/M4 mirror | 20 uA |
 | frost_drive_gain | M5 nMOS common source, M6 pMOS source | 25 uA |
-| frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1, g8 clamp, source switches of M7 and M10; sections M9b and M10b with their source switches, and XCR from range_on to n1 | 25 + 100 uA, 100 uA more in the 500 pF range |
+| frost_drive_output | M7, keeper, M8:M9 pMOS mirror 1:4, M10 pull-down on n1, g8 clamp, source switches of M7 and M10; sections M9b and M10b with their source switches, XCR from range_on to n1, and XMT9B, a trickle of about 0.5 uA into M9b's source while the section is out | 25 + 100 uA, 100 uA more in the 500 pF range |
 | frost_drive_follower | M13 pMOS follower, M14 source | 10 uA |
 | frost_drive_comp | CC1 and CC2 (cap_cmim), RC (rppd) | none |
-| frost_drive_control | pd inverter, supply-ready detector with hysteresis, release delay (run), bound on n1, range gate (NAND of run and load_range, and its inverter) | about 1 uA in the detector, 12.5 uA more in the delay |
+| frost_drive_control | pd inverter, supply-ready detector, release delay (run) with its hysteresis in time, bound on n1, range gate (NAND of run and load_range, and its inverter) | 3.9 uA in the detector (operating point of the schematic twin at tt), 10 uA more in the bound during the delay |
 | frost_drive | the top: the seven blocks and their wiring, as drawn | |
 | frost_drive_twin | the schematic twin of the top, with the estimated wire loads | |
 
@@ -302,7 +365,9 @@ control group left free. The range gate's pMOS stand right of the detector's cop
 well, and its nMOS follow the detector's. Its two outputs run on band levels that they share with
 nets further left: range_onb straight down to XMS9B, and range_on down through both rows and the
 channel to XMS10B. XCR stands over the empty end of the pMOS row, its bottom plate on range_on's
-riser and its top plate taken over the channel to n1's track on TopMetal1. load_range is
+riser and its top plate taken over the channel to n1's track on TopMetal1. XMT9B stands after
+XMS9B on the vdd rail, its drain taken up to the s9b bus by a riser in the gap and its gate down
+to g8's channel track. load_range is
 labelled on its band track, and pd, run, g8, n1, n2 and fol are labelled in the top cell for the
 benches' probes.
 
@@ -354,9 +419,9 @@ No sign-off row runs the 200 pF range on 500 pF, so doc/plots/range_loop.png tak
 the run folders of `make load-sweep` (build/load_sweep), which must hold the same netlist and deck
 as the sign-off's run of the 500 pF range beside it.
 The generator refuses a run whose recorded inputs (benches, cells and the GDS) differ from the
-checkout, a missing corner or sample, and a table that is cut short or garbled. It also checks the
-noise and supply-rejection curves against the figures that their benches print, and the offset
-samples against the 3 sigma figure that signoff judged.
+checkout, a missing corner or sample, and a table that is cut short or garbled. The offset plot
+draws the 3 sigma bounds as signoff recorded them, and the noise and supply-rejection plots mark
+the point that each bench printed.
 
 | Plot | What it shows | Netlist |
 |---|---|---|
@@ -384,14 +449,24 @@ configurations:
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/frost_drive_core.toml | analog | DRC, LVS and extraction of the drawn frost_drive, with the seven blocks listed without layout so that LVS finds their subcircuits; the LEF abstract against the layout; the core's loop at tt and two extremes; the rule figures; the layout fault |
-| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's design rows, at the five corners, with the model bench; the five circuit faults |
+| signoff/frost_drive.toml | models | every row of signoff/frost_drive.limits.toml, a locked copy of the specification's limits, and the project's rows of the design, the modes and the integration, at the five corners, with the model bench; the goals on the wake-ups; the six circuit faults |
 
-Both configurations end SIGNOFF PASS. Every row of the specification is built and met, and so
-are the rows of the power-down, the defined start and the 500 pF range. signoff/pending is empty,
-since every part of the specification is built, and CI prints it after every run.
+The core configuration ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN (exit 0), with
+every locked row of the specification met and three items open, each listed in signoff/pending with
+its reason and best figure, which CI prints after every run:
 
-Six planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
-signoff applies to a copy of the project:
+- plain_op_pd, which has no figure at ss_cold and ff_cold, where the operating point with pd high
+  needs ngspice's transient fallback (see the integration rows above). It is met at tt, ss_hot
+  and ff_hot, 0.0040 uA at worst.
+- the goals of 20 mV on the wake-ups' excursion, wake_excursion 39.8 mV (ss_hot) and
+  wake_long_excursion 43.3 mV (ff_hot), whose rows of 50 mV are met.
+
+Every row of the specification is built, and so are the rows of the power-down, the defined
+start, the 500 pF range and the integration. Since the models configuration is not SIGNOFF PASS,
+the design is not signed off.
+
+Seven planted faults show that the checks see a slip. Each is a patch under tests/faults/ that
+signoff applies to a copy of the project (figures of the same runs):
 
 | Fault | Caught by |
 |---|---|
@@ -399,8 +474,9 @@ signoff applies to a copy of the project:
 | CC1 at half its area in the comp cell (cc1_half_area) | model_ugf: the model takes CC1 from the comp cell and the transistors from the drawn core |
 | the input pair drawn in the well of M11, on vdd (pair_well_on_vdd) | LVS, which finds tail shorted to vdd |
 | M10's source switch left at one minimum finger (m10_switch_minimum_width) | m10_switch_drop, 1.8 to 2.5 V at 2 mA against 50 mV |
-| the bound's reference source at a tenth of its width, in the schematic and the layout, so that the bound sits below n1's rest (bound_replica_tenth_density) | wake_excursion on the extracted core, 298 mV at tt and 355 mV at ff_hot against 50 mV |
-| the range gate's second input on load_range in place of run, in the schematic and the layout, so that M10b stays on in power-down with load_range high (range_gate_without_run) | range_wake_excursion on the extracted core, 222 to 344 mV over the corners against 50 mV |
+| the bound's reference source at a tenth of its width, in the schematic and the layout, so that the bound sits below n1's rest (bound_replica_tenth_density) | wake_excursion on the extracted core, 284 to 411 mV over the corners against 50 mV |
+| the range gate's second input on load_range in place of run, in the schematic and the layout, so that M10b stays on in power-down with load_range high (range_gate_without_run) | range_wake_excursion on the extracted core, 227 to 362 mV over the corners against 50 mV |
+| the release delay's pd refill, XMD2, left with its gate on pd, in the schematic and the layout, so that run never rises (refill_on_pd) | plain_op on the extracted core: the output ends 352 to 1727 mV from its input at four corners, and at ff_cold the point needs the transient fallback, so the row has no figure there |
 
 ## Running
 
@@ -431,8 +507,8 @@ of the 500 pF range and its fault's five wake-up runs took it from 13 min 33 s.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top cell and its schematic twin |
 | layout/ | the layout script, the LEF writer it calls (lef.py), the rule figures (check_rules.py) and the picture's generator |
-| benches/ | plain ngspice decks, one a bench, crossings.toml (the corners of `make crossings`), budgets.toml and spread.toml (the runs of `make budgets` and `make spread`) |
+| benches/ | plain ngspice decks, one a bench, among them the two decks of an integrator's kind (integration.sp, integration_tran.sp), crossings.toml (the corners of `make crossings`), budgets.toml and spread.toml (the runs of `make budgets` and `make spread`) |
 | frostdrive/ | measurement code used by the benches' post scripts, the loop model with its bench and budgets (model/), and the generators of the load sweep, crossings, settling spread, plots and datasheet |
-| tests/ | tests of the measurement code, the wiring sums, the rule figures, the loop model, the budgets, and the readers of the plots and the datasheet; small inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the measurement code (the reader of ngspice's method for the operating point among them), the wiring sums, the rule figures, the loop model, the budgets, and the readers of the plots and the datasheet; small inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | the generated datasheet (datasheet.md) and its template, sizing notes, design review table, design failures, the generated load sweep, crossings, budgets and settling spread, the layout picture and the datasheet plots (plots/) |

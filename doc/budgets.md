@@ -8,7 +8,7 @@ Both budgets come from one run on the schematic twin (frost_drive_twin, the bloc
 
 The offset bench gives the fixed-seed mismatch samples, budget_op the nominal operating point and the copies of the budgeted devices, and budget_noise the noise summary. The run folders are under build/budgets, and the offset row's verdict of the same run reads:
 
-    row offset, met on the schematic: 4.614565 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -4.3787 to 4.6146
+    row offset, met on the schematic: 5.443711 mV (at least -15, at most 15) at tt, 3sigma of 50 samples; 2 values from -4.7898 to 5.4437
 
 ## Input offset
 
@@ -37,7 +37,7 @@ The tail (M11) and the bias mirror move both halves of the pair alike. An error 
 | Device | W / L (um) | gm (uA/V) | ID/gm (mV) | Threshold (uV) | Mobility (uV) | Width (uV) | Length (uV) | Referral | At the input (mV) | Share of variance (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | M1 | 60 / 0.7 | 164.4 | 64.8 | 694 | 40 | 3.2 | 460 | 0.9994 | 0.833 | 26.49 |
-| M2 | 60 / 0.7 | 164.6 | 64.9 | 694 | 40 | 3.2 | 460 | 1.001 | 0.834 | 26.56 |
+| M2 | 60 / 0.7 | 164.6 | 64.9 | 694 | 40 | 3.2 | 460 | 1.001 | 0.834 | 26.57 |
 | M3 | 48 / 1.7 | 165.6 | 64.4 | 775 | 35.6 | 4.03 | 56.5 | 1.008 | 0.784 | 23.47 |
 | M4 | 48 / 1.7 | 165.9 | 64.4 | 775 | 35.6 | 4.03 | 56.5 | 1.008 | 0.784 | 23.47 |
 | M5 | 70 / 1 | 431.7 | 62.1 | 837 | 37.1 | 2.54 | 71.4 | 0.007579 | 0.006 | < 0.01 |
@@ -45,13 +45,13 @@ The tail (M11) and the bias mirror move both halves of the pair alike. An error 
 
 | Figure | Budget (model) | 50 samples (schematic) |
 |---|---|---|
-| Mean | 0.149 mV, nominal operating point | 0.118 mV |
-| Sigma | 1.619 mV | 1.499 mV |
-| Mean + 3 sigma | 5.005 mV | 4.615 mV |
+| Mean | 0.150 mV, nominal operating point | 0.327 mV |
+| Sigma | 1.619 mV | 1.706 mV |
+| Mean + 3 sigma | 5.006 mV | 5.444 mV |
 
-The budget's sigma is 8.0% above that of the samples, and its mean + 3 sigma 8.5% above. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
+The budget's sigma is 5.1% below that of the samples, and its mean + 3 sigma 8.0% below. The sigma of 50 samples has a standard error of 10%, so the two agree within one standard error.
 
-The mean is the systematic offset. At the nominal operating point n1 rests 19.7 mV above d1, which the first stage's gain of 132 turns into 0.149 mV at the input, and the operating point reads 0.149 mV. The samples' mean differs from it by 0.031 mV, against a standard error of 0.21 mV for the mean of 50 samples.
+The mean is the systematic offset. At the nominal operating point n1 rests 19.7 mV above d1, which the first stage's gain of 132 turns into 0.149 mV at the input, and the operating point reads 0.150 mV. The samples' mean differs from it by 0.177 mV, against a standard error of 0.24 mV for the mean of 50 samples.
 
 ## Noise at 100 kHz
 
@@ -65,7 +65,7 @@ The split comes from the schematic (budget_noise). It is the noise bench's circu
 | M2 | 10.825 | 22.65 |
 | RIN | 4.071 | 3.20 |
 | M5 | 0.242 | 0.01 |
-| MB1 | 0.193 | < 0.01 |
+| MB1 | 0.194 | < 0.01 |
 | MB2 | 0.191 | < 0.01 |
 | MB3 | 0.163 | < 0.01 |
 | M6 | 0.143 | < 0.01 |
@@ -73,61 +73,61 @@ The split comes from the schematic (budget_noise). It is the noise bench's circu
 | M11 | 0.048 | < 0.01 |
 | M13 | 0.037 | < 0.01 |
 | M14 | 0.035 | < 0.01 |
-| M10B | 0.035 | < 0.01 |
 | M7 | 0.031 | < 0.01 |
 | M8 | 0.015 | < 0.01 |
 | M10 | 0.009 | < 0.01 |
 | M9 | 0.008 | < 0.01 |
+| M10B | 0.004 | < 0.01 |
 | MK | 0.004 | < 0.01 |
 | MS10B | 0.002 | < 0.01 |
 | MS7 | 0.002 | < 0.01 |
 | MB7 | 0.002 | < 0.01 |
 | MB8 | 0.00062 | < 0.01 |
 | CC1 | 0.00058 | < 0.01 |
+| MT9B | 0.00035 | < 0.01 |
 | MR6 | 0.00027 | < 0.01 |
+| MV1 | 0.00025 | < 0.01 |
 | MB6 | 0.00018 | < 0.01 |
+| MV2 | 0.00016 | < 0.01 |
 | MS10 | 0.00014 | < 0.01 |
-| MV3 | 7.6e-05 | < 0.01 |
-| MV1 | 7.2e-05 | < 0.01 |
 | MB10 | 5.7e-05 | < 0.01 |
 | CC2 | 3.5e-05 | < 0.01 |
 | MT | 2.5e-05 | < 0.01 |
 | MC2 | 1.9e-05 | < 0.01 |
 | MC1 | 1.7e-05 | < 0.01 |
-| MV2 | 1.7e-05 | < 0.01 |
-| MV4 | 1.1e-05 | < 0.01 |
-| MD1 | 9.4e-06 | < 0.01 |
 | MI4 | 8.4e-06 | < 0.01 |
+| MV3 | 6.9e-06 | < 0.01 |
+| M9B | 3.2e-06 | < 0.01 |
+| MV5 | 3.2e-06 | < 0.01 |
 | CR | 1.7e-06 | < 0.01 |
+| MS9B | 1.4e-06 | < 0.01 |
 | MI5 | 1.3e-06 | < 0.01 |
-| MS9B | 1e-06 | < 0.01 |
-| MC3 | 9.7e-07 | < 0.01 |
-| M9B | 6.2e-07 | < 0.01 |
+| MC3 | 9.8e-07 | < 0.01 |
+| MV4 | 4.8e-07 | < 0.01 |
 | RPD | 2.1e-07 | < 0.01 |
 | MI1 | 1.6e-07 | < 0.01 |
-| MR1 | 5.5e-08 | < 0.01 |
+| MR1 | 7.9e-08 | < 0.01 |
 | MB9 | 4.3e-08 | < 0.01 |
-| MV5 | 2.5e-08 | < 0.01 |
-| MV6 | 2.4e-08 | < 0.01 |
 | MR5 | 1.5e-08 | < 0.01 |
-| MB5 | 8.3e-09 | < 0.01 |
-| MD3 | 7.1e-09 | < 0.01 |
-| MD2 | 2.5e-09 | < 0.01 |
-| MD4 | 2.5e-09 | < 0.01 |
+| MB4 | 2.6e-09 | < 0.01 |
 | MB11 | 2e-09 | < 0.01 |
-| MB4 | 1.9e-09 | < 0.01 |
-| MV8 | 7.1e-10 | < 0.01 |
+| MD1 | 5.9e-10 | < 0.01 |
 | MI3 | 4.1e-10 | < 0.01 |
-| MV7 | 3.8e-10 | < 0.01 |
-| MR3 | 1.9e-10 | < 0.01 |
+| MB5 | 3.2e-10 | < 0.01 |
 | MI6 | 9.8e-11 | < 0.01 |
-| MS2 | 6e-11 | < 0.01 |
-| MS1 | 3.9e-11 | < 0.01 |
-| MS3 | 3.4e-11 | < 0.01 |
-| MR4 | 2.7e-11 | < 0.01 |
+| MV6 | 7.4e-11 | < 0.01 |
+| MR3 | 3e-11 | < 0.01 |
+| MR4 | 2.9e-11 | < 0.01 |
+| MS1 | 2e-11 | < 0.01 |
 | MI2 | 1.3e-11 | < 0.01 |
-| MR2 | 5.2e-12 | < 0.01 |
-| RRANGE | 2.9e-13 | < 0.01 |
-| MS4 | 3.8e-15 | < 0.01 |
+| MR2 | 7.2e-12 | < 0.01 |
+| MV7 | 7.1e-12 | < 0.01 |
+| MV8 | 2.4e-12 | < 0.01 |
+| MD3 | 1e-12 | < 0.01 |
+| RRANGE | 3.9e-13 | < 0.01 |
+| MD2 | 2.5e-13 | < 0.01 |
+| MD4 | 1.5e-13 | < 0.01 |
+| MS2 | 3.5e-15 | < 0.01 |
+| MS3 | 1e-15 | < 0.01 |
 
 The devices add up to 22.747 nV/rtHz against ngspice's total of 22.747 nV/rtHz (0.00% apart; the generator fails beyond 1%). The input stage gives 96.8% of the power, 51.4% from the mirror M3/M4. RIN, the 1 kOhm source resistor, gives 4.07 nV/rtHz, and RC 0.114 nV/rtHz.

@@ -17,96 +17,125 @@ The run folders are under build/crossings, and the corners are in benches/crossi
 | tt_cold_3v0 | typical | 3.0 V | -40 C | typical |
 | tt_hot_3v6 | typical | 3.6 V | 105 C | typical |
 
-Each bench prints every figure below. A figure whose label names a load range, load or input comes from the run at those settings, and a bare figure name from the bench as written, which holds load_range low except in the range bench. Where a row of the sign-off judges a figure, its limit stands beside it, and a value outside is marked.
+Each bench prints every figure below. A figure whose label names a load range, load or input comes from the run at those settings, and a bare figure name from the bench as written, which holds load_range low except in the range bench. Where a row of the sign-off judges a figure, the row is named beside it. The verdicts below each table are signoff's, as printed in its log of this run, and the figures stand as recorded.
 
 ## Operating bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
 | tail_margin_v | 0.7147 | 0.598 | 1.216 | 0.5638 | 1.248 |  |
 | pair_margin_v | 0.8179 | 0.8328 | 0.9175 | 0.9258 | 0.8239 |  |
-| follower_margin_v | 1.23 | 0.9766 | 1.766 | 1.035 | 1.707 |  |
-| saturation_margin_v | 0.7147 | 0.598 | 0.9175 | 0.5638 | 0.8239 | saturation_margin: at least 0.1 V |
+| follower_margin_v | 1.231 | 0.9771 | 1.766 | 1.036 | 1.708 |  |
+| saturation_margin_v | 0.7147 | 0.598 | 0.9175 | 0.5638 | 0.8239 | saturation_margin |
 | tail_overdrive_v | 0.2378 | 0.2478 | 0.2055 | 0.2062 | 0.2458 |  |
 | gm1_ua_v | 139.1 | 133.3 | 201.3 | 192.7 | 138.4 |  |
-| gm10_ma_v | 1.531 | 1.447 | 2.179 | 2.065 | 1.514 |  |
+| gm10_ma_v | 1.531 | 1.447 | 2.179 | 2.066 | 1.514 |  |
 | rv_kohm | 22.95 | 24.26 | 17 | 17.75 | 23.31 |  |
 | tail_ua | 21.17 | 20.91 | 21.9 | 21.12 | 21.51 |  |
 | m5_ua | 26.59 | 26.31 | 27.48 | 26.57 | 27 |  |
-| m7_ua | 24.06 | 23.45 | 24.91 | 24.43 | 23.76 |  |
-| m9_ua | 111.3 | 107.8 | 118.4 | 112.6 | 112.2 |  |
+| m7_ua | 23.94 | 23.31 | 24.79 | 24.3 | 23.63 |  |
+| m9_ua | 110.8 | 107.3 | 117.9 | 112 | 111.7 |  |
 | m14_ua | 10.61 | 10.47 | 10.98 | 10.59 | 10.77 |  |
 | n1_v | 0.5594 | 0.6524 | 0.6697 | 0.7165 | 0.6086 |  |
-| n2_v | 0.5697 | 0.6993 | 0.6356 | 0.7114 | 0.6241 |  |
-| fol_v | 1.529 | 1.779 | 1.653 | 1.784 | 1.649 |  |
+| n2_v | 0.5692 | 0.6988 | 0.6353 | 0.7111 | 0.6237 |  |
+| fol_v | 1.528 | 1.778 | 1.653 | 1.784 | 1.648 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row saturation_margin, met on the schematic: 0.5637603 V (at least 0.1) at tt_cold_3v0; 5 values from 0.56376 to 0.91754
 
 ## Stage3 bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| n2_v | 0.5698 | 0.6999 | 0.6352 | 0.7113 | 0.6243 |  |
-| gm3_ma_v | 1.198 | 1.137 | 1.793 | 1.697 | 1.192 |  |
-| mirror_pole | 1.308e+08 | 1.303e+08 | 1.697e+08 | 1.678e+08 | 1.316e+08 |  |
-| mirror_pole_mhz | 130.8 | 130.3 | 169.7 | 167.8 | 131.6 | mirror_pole: at least 80 MHz |
-| cn2_1meg | 9.163e-14 | 8.925e-14 | 9.352e-14 | 9.314e-14 | 8.946e-14 |  |
-| cn2_ff | 91.63 | 89.25 | 93.52 | 93.14 | 89.46 | n2_capacitance: at most 100 fF |
-| gm2_ua_v | 366.9 (outside, row at tt only) | 354.3 (outside, row at tt only) | 510.8 | 492.2 | 365.4 (outside, row at tt only) | second_stage_gm: at least 400 uA/V, at tt only |
+| n2_v | 0.5694 | 0.6994 | 0.6349 | 0.711 | 0.6238 |  |
+| gm3_ma_v | 1.199 | 1.139 | 1.797 | 1.7 | 1.193 |  |
+| mirror_pole | 1.295e+08 | 1.292e+08 | 1.679e+08 | 1.662e+08 | 1.303e+08 |  |
+| mirror_pole_mhz | 129.5 | 129.2 | 167.9 | 166.2 | 130.3 | mirror_pole |
+| cn2_1meg | 9.161e-14 | 8.923e-14 | 9.35e-14 | 9.313e-14 | 8.945e-14 |  |
+| cn2_ff | 91.61 | 89.23 | 93.5 | 93.13 | 89.45 | n2_capacitance |
+| gm2_ua_v | 366.9 | 354.3 | 510.7 | 492.2 | 365.4 | second_stage_gm (tt only) |
 | n2_v, 500 pF range | 0.5718 | 0.7027 | 0.6363 | 0.7129 | 0.6263 |  |
 | gm3_ma_v, 500 pF range | 2.353 | 2.217 | 3.533 | 3.326 | 2.34 |  |
-| mirror_pole, 500 pF range | 1.076e+08 | 1.088e+08 | 1.361e+08 | 1.359e+08 | 1.087e+08 |  |
-| mirror_pole_mhz, 500 pF range | 107.6 | 108.8 | 136.1 | 135.9 | 108.7 | range_mirror_pole: at least 80 MHz |
+| mirror_pole, 500 pF range | 1.062e+08 | 1.074e+08 | 1.343e+08 | 1.341e+08 | 1.072e+08 |  |
+| mirror_pole_mhz, 500 pF range | 106.2 | 107.4 | 134.3 | 134.1 | 107.2 | range_mirror_pole |
 | cn2_1meg, 500 pF range | 9.172e-14 | 8.936e-14 | 9.358e-14 | 9.323e-14 | 8.955e-14 |  |
-| cn2_ff, 500 pF range | 91.72 | 89.36 | 93.58 | 93.23 | 89.55 | range_n2_capacitance: at most 100 fF |
+| cn2_ff, 500 pF range | 91.72 | 89.36 | 93.58 | 93.23 | 89.55 | range_n2_capacitance |
 | gm2_ua_v, 500 pF range | 367 | 354.4 | 510.8 | 492.3 | 365.5 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row mirror_pole, met on the schematic: 129.1569 MHz (at least 80) at ss_hot_bcs; 5 values from 129.16 to 167.89
+    row n2_capacitance, met on the schematic: 93.49837 fF (at most 100) at ff_cold_wcs; 5 values from 89.234 to 93.498
+    row second_stage_gm, missed on the schematic: 354.2806 uA/V (at least 400) at ss_hot_bcs; 5 values from 354.28 to 510.73, 3 outside
+    row range_mirror_pole, met on the schematic: 106.2124 MHz (at least 80) at ff_hot_3v0 range_high=1; 5 values from 106.21 to 134.3
+    row range_n2_capacitance, met on the schematic: 93.58449 fF (at most 100) at ff_cold_wcs range_high=1; 5 values from 89.363 to 93.584
 
 ## Loop bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| gain_db | 120.2 | 121.2 | 120.7 | 121.2 | 120.7 | dc_gain: at least 85 dB |
-| ugf_mhz | 4.956 | 4.72 | 6.931 | 6.868 | 4.53 | ugf: at least 2.5 MHz |
-| pm_deg | 77.19 | 77.11 | 89.66 | 84.95 | 81.4 | phase_margin: at least 55 deg |
-| f180_mhz | 26.65 | 26.26 | 38.96 | 36.57 | 28.35 |  |
-| gain_margin_db | 17.59 | 17.93 | 16.67 | 16.49 | 18.47 | gain_margin: at least 10 dB |
+| gain_db | 120.2 | 121.2 | 120.7 | 121.2 | 120.7 | dc_gain |
+| ugf_mhz | 4.959 | 4.722 | 6.934 | 6.871 | 4.531 | ugf |
+| pm_deg | 77.28 | 77.19 | 89.77 | 85.06 | 81.48 | phase_margin |
+| f180_mhz | 26.49 | 26.12 | 38.72 | 36.37 | 28.18 |  |
+| gain_margin_db | 17.42 | 17.77 | 16.49 | 16.31 | 18.31 | gain_margin |
 | gain_db, 160 pF | 120.2 | 121.2 | 120.7 | 121.2 | 120.7 |  |
-| ugf_mhz, 160 pF | 5.019 | 4.781 | 6.928 | 6.904 | 4.57 | ugf_load: at least 2.5 MHz |
-| pm_deg, 160 pF | 81.79 | 81.59 | 94.73 | 89.96 | 85.68 | phase_margin_load: at least 55 deg |
-| f180_mhz, 160 pF | 28.49 | 28.06 | 40.67 | 38.47 | 29.95 |  |
-| gain_margin_db, 160 pF | 16.13 | 16.46 | 14.81 | 14.73 | 16.8 | gain_margin_load: at least 10 dB |
+| ugf_mhz, 160 pF | 5.021 | 4.783 | 6.929 | 6.906 | 4.571 | ugf_load |
+| pm_deg, 160 pF | 81.86 | 81.67 | 94.82 | 90.06 | 85.74 | phase_margin_load |
+| f180_mhz, 160 pF | 28.34 | 27.91 | 40.43 | 38.28 | 29.77 |  |
+| gain_margin_db, 160 pF | 15.96 | 16.29 | 14.63 | 14.55 | 16.63 | gain_margin_load |
 | gain_db, 240 pF | 120.2 | 121.2 | 120.7 | 121.2 | 120.7 |  |
-| ugf_mhz, 240 pF | 4.866 | 4.634 | 6.858 | 6.77 | 4.465 | ugf_load: at least 2.5 MHz |
-| pm_deg, 240 pF | 72.97 | 72.96 | 84.82 | 80.25 | 77.39 | phase_margin_load: at least 55 deg |
-| f180_mhz, 240 pF | 25.22 | 24.89 | 37.72 | 35.15 | 27.15 |  |
-| gain_margin_db, 240 pF | 18.7 | 19.07 | 18.16 | 17.88 | 19.79 | gain_margin_load: at least 10 dB |
-| gain_db, input 1.0 V | 119.7 | 120.7 | 120.1 | 120.7 | 120.2 |  |
-| ugf_mhz, input 1.0 V | 4.95 | 4.715 | 6.926 | 6.864 | 4.524 | ugf_input: at least 2.5 MHz |
-| pm_deg, input 1.0 V | 76.75 | 76.69 | 88.97 | 84.28 | 80.99 | phase_margin_input: at least 55 deg |
-| f180_mhz, input 1.0 V | 26.42 | 26.04 | 38.61 | 36.22 | 28.14 |  |
-| gain_margin_db, input 1.0 V | 17.65 | 18 | 16.83 | 16.62 | 18.57 | gain_margin_input: at least 10 dB |
-| gain_db, input 1.5 V | 120.4 | 121.5 | 121 | 121.5 | 121.1 |  |
-| ugf_mhz, input 1.5 V | 4.96 | 4.721 | 6.932 | 6.866 | 4.533 | ugf_input: at least 2.5 MHz |
-| pm_deg, input 1.5 V | 77.61 | 77.5 | 90.29 | 85.56 | 81.79 | phase_margin_input: at least 55 deg |
-| f180_mhz, input 1.5 V | 26.85 | 26.46 | 39.28 | 36.89 | 28.55 |  |
-| gain_margin_db, input 1.5 V | 17.52 | 17.88 | 16.53 | 16.37 | 18.39 | gain_margin_input: at least 10 dB |
+| ugf_mhz, 240 pF | 4.87 | 4.637 | 6.863 | 6.775 | 4.468 | ugf_load |
+| pm_deg, 240 pF | 73.06 | 73.05 | 84.94 | 80.38 | 77.47 | phase_margin_load |
+| f180_mhz, 240 pF | 25.07 | 24.75 | 37.48 | 34.95 | 26.98 |  |
+| gain_margin_db, 240 pF | 18.54 | 18.9 | 17.98 | 17.7 | 19.62 | gain_margin_load |
+| gain_db, input 1.0 V | 119.7 | 120.7 | 120.2 | 120.7 | 120.2 |  |
+| ugf_mhz, input 1.0 V | 4.953 | 4.717 | 6.929 | 6.867 | 4.526 | ugf_input |
+| pm_deg, input 1.0 V | 76.83 | 76.77 | 89.08 | 84.4 | 81.07 | phase_margin_input |
+| f180_mhz, input 1.0 V | 26.25 | 25.9 | 38.36 | 36.01 | 27.96 |  |
+| gain_margin_db, input 1.0 V | 17.49 | 17.83 | 16.64 | 16.44 | 18.4 | gain_margin_input |
+| gain_db, input 1.5 V | 120.5 | 121.5 | 121.1 | 121.5 | 121.1 |  |
+| ugf_mhz, input 1.5 V | 4.962 | 4.723 | 6.934 | 6.869 | 4.534 | ugf_input |
+| pm_deg, input 1.5 V | 77.69 | 77.58 | 90.4 | 85.68 | 81.86 | phase_margin_input |
+| f180_mhz, input 1.5 V | 26.71 | 26.33 | 39.05 | 36.71 | 28.39 |  |
+| gain_margin_db, input 1.5 V | 17.36 | 17.71 | 16.35 | 16.19 | 18.22 | gain_margin_input |
 | gain_db, 500 pF range, 400 pF | 120 | 121 | 120.6 | 121 | 120.6 |  |
-| ugf_mhz, 500 pF range, 400 pF | 5 | 4.753 | 7.069 | 6.978 | 4.567 | range_ugf: at least 2.5 MHz |
-| pm_deg, 500 pF range, 400 pF | 76.51 | 76.32 | 88.99 | 84.11 | 80.88 | range_phase_margin: at least 55 deg |
-| f180_mhz, 500 pF range, 400 pF | 24.33 | 24.09 | 34.6 | 32.67 | 25.9 |  |
-| gain_margin_db, 500 pF range, 400 pF | 16.39 | 16.89 | 15.13 | 15.03 | 17.33 | range_gain_margin: at least 10 dB |
-| gain_db, 500 pF range, 500 pF | 120 | 121 | 120.6 | 121 | 120.6 | range_dc_gain: at least 85 dB |
-| ugf_mhz, 500 pF range, 500 pF | 4.878 | 4.636 | 6.96 | 6.835 | 4.479 | range_ugf: at least 2.5 MHz |
-| pm_deg, 500 pF range, 500 pF | 71.07 | 71 | 82.61 | 77.96 | 75.7 | range_phase_margin: at least 55 deg |
-| f180_mhz, 500 pF range, 500 pF | 22.64 | 22.45 | 33.1 | 30.96 | 24.46 |  |
-| gain_margin_db, 500 pF range, 500 pF | 17.7 | 18.22 | 16.92 | 16.69 | 18.9 | range_gain_margin: at least 10 dB |
+| ugf_mhz, 500 pF range, 400 pF | 5.005 | 4.757 | 7.078 | 6.986 | 4.57 | range_ugf |
+| pm_deg, 500 pF range, 400 pF | 76.53 | 76.34 | 89.01 | 84.14 | 80.9 | range_phase_margin |
+| f180_mhz, 500 pF range, 400 pF | 24.12 | 23.88 | 34.3 | 32.38 | 25.67 |  |
+| gain_margin_db, 500 pF range, 400 pF | 16.24 | 16.74 | 14.98 | 14.88 | 17.18 | range_gain_margin |
+| gain_db, 500 pF range, 500 pF | 120 | 121 | 120.6 | 121 | 120.6 | range_dc_gain |
+| ugf_mhz, 500 pF range, 500 pF | 4.883 | 4.641 | 6.97 | 6.845 | 4.483 | range_ugf |
+| pm_deg, 500 pF range, 500 pF | 71.08 | 71.01 | 82.62 | 77.97 | 75.72 | range_phase_margin |
+| f180_mhz, 500 pF range, 500 pF | 22.42 | 22.24 | 32.78 | 30.66 | 24.22 |  |
+| gain_margin_db, 500 pF range, 500 pF | 17.53 | 18.06 | 16.78 | 16.53 | 18.75 | range_gain_margin |
 | gain_db, 500 pF range, 600 pF | 120 | 121 | 120.6 | 121 | 120.6 |  |
-| ugf_mhz, 500 pF range, 600 pF | 4.731 | 4.497 | 6.759 | 6.628 | 4.365 | range_ugf: at least 2.5 MHz |
-| pm_deg, 500 pF range, 600 pF | 66.37 | 66.37 | 77.06 | 72.64 | 71.07 | range_phase_margin: at least 55 deg |
-| f180_mhz, 500 pF range, 600 pF | 21.32 | 21.18 | 31.98 | 29.66 | 23.36 |  |
-| gain_margin_db, 500 pF range, 600 pF | 18.68 | 19.23 | 18.36 | 17.99 | 20.13 | range_gain_margin: at least 10 dB |
+| ugf_mhz, 500 pF range, 600 pF | 4.736 | 4.502 | 6.77 | 6.637 | 4.37 | range_ugf |
+| pm_deg, 500 pF range, 600 pF | 66.37 | 66.37 | 77.06 | 72.65 | 71.08 | range_phase_margin |
+| f180_mhz, 500 pF range, 600 pF | 21.1 | 20.96 | 31.67 | 29.36 | 23.12 |  |
+| gain_margin_db, 500 pF range, 600 pF | 18.5 | 19.05 | 18.21 | 17.83 | 19.97 | range_gain_margin |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row ugf, met: 4.53129 MHz (at least 2.5) at tt_hot_3v6; 5 values from 4.5313 to 6.9337
+    row phase_margin, met: 77.1908 deg (at least 55) at ss_hot_bcs; 5 values from 77.191 to 89.772
+    row dc_gain, met: 120.165 dB (at least 85) at ff_hot_3v0; 5 values from 120.17 to 121.21
+    row gain_margin, met: 16.3079 dB (at least 10) at tt_cold_3v0; 5 values from 16.308 to 18.307
+    row ugf_load, met: 4.46751 MHz (at least 2.5) at tt_hot_3v6 cload=240p; 10 values from 4.4675 to 6.9288
+    row phase_margin_load, met: 73.0544 deg (at least 55) at ss_hot_bcs cload=240p; 10 values from 73.054 to 94.82
+    row gain_margin_load, met: 14.5457 dB (at least 10) at tt_cold_3v0 cload=160p; 10 values from 14.546 to 19.623
+    row ugf_input, met: 4.52579 MHz (at least 2.5) at tt_hot_3v6 vin=1.0; 10 values from 4.5258 to 6.9341
+    row phase_margin_input, met: 76.7711 deg (at least 55) at ss_hot_bcs vin=1.0; 10 values from 76.771 to 90.403
+    row gain_margin_input, met: 16.194 dB (at least 10) at tt_cold_3v0 vin=1.5; 10 values from 16.194 to 18.396
+    row range_ugf, met: 4.3696 MHz (at least 2.5) at tt_hot_3v6 cload=600p range_high=1; 15 values from 4.3696 to 7.0779
+    row range_phase_margin, met: 66.369 deg (at least 55) at ff_hot_3v0 cload=600p range_high=1; 15 values from 66.369 to 89.009
+    row range_gain_margin, met: 14.8757 dB (at least 10) at tt_cold_3v0 cload=400p range_high=1; 15 values from 14.876 to 19.967
+    row range_dc_gain, met: 120.046 dB (at least 85) at ff_hot_3v0 cload=500p range_high=1; 5 values from 120.05 to 121.04
 
 ## Smallstep bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
 | base_low | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
 | base_high | 1.26 | 1.26 | 1.26 | 1.26 | 1.26 |  |
@@ -115,161 +144,214 @@ Each bench prints every figure below. A figure whose label names a load range, l
 | peak_low | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
 | rise_pct | 0 | 0 | 0 | 0 | 0 |  |
 | fall_pct | 0 | 0 | 0 | 0 | 0 |  |
-| small_overshoot_pct | 0 | 0 | 0 | 0 | 0 | small_overshoot: at most 5 % |
+| small_overshoot_pct | 0 | 0 | 0 | 0 | 0 | small_overshoot |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row small_overshoot, met: 0 % (at most 5) at ff_hot_3v0; 5 values from 0 to 0
 
 ## Step bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| settle_rise_ns | 203.8 | 208.8 | 212.5 | 197.4 | 229.1 | settle_rise: at most 800 ns |
-| settle_fall_ns | 380.3 | 398.8 | 341.9 | 338.8 | 409 | settle_fall: at most 800 ns |
-| overshoot_mv | 0.001105 | 0.0005942 | 0.0006497 | 0.0006315 | 0.0006262 |  |
-| undershoot_mv | 100.5 | 104.6 | 63.85 | 72.19 | 93.47 |  |
-| n2_low_ns | 248.2 | 255.1 | 226.5 | 224.6 | 259.1 |  |
-| slew_rise_v_us | 3.703 | 3.642 | 3.341 | 3.533 | 3.35 |  |
-| slew_fall_v_us | 3.322 | 3.235 | 3.264 | 3.372 | 3.104 |  |
-| settle_rise_ns, 500 pF range, 500 pF | 200.4 | 204.9 | 210.8 | 195.5 | 225.7 | range_settle_rise: at most 800 ns |
-| settle_fall_ns, 500 pF range, 500 pF | 411.4 | 429.9 | 369.8 | 366 | 441.2 | range_settle_fall: at most 800 ns |
-| overshoot_mv, 500 pF range, 500 pF | 0.0002491 | 0.0002396 | 0.000259 | 0.0002519 | 0.0002457 |  |
-| undershoot_mv, 500 pF range, 500 pF | 114.4 | 118.1 | 74.53 | 83.27 | 106.7 |  |
-| n2_low_ns, 500 pF range, 500 pF | 276.7 | 284.3 | 249.4 | 247.8 | 288.4 |  |
-| slew_rise_v_us, 500 pF range, 500 pF | 3.763 | 3.709 | 3.382 | 3.581 | 3.407 |  |
-| slew_fall_v_us, 500 pF range, 500 pF | 3.128 | 3.047 | 3.125 | 3.216 | 2.937 |  |
+| settle_rise_ns | 203.8 | 208.9 | 212.6 | 197.5 | 229.2 | settle_rise |
+| settle_fall_ns | 380.4 | 398.8 | 341.9 | 338.8 | 409 | settle_fall |
+| overshoot_mv | 0.001095 | 0.0005856 | 0.0006431 | 0.0006233 | 0.000624 |  |
+| undershoot_mv | 100.5 | 104.6 | 63.84 | 72.19 | 93.48 |  |
+| n2_low_ns | 248.1 | 255.1 | 226.5 | 224.6 | 259.1 |  |
+| slew_rise_v_us | 3.703 | 3.641 | 3.342 | 3.533 | 3.349 |  |
+| slew_fall_v_us | 3.322 | 3.235 | 3.265 | 3.372 | 3.105 |  |
+| settle_rise_ns, 500 pF range, 500 pF | 200.4 | 205 | 210.8 | 195.6 | 225.7 | range_settle_rise |
+| settle_fall_ns, 500 pF range, 500 pF | 411.5 | 429.9 | 369.8 | 366.1 | 441.3 | range_settle_fall |
+| overshoot_mv, 500 pF range, 500 pF | 0.0002422 | 0.0002324 | 0.0002552 | 0.0002473 | 0.0002399 |  |
+| undershoot_mv, 500 pF range, 500 pF | 114.5 | 118.1 | 74.55 | 83.28 | 106.7 |  |
+| n2_low_ns, 500 pF range, 500 pF | 276.7 | 284.2 | 249.4 | 247.7 | 288.3 |  |
+| slew_rise_v_us, 500 pF range, 500 pF | 3.763 | 3.71 | 3.382 | 3.581 | 3.407 |  |
+| slew_fall_v_us, 500 pF range, 500 pF | 3.129 | 3.047 | 3.125 | 3.216 | 2.937 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row settle_rise, met: 229.202 ns (at most 800) at tt_hot_3v6; 5 values from 197.47 to 229.2
+    row settle_fall, met: 409.037 ns (at most 800) at tt_hot_3v6; 5 values from 338.79 to 409.04
+    row range_settle_rise, met: 225.707 ns (at most 800) at tt_hot_3v6 cload=500p range_high=1; 5 values from 195.55 to 225.71
+    row range_settle_fall, met: 441.287 ns (at most 800) at tt_hot_3v6 cload=500p range_high=1; 5 values from 366.07 to 441.29
 
 ## Pd bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
 | held | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
 | entry_high | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
-| entry_low | 1.246 | 1.246 | 1.246 | 1.246 | 1.246 |  |
-| pd_entry_mv | 4.197 | 4.649 | 3.86 | 4.023 | 4.417 | pd_entry: at most 10 mV |
-| out_start | 1.246 | 1.246 | 1.246 | 1.246 | 1.246 |  |
-| out_end | 1.245 | 1.245 | 1.246 | 1.246 | 1.245 |  |
-| pd_droop_mv | 0.661 | 0.52 | 0.386 | 0.372 | 0.415 | pd_droop: at most 2 mV |
-| vdd_pd | -4.812e-09 | -6.556e-10 | -4.676e-11 | -1.546e-11 | -1.909e-09 |  |
+| entry_low | 1.245 | 1.244 | 1.246 | 1.246 | 1.245 |  |
+| pd_entry_mv | 5.53 | 6.001 | 4.392 | 4.528 | 5.555 | pd_entry |
+| out_start | 1.245 | 1.244 | 1.246 | 1.246 | 1.245 |  |
+| out_end | 1.244 | 1.244 | 1.245 | 1.245 | 1.244 |  |
+| pd_droop_mv | 0.641 | 0.468 | 0.375 | 0.362 | 0.382 | pd_droop |
+| vdd_pd | -4.724e-09 | -7.555e-10 | -4.569e-11 | -1.513e-11 | -1.884e-09 |  |
 | ref_pd | -1e-05 | -1e-05 | -1e-05 | -1e-05 | -1e-05 |  |
-| pd_idd_ua | 0.004812 | 0.0006556 | 4.676e-05 | 1.546e-05 | 0.001909 | pd_supply: at most 1 uA |
+| pd_idd_ua | 0.004724 | 0.0007554 | 4.569e-05 | 1.513e-05 | 0.001884 | pd_supply |
 | pd_ibias_ua | 10 | 10 | 10 | 10 | 10 |  |
 | n1_held | 0.5594 | 0.6524 | 0.6697 | 0.7165 | 0.6086 |  |
-| n1_entered | 0.4887 | 0.5739 | 0.6087 | 0.6516 | 0.5344 |  |
-| n1_end | 0.4682 | 0.5555 | 0.5994 | 0.642 | 0.5159 |  |
+| n1_entered | 0.4874 | 0.5726 | 0.6081 | 0.651 | 0.5333 |  |
+| n1_end | 0.4669 | 0.5538 | 0.5987 | 0.6413 | 0.5146 |  |
 | g8_asleep | 3 | 3 | 3.6 | 3 | 3.6 |  |
-| pd_n1_entry_mv | -70.7 | -78.5 | -60.99 | -64.94 | -74.18 |  |
-| pd_n1_droop_mv | -20.58 | -18.4 | -9.266 | -9.557 | -18.56 |  |
+| pd_n1_entry_mv | -72.01 | -79.82 | -61.6 | -65.53 | -75.35 |  |
+| pd_n1_droop_mv | -20.55 | -18.73 | -9.436 | -9.728 | -18.62 |  |
 | pd_g8_v | 3 | 3 | 3.6 | 3 | 3.6 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row pd_supply, met: 0.00472393 uA (at most 1) at ff_hot_3v0; 5 values from 1.5133e-05 to 0.0047239
+    row pd_droop, met: 0.641 mV (at most 2) at ff_hot_3v0; 5 values from 0.362 to 0.641
+    row pd_entry, met: 6.001 mV (at most 10) at ss_hot_bcs; 5 values from 4.392 to 6.001
 
 ## Wake bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| wake_time_ns | 445.1 | 453.4 | 476.4 | 430.7 | 506.8 | wake_time: at most 2000 ns |
-| wake_excursion_mv | 36.21 | 38.77 | 30.86 | 31.4 | 38.02 | wake_excursion: at most 50 mV |
-| release_ns | 273 | 271.1 | 318.5 | 283.9 | 310.2 |  |
-| entry_excursion_mv | 4.262 | 4.723 | 3.936 | 4.109 | 4.48 |  |
-| n1_release_low_mv | 13.48 | 13.1 | 12.97 | 10.97 | 15.2 |  |
-| n1_release_high_mv | 13.55 | 13.19 | 13.03 | 11.06 | 15.26 |  |
-| wake_time_ns, 500 pF range, 500 pF | 452.1 | 456.4 | 479.9 | 433.6 | 512.7 | range_wake_time: at most 2000 ns |
-| wake_excursion_mv, 500 pF range, 500 pF | 31.98 | 34.07 | 28.68 | 28.12 | 34.68 | range_wake_excursion: at most 50 mV |
-| release_ns, 500 pF range, 500 pF | 272.9 | 271.1 | 318.5 | 284 | 310.2 |  |
-| entry_excursion_mv, 500 pF range, 500 pF | 2.812 | 3.15 | 2.499 | 2.662 | 2.878 |  |
-| n1_release_low_mv, 500 pF range, 500 pF | 13.51 | 13.14 | 12.97 | 10.99 | 15.22 |  |
-| n1_release_high_mv, 500 pF range, 500 pF | 13.58 | 13.23 | 13.04 | 11.07 | 15.28 |  |
+| wake_time_ns | 495.2 | 517.9 | 509.6 | 448.4 | 554.3 | wake_time |
+| wake_excursion_mv | 37.07 | 39.8 | 31.91 | 32.46 | 38.78 | wake_excursion |
+| release_ns | 327.6 | 337.5 | 356.7 | 301.5 | 364.3 |  |
+| entry_excursion_mv | 5.636 | 6.142 | 4.5 | 4.646 | 5.656 |  |
+| n1_release_low_mv | 13.57 | 13.33 | 12.92 | 11.04 | 15.19 |  |
+| n1_release_high_mv | 13.63 | 13.47 | 12.98 | 11.12 | 15.24 |  |
+| wake_time_ns, 500 pF range, 500 pF | 497.8 | 518.9 | 512.5 | 451.1 | 558.1 | range_wake_time |
+| wake_excursion_mv, 500 pF range, 500 pF | 32.71 | 35.16 | 29.52 | 29.11 | 35.26 | range_wake_excursion |
+| release_ns, 500 pF range, 500 pF | 327.6 | 337.4 | 356.7 | 301.4 | 364.2 |  |
+| entry_excursion_mv, 500 pF range, 500 pF | 3.939 | 4.325 | 2.98 | 3.145 | 3.849 |  |
+| n1_release_low_mv, 500 pF range, 500 pF | 13.59 | 13.36 | 12.93 | 11.06 | 15.21 |  |
+| n1_release_high_mv, 500 pF range, 500 pF | 13.65 | 13.5 | 12.99 | 11.14 | 15.27 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row wake_time, met: 554.311 ns (at most 2000) at tt_hot_3v6; 5 values from 448.35 to 554.31
+    row wake_excursion, met: 39.803 mV (at most 50) at ss_hot_bcs; 5 values from 31.908 to 39.803
+    row range_wake_excursion, met: 35.2641 mV (at most 50) at tt_hot_3v6 cload=500p range_high=1; 5 values from 29.111 to 35.264
+    row range_wake_time, met: 558.095 ns (at most 2000) at tt_hot_3v6 cload=500p range_high=1; 5 values from 451.15 to 558.1
 
 ## Wake_long bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| wake_long_excursion_mv | 38.96 | 32.9 | 27.84 | 27.78 | 34.67 | wake_long_excursion: at most 50 mV |
-| wake_long_time_ns | 543.3 | 493.8 | 484.6 | 434.6 | 572.6 | wake_long_time: at most 2000 ns |
-| sleep_drift_mv | 56.59 | 22.53 | -4.546 | -5.025 | 39.23 |  |
-| n1_sleep_drift_mv | -539.8 | -238.6 | -80.51 | -87.52 | -338.5 |  |
-| n1_release_mv | 9.761 | 11.66 | 13.01 | 11.04 | 14.24 |  |
+| wake_long_excursion_mv | 37.86 | 32.84 | 28.49 | 28.5 | 32.87 | wake_long_excursion |
+| wake_long_time_ns | 571.1 | 517.8 | 512.9 | 444.5 | 611.3 | wake_long_time |
+| sleep_drift_mv | 55.92 | 21.42 | -4.915 | -5.405 | 38.36 |  |
+| n1_sleep_drift_mv | -539.8 | -240.2 | -82 | -89.33 | -339.5 |  |
+| n1_release_mv | 12.26 | 12.65 | 12.95 | 11.09 | 14.98 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row wake_long_excursion, met: 37.862 mV (at most 50) at ff_hot_3v0; 5 values from 28.486 to 37.862
+    row wake_long_time, met: 611.288 ns (at most 2000) at tt_hot_3v6; 5 values from 444.46 to 611.29
 
 ## Wake_moved bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| wake_moved_fall_mv | 5.37 | 5.637 | 2.364 | 2.724 | 4.732 | wake_moved_fall: at most 20 mV |
-| wake_moved_rise_mv | 0.009565 | 0.0006823 | 0.01295 | 0.0007266 | 0.01019 | wake_moved_rise: at most 20 mV |
-| wake_moved_time_ns | 638.4 | 652.8 | 641.3 | 602.7 | 701.1 | wake_moved_time: at most 2000 ns |
-| moved_fall_undershoot_mv | 106.6 | 110.7 | 66.5 | 75.18 | 98.94 |  |
-| plain_fall_undershoot_mv | 101.2 | 105 | 64.14 | 72.45 | 94.21 |  |
-| n1_release_low_mv | 13.48 | 13.11 | 12.96 | 10.99 | 15.2 |  |
-| n1_release_high_mv | 13.56 | 13.2 | 13.03 | 11.05 | 15.27 |  |
+| wake_moved_fall_mv | 4.913 | 5.185 | 1.875 | 2.159 | 4.077 | wake_moved_fall |
+| wake_moved_rise_mv | 0.002906 | 0.003759 | 0.009108 | 0.003325 | 0.003765 | wake_moved_rise |
+| wake_moved_time_ns | 683.5 | 684.4 | 684.6 | 618.6 | 757.7 | wake_moved_time |
+| moved_fall_undershoot_mv | 107.4 | 111.5 | 66.8 | 75.47 | 99.38 |  |
+| plain_fall_undershoot_mv | 102.4 | 106.3 | 64.93 | 73.31 | 95.3 |  |
+| n1_release_low_mv | 13.56 | 13.39 | 12.91 | 11.04 | 15.17 |  |
+| n1_release_high_mv | 13.62 | 13.4 | 12.97 | 11.09 | 15.23 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row wake_moved_fall, met: 5.18457 mV (at most 20) at ss_hot_bcs; 5 values from 1.8747 to 5.1846
+    row wake_moved_rise, met: 0.00910789 mV (at most 20) at ff_cold_wcs; 5 values from 0.0029058 to 0.0091079
+    row wake_moved_time, met: 757.697 ns (at most 2000) at tt_hot_3v6; 5 values from 618.59 to 757.7
 
 ## Powerup_slow bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| powerup_slow_overshoot_mv | 0.002646 | 0.001444 | 0.01688 | 0.01263 | 0.002566 | powerup_slow_overshoot: at most 20 mV |
-| ready_threshold_v | 2.446 | 2.58 | 2.544 | 2.612 | 2.515 | ready_threshold: at most 2.95 V |
-| ready_lowest_v | 1.944 | 2.078 | 2.043 | 2.112 | 2.013 |  |
-| ready_fall_v | 2.236 | 2.36 | 2.352 | 2.417 | 2.296 |  |
-| ready_hysteresis_v | 0.2082 | 0.2185 | 0.191 | 0.195 | 0.2166 |  |
-| n1_release_low_mv | 6.374 | 4.553 | 3.589 | 5.181 | 4.248 |  |
-| n1_release_high_mv | 10.5 | 11.06 | 7.109 | 8.946 | 9.133 |  |
+| powerup_slow_overshoot_mv | 0.001525 | 0.001084 | 0.01595 | 0.01275 | 0.0015 | powerup_slow_overshoot |
+| ready_threshold_v | 2.559 | 2.673 | 2.602 | 2.654 | 2.621 | ready_threshold |
+| ready_lowest_v | 2.05 | 2.165 | 2.094 | 2.147 | 2.112 |  |
+| ready_fall_v | 2.51 | 2.622 | 2.554 | 2.612 | 2.563 |  |
+| ready_hysteresis_v | 0.0425 | 0.04461 | 0.0417 | 0.03686 | 0.05038 |  |
+| n1_release_low_mv | 7.581 | 7.11 | 4.005 | 5.548 | 5.9 |  |
+| n1_release_high_mv | 11.08 | 11.53 | 7.395 | 9.128 | 9.686 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row powerup_slow_overshoot, met: 0.0159518 mV (at most 20) at ff_cold_wcs; 5 values from 0.0010841 to 0.015952
+    row ready_threshold, met: 2.67345 V (at most 2.95) at ss_hot_bcs; 5 values from 2.5588 to 2.6734
 
 ## Hold bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
 | out1_end | 1 | 1 | 1 | 1 | 1 |  |
 | out2_end | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
 | out3_end | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |  |
-| error_mv | 0.202 | 0.206 | 0.109 | 0.111 | 0.204 | hold: at most 5 mV; hold_tt: at most 5 mV, at tt only |
+| error_mv | 0.202 | 0.206 | 0.109 | 0.111 | 0.204 | hold, hold_tt (tt only) |
 | out1_peak | 1 | 1 | 1 | 1 | 1 |  |
 | out2_peak | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 |  |
 | out3_peak | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |  |
-| powerup_overshoot_mv | 0.202 | 0.206 | 0.109 | 0.111 | 0.204 | powerup_overshoot: at most 20 mV |
-| n1_release_low_mv | 11.14 | 9.844 | 7.182 | 8.53 | 8.88 |  |
-| n1_release_high_mv | 14.13 | 14.31 | 12.81 | 11.82 | 15.41 |  |
+| powerup_overshoot_mv | 0.548 | 0.544 | 0.349 | 0.38 | 0.445 | powerup_overshoot |
+| n1_release_low_mv | 13.58 | 13.45 | 12.52 | 11.16 | 15.24 |  |
+| n1_release_high_mv | 14.05 | 13.66 | 13.29 | 11.36 | 15.93 |  |
+
+The verdicts on this bench's rows, as signoff printed them:
+
+    row hold_tt, met: 0.206 mV (at most 5) at ss_hot_bcs; 5 values from 0.109 to 0.206
+    row hold, met: 0.206 mV (at most 5) at ss_hot_bcs; 5 values from 0.109 to 0.206
+    row powerup_overshoot, met: 0.548 mV (at most 20) at ff_hot_3v0; 5 values from 0.349 to 0.548
 
 ## Range bench
 
-| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Row and limit |
+| Figure | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs | tt_cold_3v0 | tt_hot_3v6 | Rows |
 |---|---|---|---|---|---|---|
-| range_switch_excursion_mv | 7.917 | 7.737 | 6.829 | 3.955 | 3.598 | range_switch_excursion: at most 20 mV |
-| range_switch_time_ns | 91.84 | 84.71 | 53.38 | 43.05 | 39.81 | range_switch_time: at most 2000 ns |
-| range_on_200p_mv | 7.917 | 7.737 | -0.8527 | 3.955 | 3.357 |  |
-| range_on_200p_ns | 61.19 | 61.98 | 0 | 28.69 | 23.76 |  |
-| range_on_200p_shift_mv | -8.148e-05 | 0.0009492 | 0.0003478 | 0.0004016 | 0.0005858 |  |
-| range_on_200p_n1_peak_mv | -19.94 | -20.62 | -14.15 | -14.88 | -19.21 |  |
-| range_on_200p_n1_shift_mv | -0.01964 | -0.02629 | -0.01312 | -0.01499 | -0.02014 |  |
-| range_on_200p_n2_peak_mv | 78.54 | 81.56 | -25.11 | 39.81 | 38.78 |  |
-| range_on_200p_n2_shift_mv | 1.93 | 2.795 | 1.134 | 1.515 | 2.014 |  |
-| range_on_200p_g8_peak_mv | -110.8 | -116.3 | 16.98 | -62.55 | -53.35 |  |
-| range_on_200p_g8_shift_mv | -2.737 | -3.971 | -1.842 | -2.429 | -2.889 |  |
-| range_off_200p_mv | -1.856 | -1.484 | 6.829 | 2.99 | 3.598 |  |
-| range_off_200p_ns | 62.37 | 61.18 | 53.38 | 43.05 | 26.94 |  |
-| range_off_200p_shift_mv | -0.002064 | -0.003863 | -0.001774 | -0.001773 | -0.003471 |  |
-| range_off_200p_n1_peak_mv | -25.08 | -24.46 | -39.89 | -30.49 | -33.69 |  |
-| range_off_200p_n1_shift_mv | 0.01962 | 0.02645 | 0.01171 | 0.015 | 0.01992 |  |
-| range_off_200p_n2_peak_mv | 71.88 | 74.89 | 133.3 | 92.8 | 108.5 |  |
-| range_off_200p_n2_shift_mv | -1.931 | -2.796 | -1.137 | -1.517 | -2.017 |  |
-| range_off_200p_g8_peak_mv | -96.9 | -100.7 | -222.7 | -147.6 | -154.4 |  |
-| range_off_200p_g8_shift_mv | 2.721 | 3.971 | 1.819 | 2.419 | 2.868 |  |
-| range_on_500p_mv | 4.492 | 4.354 | -0.407 | 2.103 | 1.83 |  |
-| range_on_500p_ns | 53.98 | 57.2 | 0 | 29.49 | 39.81 |  |
-| range_on_500p_shift_mv | -7.341e-05 | 0.0009524 | 0.0003959 | 0.0004069 | 0.0006423 |  |
-| range_on_500p_n1_peak_mv | -19.99 | -20.62 | -14.17 | -14.86 | -19.26 |  |
-| range_on_500p_n1_shift_mv | -0.01964 | -0.02629 | -0.01312 | -0.01501 | -0.02014 |  |
-| range_on_500p_n2_peak_mv | 81.88 | 84.29 | -25.14 | 41.09 | 40.12 |  |
-| range_on_500p_n2_shift_mv | 1.93 | 2.795 | 1.134 | 1.515 | 2.013 |  |
-| range_on_500p_g8_peak_mv | -117.1 | -121.6 | 18.34 | -65.36 | -55.97 |  |
-| range_on_500p_g8_shift_mv | -2.737 | -3.971 | -1.845 | -2.43 | -2.89 |  |
-| range_off_500p_mv | -1.361 | -1.081 | 3.042 | 1.254 | 1.568 |  |
-| range_off_500p_ns | 91.84 | 84.71 | 39.19 | 14.15 | 34.05 |  |
-| range_off_500p_shift_mv | -0.002061 | -0.00386 | -0.001771 | -0.00177 | -0.003468 |  |
-| range_off_500p_n1_peak_mv | -25.08 | -24.47 | -39.9 | -30.5 | -33.7 |  |
-| range_off_500p_n1_shift_mv | 0.01962 | 0.02645 | 0.01171 | 0.01501 | 0.01992 |  |
-| range_off_500p_n2_peak_mv | 71.92 | 74.94 | 133.7 | 92.86 | 108.6 |  |
-| range_off_500p_n2_shift_mv | -1.931 | -2.795 | -1.137 | -1.517 | -2.016 |  |
-| range_off_500p_g8_peak_mv | -96.99 | -100.8 | -223.6 | -147.8 | -154.8 |  |
-| range_off_500p_g8_shift_mv | 2.72 | 3.971 | 1.819 | 2.418 | 2.867 |  |
+| range_switch_excursion_mv | 8.265 | 9.671 | 6.606 | 18.74 | 4.15 | range_switch_excursion |
+| range_switch_time_ns | 94.53 | 87.96 | 55.52 | 81.17 | 42.84 | range_switch_time |
+| range_on_200p_mv | 8.265 | 9.671 | 5.979 | 18.74 | 4.15 |  |
+| range_on_200p_ns | 65.2 | 69.6 | 48.46 | 81.17 | 25.23 |  |
+| range_on_200p_shift_mv | -0.0002199 | -0.0002398 | -0.0002252 | -0.000152 | -0.0002481 |  |
+| range_on_200p_n1_peak_mv | -20.15 | -22.87 | -21.42 | -27.84 | -20.07 |  |
+| range_on_200p_n1_shift_mv | -0.02404 | -0.03094 | -0.01605 | -0.01804 | -0.02463 |  |
+| range_on_200p_n2_peak_mv | 82.75 | 100.2 | 56.81 | -186.5 | 48.79 |  |
+| range_on_200p_n2_shift_mv | 2.363 | 3.285 | 1.415 | 1.827 | 2.47 |  |
+| range_on_200p_g8_peak_mv | -116.7 | -143.5 | -90.8 | -239.7 | -67.21 |  |
+| range_on_200p_g8_shift_mv | -3.346 | -4.668 | -2.288 | -2.924 | -3.534 |  |
+| range_off_200p_mv | -1.913 | -1.533 | 6.606 | 2.81 | 3.428 |  |
+| range_off_200p_ns | 64.05 | 62.77 | 55.52 | 44.1 | 26.54 |  |
+| range_off_200p_shift_mv | -0.00199 | -0.003797 | -0.001736 | -0.001735 | -0.003399 |  |
+| range_off_200p_n1_peak_mv | -24.93 | -24.3 | -39.67 | -30.46 | -33.42 |  |
+| range_off_200p_n1_shift_mv | 0.02406 | 0.0311 | 0.01465 | 0.01811 | 0.02445 |  |
+| range_off_200p_n2_peak_mv | 69.21 | 71.81 | 128.9 | 89.67 | 104.2 |  |
+| range_off_200p_n2_shift_mv | -2.365 | -3.285 | -1.419 | -1.829 | -2.472 |  |
+| range_off_200p_g8_peak_mv | -91.79 | -94.33 | -214.7 | -140.7 | -146.7 |  |
+| range_off_200p_g8_shift_mv | 3.331 | 4.665 | 2.27 | 2.914 | 3.514 |  |
+| range_on_500p_mv | 4.688 | 5.494 | 3.157 | 10.08 | 2.259 |  |
+| range_on_500p_ns | 53.97 | 58.71 | 30.09 | 74.98 | 42.84 |  |
+| range_on_500p_shift_mv | -0.000204 | -0.0002385 | -0.0001584 | -0.0001428 | -0.0002146 |  |
+| range_on_500p_n1_peak_mv | -20.21 | -22.91 | -21.45 | -27.86 | -20.12 |  |
+| range_on_500p_n1_shift_mv | -0.02404 | -0.03094 | -0.01604 | -0.01804 | -0.02463 |  |
+| range_on_500p_n2_peak_mv | 86.07 | 103.8 | 58.85 | 149.8 | 50.43 |  |
+| range_on_500p_n2_shift_mv | 2.363 | 3.285 | 1.415 | 1.827 | 2.47 |  |
+| range_on_500p_g8_peak_mv | -122.7 | -149.6 | -94.65 | -250.5 | -70.41 |  |
+| range_on_500p_g8_shift_mv | -3.346 | -4.668 | -2.288 | -2.924 | -3.534 |  |
+| range_off_500p_mv | -1.406 | -1.101 | 2.951 | 1.194 | 1.488 |  |
+| range_off_500p_ns | 94.53 | 87.96 | 38.86 | 13.45 | 31.68 |  |
+| range_off_500p_shift_mv | -0.001989 | -0.003796 | -0.001738 | -0.001736 | -0.003398 |  |
+| range_off_500p_n1_peak_mv | -24.93 | -24.3 | -39.67 | -30.46 | -33.43 |  |
+| range_off_500p_n1_shift_mv | 0.02405 | 0.0311 | 0.01465 | 0.01811 | 0.02445 |  |
+| range_off_500p_n2_peak_mv | 69.23 | 71.85 | 129.2 | 89.71 | 104.3 |  |
+| range_off_500p_n2_shift_mv | -2.365 | -3.285 | -1.419 | -1.828 | -2.472 |  |
+| range_off_500p_g8_peak_mv | -91.85 | -94.4 | -215.5 | -141 | -147 |  |
+| range_off_500p_g8_shift_mv | 3.331 | 4.665 | 2.27 | 2.914 | 3.514 |  |
 
-## Misses
+The verdicts on this bench's rows, as signoff printed them:
 
-No row that holds at every corner is missed at any crossing.
+    row range_switch_excursion, met: 18.7429 mV (at most 20) at tt_cold_3v0; 5 values from 4.1499 to 18.743
+    row range_switch_time, met: 94.5278 ns (at most 2000) at ff_hot_3v0; 5 values from 42.838 to 94.528
 
-Row second_stage_gm (second-stage transconductance) holds at tt only. It reads 366.9 uA/V at ff_hot_3v0, 354.3 uA/V at ss_hot_bcs and 365.4 uA/V at tt_hot_3v6, outside its limit of at least 400 uA/V.
+## Missed rows
+
+The rows that signoff missed at these crossings:
+
+    row second_stage_gm, missed on the schematic: 354.2806 uA/V (at least 400) at ss_hot_bcs; 5 values from 354.28 to 510.73, 3 outside
+
+Row second_stage_gm (second-stage transconductance) is judged at tt only in the sign-off, so its miss here gates nothing.

@@ -422,3 +422,32 @@ its leakage level, which a buffer left running with load_range low reaches in ti
 for the first. Nothing was changed: the row holds at every corner, and a path on s10b would turn
 M10b on or swing its source by volts. The range bench keeps the DC start, since it is the state
 that the integrator meets.
+
+## Operating point lost at tt and -40 C on the schematic
+
+`make crossings` found no operating point at all for the operating bench at tt, -40 C and 3.0 V
+(schematic twin): dynamic gmin stepping reached its end at 1e-12 S, the solve without the shunt
+failed, and true gmin stepping, source stepping and the transient fallback failed after it. The
+integration deck on the plain schematic failed the same way there, and fell back at tt and -40 C
+with 3.3 V, while the five corners of the sign-off and the extracted core converged. With a 1 TOhm
+stand-in from one node at a time to vss, only s9b cured it: with load_range low, s9b sits between
+XMS9B, open, and M9b, which its level holds just below conduction, so at -40 C it is held by
+about 1e-15 A and its conductance falls under the solver's pivot threshold.
+
+First fix, not kept: XMK9B, a 4 um pMOS from s9b to g8 with its gate on range_on, to hold s9b at
+g8 while the section is out. The point converged everywhere, but the switch hung s9b's
+capacitance on g8 through a few kOhm, and the mirror pole fell from 130 to 98 MHz (ss_hot) and
+the gain margin from 15.4 to 14.4 dB (ff_cold). In power-down it held s9b at vdd with g8, so
+M9b leaked into the load with its source at vdd: the output drifted 118 mV in 20 ms at ff_hot
+instead of 71 mV, and wake_long_excursion rose to 57.2 mV against its row of 50 mV (sign-off
+run on the extracted core).
+
+Fix: XMT9B, a 1 um by 1 um pMOS from vdd to s9b with its gate on g8, a copy of M8 at a fortieth
+of its W/L. It feeds s9b about 0.5 uA while the section is out, which M9b passes to out, so s9b
+is held by a conducting channel, at 2.81 V instead of about 2.4 V (tt, -40 C). Its gate adds
+about 7 fF on g8 and nothing hangs on g8 through it. In power-down g8 is at vdd and XMT9B is
+off, so s9b floats as before, and once XMS9B closes it carries nothing. With pd low, the schematic
+then converges by gmin stepping at tt, ss and ff, at -40, 27 and 105 C, with 3.0 and 3.6 V and
+either range (36 exploratory runs of the integration deck's operating point, typical passives),
+and the operating bench converges at the crossing. With pd high the cold points still fall back,
+as the entry on them says.
