@@ -285,7 +285,11 @@ def read_run(runs, config, gds):
         if spec["name"] not in statuses:
             raise DatasheetError(f"{runs / 'report.json'}: row {spec['name']} has no status")
         if spec["name"] not in values:
-            raise DatasheetError(f"{runs / 'spec' / 'values.csv'}: row {spec['name']} has no value")
+            # signoff records no value for a row with runs that gave none; such a row is never met
+            if statuses[spec["name"]] == "pass":
+                raise DatasheetError(f"{runs / 'spec' / 'values.csv'}: row {spec['name']} is met "
+                                     "and has no value")
+            values[spec["name"]] = []
     return Run(f"signoff run {config}", top, locked, specs, values, statuses, report)
 
 
@@ -454,6 +458,13 @@ def row_table(run, specs, pending):
         if "max" in spec:
             limits.append(f"at most {spec['max']:g}")
         limit = with_unit(", ".join(limits), unit)
+        status = STATUS.get(run.statuses[spec["name"]], run.statuses[spec["name"]])
+        if spec["name"] in pending:
+            status = f"pending: {pending[spec['name']]}"
+        if not values:
+            lines.append(f"| {spec['about']} | {limit} | none recorded | none recorded "
+                         f"| none recorded | not recorded | {status} |")
+            continue
         low = min(values, key=lambda value: value.value)
         high = max(values, key=lambda value: value.value)
         typical = [value.value for value in values if value.corner == TYPICAL]
@@ -465,9 +476,6 @@ def row_table(run, specs, pending):
             middle = f"{number(min(typical))} to {number(max(typical))}"
         else:
             middle = number(typical[0])
-        status = STATUS.get(run.statuses[spec["name"]], run.statuses[spec["name"]])
-        if spec["name"] in pending:
-            status = f"pending: {pending[spec['name']]}"
         if spec.get("stretch"):
             status += " (stretch)"
         lines.append(

@@ -142,6 +142,17 @@ def test_row_table_missed():
     assert lines[4].endswith("| missed (stretch) |")
 
 
+def test_row_without_values():
+    # signoff records no value for a row whose runs gave none
+    run = case_run({"ugf": "fail", "offset": "pass", "noise": "pass", "ugf_load": "pass",
+                    "wide_metal_space": "pass"})
+    run.values["ugf"] = []
+    lines = row_table(run, run.specs, {"ugf": "no figure at the cold corners"})
+    assert lines[2] == ("| Loop-gain unity frequency, 200 pF load | at least 2.5 MHz | none recorded "
+                        "| none recorded | none recorded | not recorded "
+                        "| pending: no figure at the cold corners |")
+
+
 def test_row_on_two_netlists(tmp_path):
     values = edited(tmp_path, "values.csv", "ss_hot,4.05963,MHz,configured",
                     "ss_hot,4.05963,MHz,schematic")
