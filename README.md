@@ -493,13 +493,18 @@ signoff applies to a copy of the project (figures of the same runs):
 | `make spread` | settling of each edge from the model and the transistors' step bench over the corners and mismatch at tt, written to doc/spread.md and doc/plots/spread.png (not in CI) |
 | `make datasheet` | doc/datasheet.md from doc/datasheet.md.in, the last `make signoff` and `make budgets` (not in CI) |
 
-The measurement code in frostdrive/ reads the tables that the benches write with ngspice's
-wrdata and prints the loop, step and supply figures, and the wiring bench sums the capacitors of
-the extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the
-plots need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under
-PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 39 min 29 s in a fresh clone with an empty HOME on an 8-core
-machine, most of it the two sign-off runs. That is over the 30 minutes that CI aims at: the rows
-of the 500 pF range and its fault's five wake-up runs took it from 13 min 33 s.
+The measurement code in frostdrive/ reads the tables that the benches write with ngspice's wrdata
+and prints the loop, step and supply figures, and the wiring bench sums the capacitors of the
+extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the plots
+need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen,
+the IHP SG13G2 kit under PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 11
+min 0 s of wall time (54 min of CPU) in a fresh clone of this tree with an empty HOME on an 8-core
+machine, within the 30 minutes that CI aims at: 37 s of tests, the core sign-off and the models
+sign-off, whose six faults took 243 s. The core configuration ended SIGNOFF PASS and the models
+configuration SIGNOFF OPEN, with the three items of signoff/pending. In that clone, which had no
+../shared/lock beside it, signoff's lock check compared nothing and was not applicable; in this
+checkout it passes. The time was 39 min 29 s before the benches took their point from op and the
+faults of the modes moved to the shorter wake bench.
 
 ## Files
 
