@@ -39,6 +39,6 @@ XCR n1 range_on cap_cmim w=3.1u l=3.1u
 * a trickle into s9b while the section is out, a copy of M8 at a fortieth of its W/L
 * (about 0.5 uA): M9b passes it to out, so s9b is held by a conducting channel. Held by
 * leakage alone, s9b made the operating point singular at -40 C once gmin stepping
-* ended. Off with g8 in power-down, idle once XMS9B closes; about 7 fF of gate on g8.
+* ended. Off with g8 in power-down, idle once XMS9B closes; about 3 fF of gate on g8.
 XMT9B s9b g8 vdd vdd sg13_hv_pmos w=1u l=1u
 .ends frost_drive_output

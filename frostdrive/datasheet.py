@@ -293,14 +293,19 @@ def read_run(runs, config, gds):
     return Run(f"signoff run {config}", top, locked, specs, values, statuses, report)
 
 
-def read_pending(path):
-    """Keys of signoff/pending and their reasons, a row's key ('top:spec:row') by its row's name."""
-    pending = {}
+def pending_items(path):
+    """Each item of signoff/pending as its key, as written there, and its reason."""
+    items = []
     for line in read_text(path).splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.strip().partition(" ")
-            pending[key.partition(":spec:")[2] or key] = reason.strip()
-    return pending
+            items.append((key, reason.strip()))
+    return items
+
+
+def read_pending(path):
+    """Keys of signoff/pending and their reasons, a row's key ('top:spec:row') by its row's name."""
+    return {key.partition(":spec:")[2] or key: reason for key, reason in pending_items(path)}
 
 
 def read_model(folder):
@@ -438,12 +443,11 @@ def netlist_label(spec, values):
 
 def open_section(path):
     """signoff/pending as a table, each item under its key as written there."""
-    lines = [line.strip().partition(" ") for line in read_text(path).splitlines()
-             if line.strip() and not line.startswith("#")]
-    if not lines:
+    items = pending_items(path)
+    if not items:
         return ["None: signoff/pending is empty."]
     return (["| Item | Why it is open |", "|---|---|"]
-            + [f"| {key} | {reason.strip()} |" for key, _, reason in lines])
+            + [f"| {key} | {reason} |" for key, reason in items])
 
 
 def row_table(run, specs, pending):

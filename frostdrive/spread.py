@@ -3,17 +3,18 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from frostdrive.measure import MeasureError
+from frostdrive.measure.table import printed_values
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 EDGES = ("rise", "fall")
 LIMIT_NS = 800
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SpreadError(Exception):
@@ -63,19 +64,13 @@ def step_run(folder):
     log = folder / "post.log"
     if not log.exists():
         return None, failure(folder, "run.log")
-    figures = {}
-    for line in log.read_text().splitlines():
-        found = PRINTED.match(line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise SpreadError(f"{log}: {line!r}") from None
+    names = [f"settle_{edge}_ns" for edge in EDGES] + ["undershoot_mv"]
     try:
-        result = {edge: figures[f"settle_{edge}_ns"] for edge in EDGES}
-        result["undershoot_mv"] = figures["undershoot_mv"]
-    except KeyError as error:
-        raise SpreadError(f"{log}: no figure {error}") from None
+        figures = printed_values(log.read_text(), names)
+    except MeasureError as error:
+        raise SpreadError(f"{log}: {error}") from None
+    result = {edge: figures[f"settle_{edge}_ns"] for edge in EDGES}
+    result["undershoot_mv"] = figures["undershoot_mv"]
     return result, None
 
 

@@ -65,6 +65,13 @@ def test_loop_without_unity_keeps_the_op_figure(tmp_path):
     assert "plain_ugf_mhz" not in figures and "plain_pm_deg" not in figures
 
 
+def test_loop_without_a_crossing_fails(tmp_path):
+    # gain above unity to the end of the sweep: a fault of the table, not a stage that never starts
+    table = three_pole_loop(tmp_path / "loop.txt", dc_gain=1e6, ugf=1e15, pole=1e15)
+    with pytest.raises(MeasureError):
+        measure_plain(case("gmin_pd_low.log"), table)
+
+
 def test_pd_high_figures(tmp_path):
     figures = measure_plain(case("gmin_pd_high.log"), three_pole_loop(tmp_path / "loop.txt"))
     assert figures["plain_op_pd_ua"] == pytest.approx(4.0391747604e-3)

@@ -37,9 +37,10 @@ def op_values(text):
 def measure_plain(text, loop_table):
     """Figures of the plain deck: none of the rows' figures when the point needs the fallback.
 
-    The loop is measured on the point that the op found. Where that point has no loop to
-    measure (an output stage that never starts), the op's own figure still stands and the
-    loop's figures are left out, so that the loop row has no value there.
+    The loop is measured on the point that the op found. Where the loop gain is below unity
+    even at the sweep's first frequency (an output stage that never starts), the op's own
+    figure still stands and the loop's figures are left out, so that the loop row has no value
+    there. Any other fault of the loop table is an error.
     """
     values = op_values(text)
     method = op_method(text)
@@ -53,10 +54,9 @@ def measure_plain(text, loop_table):
         return figures
 
     figures["plain_op_mv"] = 1e3 * abs(values["op_out_v"] - values["op_in_v"])
-    try:
-        loop = measure_loop(loop_table)
-    except MeasureError:
+    if abs(loop_table.complex("loop")[0]) <= 1:
         return figures
+    loop = measure_loop(loop_table)
     figures["plain_ugf_mhz"] = loop["ugf_mhz"]
     figures["plain_pm_deg"] = loop["pm_deg"]
     return figures

@@ -442,12 +442,12 @@ M9b leaked into the load with its source at vdd: the output drifted 118 mV in 20
 instead of 71 mV, and wake_long_excursion rose to 57.2 mV against its row of 50 mV (sign-off
 run on the extracted core).
 
-Fix: XMT9B, a 1 um by 1 um pMOS from vdd to s9b with its gate on g8, a copy of M8 at a fortieth
-of its W/L. It feeds s9b about 0.5 uA while the section is out, which M9b passes to out, so s9b
-is held by a conducting channel, at 2.81 V instead of about 2.4 V (tt, -40 C). Its gate adds
-about 7 fF on g8 and nothing hangs on g8 through it. In power-down g8 is at vdd and XMT9B is
-off, so s9b floats as before, and once XMS9B closes it carries nothing. With pd low, the schematic
-then converges by gmin stepping at tt, ss and ff, at -40, 27 and 105 C, with 3.0 and 3.6 V and
-either range (36 exploratory runs of the integration deck's operating point, typical passives),
-and the operating bench converges at the crossing. With pd high the cold points still fall back,
-as the entry on them says.
+Fix: XMT9B, a 1 um by 1 um pMOS from vdd to s9b with its gate on g8, a copy of M8 at a fortieth of
+its W/L. It feeds s9b about 0.5 uA while the section is out, which M9b passes to out, so s9b is held
+by a conducting channel, at 2.81 V (tt, -40 C), where it had floated near 2.4 V (tt, -30 C). Its
+gate adds about 3 fF on g8 (Cgg at tt, 27 C, schematic) and nothing hangs on g8 through it. In
+power-down g8 is at vdd and XMT9B is off, so s9b floats as before, and once XMS9B closes it carries
+nothing. With pd low, the schematic then converges by gmin stepping at tt, ss and ff, at -40, 27 and
+105 C, with 3.0 and 3.6 V and either range (36 exploratory runs of the integration deck's operating
+point, typical passives), and the operating bench converges at the crossing. With pd high the cold
+points still fall back, as the entry on them says.
