@@ -375,7 +375,7 @@ cover, and where a cover is partial, the entry says what is left out.
      - Serious
      - The mode benches step up to 1 us while nothing moves, the benches start from op instead
        of 10 us of transient, and the faults of the modes rerun the faster wake bench.
-     - Covered. A whole .ci/run in a fresh clone with an empty HOME took 11 min 0 s on an
+     - Covered. A whole .ci/run in a fresh clone with an empty HOME took 9 min 53 s on an
        8-core machine, as the README says.
    * - P4
      - The wake-up's dip rose with the bound, to 45 mV after 20 ms at ff_hot.

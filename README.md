@@ -497,10 +497,10 @@ The measurement code in frostdrive/ reads the tables that the benches write with
 and prints the loop, step and supply figures, and the wiring bench sums the capacitors of the
 extracted netlist. It needs numpy, the layout scripts need the klayout Python package, the plots
 need matplotlib, and the tests need pytest (requirements.txt). ngspice, KLayout, Magic and netgen,
-the IHP SG13G2 kit under PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 11
-min 0 s of wall time (54 min of CPU) in a fresh clone of this tree with an empty HOME on an 8-core
-machine, within the 30 minutes that CI aims at: 37 s of tests, the core sign-off and the models
-sign-off, whose six faults took 243 s. The core configuration ended SIGNOFF PASS and the models
+the IHP SG13G2 kit under PDK_ROOT and signoff come with the machine. A whole `bash .ci/run` took 9
+min 53 s of wall time (48 min of CPU) in a fresh clone of this tree with an empty HOME on an 8-core
+machine, within the 30 minutes that CI aims at: 36 s of tests, the core sign-off and the models
+sign-off, whose six faults took 219 s. The core configuration ended SIGNOFF PASS and the models
 configuration SIGNOFF OPEN, with the three items of signoff/pending. In that clone, which had no
 ../shared/lock beside it, signoff's lock check compared nothing and was not applicable; in this
 checkout it passes. The time was 39 min 29 s before the benches took their point from op and the
