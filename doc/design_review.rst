@@ -8,7 +8,7 @@ the 500 pF range, was reviewed by reading and hand calculation before their circ
 The power-down as built was reviewed from its netlists and review runs on the extracted core (W1
 to W5), and the plan of its defined start by reading and hand calculation (D1 to D5). The defined
 start and the 500 pF range as built were reviewed from their netlists, waveforms and review runs
-in decks of an integrator's kind (P1 to P6), and the plan of the drop-in work by reading (S3).
+in decks of an integrator's kind (P1 to P7), and the plan of the drop-in work by reading (S3).
 Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures are from ``signoff run`` of both configurations on the extracted core, or
 on the schematic or from the model where the entry says so. Every finding on what is built has a
@@ -395,6 +395,12 @@ cover, and where a cover is partial, the entry says what is left out.
      - The recounts left frostdrive/simlog.py, crossings.py, load_sweep.py, plots.py, datasheet.py
        and the budgets. The crossings and the load sweep quote signoff's verdicts as printed.
      - Covered. doc/crossings.md and doc/load_sweep.md regenerated from signoff's logs.
+   * - P7
+     - The documents set no edge time on pd and load_range, claimed every crossing, and left
+       method=gear out of the plain-deck claim.
+     - Serious
+     - Each statement now names its condition.
+     - Not covered. No bench runs these cases.
    * - S3
      - gmin and source stepping cannot cross the detector's fold, and a DC path on a cut source
        breaks the switch-over.

@@ -23,7 +23,7 @@ while the buffer slept. A second pin, load_range, switches the output stage to t
 for a 500 pF load, with the same margins there that the 200 pF range gives on 200 pF. The pins'
 control, a supply-ready detector and a bound on n1 are a few transistors in a cell of their own,
 with no clock and no synthesised logic, so there is no logic bench, digital flow or logic fault.
-The core drops into an integrator's deck as it is: with the kit's models and options alone,
+The core drops into an integrator's deck as it is: with the kit's models and method=gear,
 ngspice finds its operating point with pd low and runs its transients at every corner (see "In an
 integrator's deck").
 
@@ -169,12 +169,13 @@ supply-ready detector. Both are described in doc/failures.md and named in the da
 The loads that the specification does not name are in doc/load_sweep.md (`make load-sweep`, on the
 extracted core, in both load ranges). In the 200 pF range the gain margin falls to 1.7 dB at 50 pF
 (ff_cold, 3.5 dB at tt), under the 10 dB that the 200 pF row asks, and the phase margin to 54.7
-degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. The crossings of the
-specification's ranges that the locked corners do not pair are in doc/crossings.md (`make
+degrees at 500 pF (ff_hot), which is where the 500 pF range takes over. Five of the crossings
+of the specification's ranges that the locked corners do not pair are in doc/crossings.md (`make
 crossings`). Every row that holds at every corner holds there too, the rows of the power-down, the
 defined start and the 500 pF range among them; second_stage_gm, a row judged at tt only, reads 354
-uA/V at slow hot transistors there, as at ss_hot. The switch-over moves the output most at typical
-transistors, -40 C and 3.0 V, 18.7 mV against the row's 20 mV.
+uA/V at slow hot transistors there, as at ss_hot. At slow transistors with best-case passives,
+3.0 V and -40 C, a crossing that `make crossings` does not run, the switch-over fails its row of
+20 mV.
 
 ## Power-down
 
@@ -183,7 +184,9 @@ current that still flows into ibias, and vbp is clamped to vdd. The mirror node 
 vdd, so M8 and M9 are off, and M7 and M10 are cut at their sources. The output is then left at
 high impedance and the 200 pF load keeps its charge, apart from the leakage of the output devices.
 n1 is never clamped. It keeps its level on its own capacitance, about 6 pF with CC1, so CC1 keeps
-its charge too and nothing is dumped into the load when pd rises.
+its charge too and nothing is dumped into the load when pd rises. This holds for pd edges of
+10 ns. With slower edges the output falls before the output stage stops, and with 100 ns edges
+pd_entry fails.
 
 When pd falls the bias comes back first. The control cell's delay (the detector copy's 2.5 uA
 emptying a 0.45 pF gate) raises run about 180 ns after the bias and the supply-ready detector are
@@ -266,8 +269,8 @@ any of the four corners.
 | inp | input | non-inverting input, 1.0 to 1.5 V |
 | inn | input | inverting input, tied to out for unity gain |
 | out | output | drives 200 pF, or 500 pF with load_range high |
-| pd | input | high: power-down. A CMOS level on vdd that must be driven, never left floating |
-| load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven, and may change at any time |
+| pd | input | high: power-down. A CMOS level on vdd, driven with edges of 10 ns or less and never left floating |
+| load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven, and may change at any time, with edges of 10 ns or less |
 
 ## In an integrator's deck
 
@@ -290,10 +293,12 @@ five corners on the extracted core.
   those corners, and only by its transient fallback at ss_cold and ff_cold, where the fallback
   leaves the output within 10 mV of vss. A wake-up from that point is one of the cases of the
   plain transient, and it settles like any other.
-- A transient with the kit's options alone runs at every corner through a 1 ms supply ramp with
-  pd low, pd pulses of 1 us and 100 ns, a wake-up after 100 us and one from the pd-high point, and
-  load_range changed awake and asleep, and the output is within 0.20 mV of its input 10 us after
-  each.
+- A transient with the kit's models and method=gear runs at every corner through a 1 ms supply
+  ramp with pd low, pd pulses of 1 us and 100 ns, a wake-up after 100 us and one from the pd-high
+  point, and load_range changed awake and asleep, and the output is within 0.20 mV of its input
+  10 us after each.
+
+With the default trapezoidal method a wake-up transient stops at tt with a time step too small.
 
 The integration bench tells how ngspice found each point from the notes in its log
 (frostdrive/measure/plain.py): "Transient op started" is the fallback, "gmin stepping completed"

@@ -28,8 +28,8 @@ The core is 304 x 59 um (17,876 um2). The load is outside it.
 | inp | input | non-inverting input, 1.0 to 1.5 V |
 | inn | input | inverting input, tied to out for unity gain |
 | out | output | drives the 200 pF load |
-| pd | input | power-down when high, a CMOS level on vdd that must be driven |
-| load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven |
+| pd | input | power-down when high, a CMOS level on vdd, driven with edges of 10 ns or less and never left floating |
+| load_range | input | low: the 200 pF range. High: the 500 pF range. A CMOS level on vdd that must be driven, and may change at any time, with edges of 10 ns or less |
 
 ## Operating conditions
 
@@ -38,8 +38,8 @@ The core is 304 x 59 um (17,876 um2). The load is outside it.
 | Supply | 3.0 to 3.6 V |
 | Temperature | -40 to 105 C |
 | Reference current into ibias | 10 uA, from a source on the same vdd |
-| Power-down input pd | CMOS level on vdd, low in operation and high in power-down, always driven and never left floating |
-| Range input load_range | CMOS level on vdd, low for loads of 160 to 350 pF and high for 350 to 600 pF, always driven, and may change at any time |
+| Power-down input pd | CMOS level on vdd, low in operation and high in power-down, driven with edges of 10 ns or less and never left floating |
+| Range input load_range | CMOS level on vdd, low for loads of 160 to 350 pF and high for 350 to 600 pF, always driven, and may change at any time, with edges of 10 ns or less |
 | Reference current with pd high | flows on into ibias and is taken to vss by the bias clamp. To save it, the reference source must be switched off with pd |
 | Input range, unity gain | 1.0 to 1.5 V |
 | Load | 200 pF with load_range low, the loop rows also holding at 160 and 240 pF; 400 to 600 pF with load_range high |
@@ -227,7 +227,9 @@ sources by switches. The output is then at high impedance, and the 200 pF load k
 apart from the leakage of the output devices. A converter can sleep between conversions and find
 its reference close to where it left it. We do not clamp n1. It keeps its level on its own
 capacitance, CC1 keeps its charge as well, and nothing is dumped into the load when pd rises.
-The reference current still flows into ibias and is taken to vss by the vbn clamp.
+This holds for pd edges of 10 ns. With slower edges the output falls before the output stage
+stops, and with 100 ns edges pd_entry fails. The reference current still flows into ibias and is
+taken to vss by the vbn clamp.
 
 When pd falls, the bias comes back first, while the output stage stays off. A delay in the control
 cell (2.5 uA from the supply-ready detector emptying a 0.45 pF gate) raises the internal signal run
@@ -359,9 +361,11 @@ reltol=1e-4`.
   held only by currents near 1e-15 A, and ngspice finds that point only by its transient
   fallback (plain_op_pd has no figure at the cold corners, an open item above). A wake-up from
   that point settles like any other.
-- A transient with the kit's options alone runs through a slow supply ramp, short pd pulses,
-  wake-ups and load_range changes awake and asleep, and the output is back at its input 10 us
-  after each (plain_tran).
+- A transient with the kit's models and method=gear runs through a slow supply ramp, short pd
+  pulses, wake-ups and load_range changes awake and asleep, and the output is back at its input
+  10 us after each (plain_tran).
+
+With the default trapezoidal method a wake-up transient stops at tt with a time step too small.
 
 The reference current comes from a source on the same vdd. pd and load_range must be driven.
 
@@ -409,7 +413,8 @@ n1 in a nanosecond, before RC lets CC1 share it. A 15 fF capacitor from the swit
 millivolts, most at ss_cold, and is back within 1 mV in under 100 ns (table below). XCR matches the
 charge with M10b's source where a start from rest leaves it, and the kick grows when the source
 has sat at its leakage level for long, as in the range bench, which starts from the operating
-point. Without XCR the output jumped by about 30 mV.
+point. Without XCR the output jumped by about 30 mV. With 10 us edges the switch-over fails its
+row of 20 mV.
 
 From the range bench of `signoff run signoff/frost_drive.toml`, over the five corners:
 
